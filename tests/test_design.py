@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# test_design.py : design points, kits and netlist rendering
+# ------------------------------------------------------------------------------
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kurrentscale import cli, design, kits
+
+ROOT = Path(__file__).resolve().parents[1]
+SKY130 = ROOT / "designs" / "sky130" / "ref3u.toml"
+SG13G2 = ROOT / "designs" / "sg13g2" / "ref3u.toml"
+
+
+def written(tmp_path, text):
+    path = tmp_path / "point.toml"
+    path.write_text(text)
+    return path
+
+
+def test_both_design_points_load():
+    assert design.load_point(SKY130)["kit"] == "sky130"
+    assert design.load_point(SG13G2)["kit"] == "sg13g2"
+
+
+def test_unknown_kit_stops(tmp_path):
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.kit("nokit")
+    text = SKY130.read_text().replace('kit = "sky130"', 'kit = "nokit"')
+    with pytest.raises(kits.KitError, match="nokit"):
+        design.load_point(written(tmp_path, text))
+
+
+def test_missing_point_stops(tmp_path):
+    with pytest.raises(design.DesignError, match="no such design point"):
+        design.load_point(tmp_path / "absent.toml")
+
+
+def test_garbled_point_stops(tmp_path):
+    with pytest.raises(design.DesignError, match="point.toml"):
+        design.load_point(written(tmp_path, "kit = sky130 [tcma\n"))
+
+
+def test_missing_size_stops(tmp_path):
+    text = re.sub(r"^switch_w = .*$", "", SKY130.read_text(), flags=re.M)
+    with pytest.raises(design.DesignError, match="switch_w"):
+        design.load_point(written(tmp_path, text))
+
+
+def test_negative_size_stops(tmp_path):
+    text = re.sub(r"^unit_l = .*$", "unit_l = -1.0", SKY130.read_text(), flags=re.M)
+    with pytest.raises(design.DesignError, match="unit_l"):
+        design.load_point(written(tmp_path, text))
+
+
+def test_short_branch_list_stops(tmp_path):
+    text = re.sub(r"^branch_b = .*$", "branch_b = [1.0, 1.0, 1.0, 1.0]", SKY130.read_text(), flags=re.M)
+    with pytest.raises(design.DesignError, match="branch_b"):
+        design.load_point(written(tmp_path, text))
+
+
+def test_branch_widths_follow_factors():
+    point = design.load_point(SKY130)
+    point["tcma"]["branch_b"] = [1.0, 1.0, 1.0, 1.0, 0.5]
+    values = design.sizes(point)
+    assert values["w_b4"] == pytest.approx(point["tcma"]["unit_w"] / 2)
+    assert values["w_i4"] == pytest.approx(point["tcma"]["unit_w"])
+
+
+def test_render_replaces_names_with_numbers():
+    text = "XM1 D G S B sky130_fd_pr__nfet_01v8 W=unit_w L=unit_l\n"
+    rendered = design.render_netlist(text, {"unit_w": 8.0, "unit_l": 1.0}, kits.kit("sky130", False))
+    assert rendered.strip() == "XM1 D G S B sky130_fd_pr__nfet_01v8 W=8 L=1"
+    rendered = design.render_netlist(text.replace("W=", "w=").replace("L=", "l="), {"unit_w": 8.0, "unit_l": 0.13},
+                                     kits.kit("sg13g2", False))
+    assert "w=8u l=0.13u" in rendered
+
+
+def test_render_stops_on_unknown_name():
+    with pytest.raises(design.DesignError, match="lacks"):
+        design.render_netlist("XM1 D G S B nfet W=mystery L=1\n", {}, kits.kit("sky130", False))
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="needs xschem")
+@pytest.mark.parametrize("point", [SKY130, SG13G2])
+def test_tcma_netlist_structure(tmp_path, point):
+    output = tmp_path / "tcma.spice"
+    design.netlist("tcma", point, ROOT, output)
+    lines = [line.split() for line in output.read_text().splitlines() if line.startswith("X")]
+    assert len(lines) == 124 + 124 + 80
+    # ports
+    assert "VDD GND INJ BIAS SELI0 SELI1 SELI2 SELI3 SELI4 SELB0 SELB1 SELB2 SELB3 SELB4" in output.read_text()
+    # units a branch: 1, 2, 4, 8 and 16, on both sides
+    for side in "IB":
+        for branch in range(5):
+            tops = [words for words in lines if re.fullmatch(rf"XT{side}{branch}(\[\d+\])?", words[0])]
+            assert len(tops) == 2 ** branch
+            assert all(words[2] == "INJ" for words in tops)
+    # bias bottoms are diodes on Y
+    assert all(words[1:4] == ["Y", "Y", "GND"] for words in lines if words[0].startswith("XBB"))
+    # no size name survives rendering
+    assert not re.search(r"\b[WwLl]=[A-Za-z_]", output.read_text())
+
+
+def test_command_line_reports_bad_input(tmp_path, capsys):
+    assert cli.main(["netlist", "tcma", str(tmp_path / "absent.toml"), str(tmp_path / "out.spice")]) == 2
+    assert "no such design point" in capsys.readouterr().err

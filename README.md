@@ -1,0 +1,41 @@
+<!-- ---------------------------------------------------------------------------
+  README.md : kurrentscale overview and set-up commands
+---------------------------------------------------------------------------- -->
+# kurrentscale
+
+kurrentscale sizes a built-in IDDQ current sensor for a digital core and builds the sensor's xschem schematics, klayout.db layouts and ngspice benches, on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The sensor follows the partitioned scheme of "A current monitoring technique for IDDQ testing in digital integrated circuits".
+
+At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, and the gain bench that covers all 961 codes.
+
+## 1. Set-up and the two commands
+
+The project needs a machine that has ngspice, xschem, KLayout, Magic, Netgen, the SKY130 and SG13G2 process kits under `PDK_ROOT`, Python 3.11 or newer, and the sign-off command `signoff`. Both commands below install the Python package with its test extras first.
+
+The main job builds the bundled SKY130 mirror from source and signs it off:
+
+    python3 -m pip install -e '.[test]' && make sky130
+
+The test command runs the unit tests, builds every netlist, bench and layout of both kits, and runs `signoff run` whole on both configurations (continuous integration calls it through `.ci/run`):
+
+    python3 -m pip install -e '.[test]' && make check
+
+## 2. Sign-off
+
+`signoff` is the project's sign-off command and is a tool the project needs; it is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's one list of open items, which `make check` prints at its end.
+
+The specification is the pair of locked limits files `signoff/bics_sky130.limits.toml` and `signoff/bics_sg13g2.limits.toml`, included by the two configurations `signoff/bics_sky130.toml` and `signoff/bics_sg13g2.toml`.
+
+## 3. Layout of the repository
+
+The table below lists where things are.
+
+| Path | Contents |
+|---|---|
+| kurrentscale/ | the Python package: kit table, design points, netlist and bench rendering |
+| kurrentscale/layout/ | SKY130 technology table, primitives, the tcma generator and the guard-ring check |
+| xschem/ | schematics, the project's own symbols with one device map a kit, one xschemrc a kit |
+| benches/ | jinja2 templates of the sign-off benches |
+| designs/ | design points of the reference instances |
+| signoff/ | configurations, locked specification copies, the pending list |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
+| doc/ | datasheet, design review table, budget |
