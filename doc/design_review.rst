@@ -1,0 +1,324 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+===================================
+kurrentscale design review table
+===================================
+
+1. Introduction
+===============
+
+This document is the project's design review table. It holds one row for
+each finding DR1 to DR12 of "Design review of the architecture", one row for
+a finding of our own (DR13) that was made while the tunable mirror was sized,
+and one row for each case of "Cases from a second review of the plan", the
+second review of the plan (issue 4 of the project's tracker). Each row gives
+the failing case in a sentence or two of our own words, its severity, the fix
+or the reason there is none, and the test or run that covers it. The plan is
+"kurrentscale architecture", and the sensor follows "A current monitoring
+technique for IDDQ testing in digital integrated circuits" (sections 3.1 to
+3.4). Every limit named below is a row of the specification.
+
+"Design review of the architecture" judged every one of its findings serious,
+and each of its rows here carries that severity. The figures in the rows DR1
+to DR12 are the review's own, from its reviewers' hand calculations and
+ngspice operating points. The figures of section 3 are the estimates of
+issue 4, which were made by reading the plan and the specification, and no
+simulation was run for them.
+
+Only the SKY130 tunable mirror (tcma) is being built at this stage. A row
+whose covering test belongs to later work therefore says plainly that it is
+not covered yet, and names the test that the review asks for.
+
+2. Findings of the design review
+================================
+
+The table below gives the findings DR1 to DR12 of "Design review of the
+architecture" and the finding DR13 of our own, each with its state at this
+stage. Section numbers in the table are those of "kurrentscale architecture".
+
+.. list-table:: Findings DR1 to DR13 and their coverage
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR1
+     - The first sizing flow needed VREF to size the mirror but took VREF
+       from the codes, which need the mirror. With VREF defined that way the
+       margin held by construction, so a vector whose halves differ 40 times
+       was never discarded and only raised VREF for every other vector.
+     - serious
+     - Each kit has a VREF window from the comparator window study. The tool
+       searches VREF inside it, sizes the width against it, and picks and
+       discards codes against the fixed VREF (section 3.4). The fix is in the
+       plan, and the sizing tool is not built yet.
+     - Not covered yet. The review asks for a core in tests/cases with a
+       vector of half ratio 40, which must be listed as discarded while VREF
+       stays unchanged.
+   * - DR2
+     - One code served both tested halves of a vector. A vector whose halves
+       differ 1.5 times needs a gain near 0.67 in one phase, and the same
+       code sinks far too little current in the other phase, so the node
+       rises and a fault-free part fails.
+     - serious
+     - Codes, discards and defect limits are kept per vector and per tested
+       half, and the sense and defect benches run both phases (sections 3.5
+       and 7). The fix is in the plan, and neither the code step nor those
+       benches are built yet.
+     - Not covered yet. The review asks that the case of half ratio 1.5
+       meet the fault_free_margin row in both phases.
+   * - DR3
+     - The plan modelled the core by scaling the zero-volt cell leakage with
+       fitted factors, but the kits' cell currents fall steeply as the
+       virtual ground rises and change sign where the source junctions take
+       over, and the planned sweep stopped below the injection port. At a
+       slow, cold corner a half may supply no current to the mirror at all.
+     - serious
+     - The core is modelled from signed tables swept from 0 V to VDD - 0.1 V
+       and interpolated, every deck sets gmin to 1e-18 with a check of its
+       sensitivity, and the tool reports every corner and vector at which the
+       injecting half cannot supply the mirror (sections 2.5, 3.2 and 3.3).
+       The fix is in the plan, and the leakage tables are not built yet.
+     - Not covered yet. The review asks for a unit test that needs the
+       negative inv_1 current at 0.75 V, for the 0.3 uA reference core at
+       ss, 1.62 V and 0 C against ngspice within 50 mV, and for the sense
+       bench at that point, listed as unmet if it fails.
+   * - DR4
+     - In test mode the two virtual grounds differ by a few hundred mV, and a
+       cell whose input is driven from the other half draws thousands of
+       times the leakage it draws with its input at its own ground. One
+       crossing net can outweigh hundreds of ordinary cells and lift the
+       fault-free node past VREF.
+     - serious
+     - The netlist step records each instance's half and the half that
+       drives each input, rejects an instance with no half, and the leakage
+       tables carry the input-low level as an axis (sections 2.5, 3.1 and
+       3.2). The fix is in the plan, and the netlist reader is not built yet.
+     - Not covered yet. The review asks for an inverter in the left half
+       driving a NAND2 with an m factor in the right half, against ngspice
+       within 50 mV at ss and ff, and for a reference core with crossing
+       nets through the fault_free_margin row.
+   * - DR5
+     - The SG13G2 standard cells carry a p+ substrate tap under their VSS
+       rail. On silicon both virtual grounds of a partitioned core are then
+       joined to GND through the substrate and neither node can rise, which
+       the kit's netlists do not show.
+     - serious
+     - The plan states that an SG13G2 core needs cells with separate
+       substrate ties, that SG13G2 results hold in simulation only until such
+       cells exist, and that on SKY130 the core's tap cells tie VNB to the
+       true ground (section 2.5). The fix is in the plan, and the tap check is
+       not built yet.
+     - Not covered yet. The review asks for a klayout.db check of the
+       reference core's cells that reports a VSS-tied tap, which passes on
+       SKY130 and stands as a listed miss on SG13G2.
+   * - DR6
+     - On SG13G2 at ff and 85 C an sg13_lv_nmos with its gate at its source
+       still leaks several nA per um of width, so a branch that is deselected
+       by grounding its gates keeps conducting. At a gain of 1/7 and 100 nA
+       the deselected units add more current than the wanted output, a gain
+       error of 150% or more.
+     - serious
+     - Fixed in the tcma schematic, where every deselected branch keeps its
+       gates on X and Y and its current is steered to VDD.
+     - Covered in part. The gain bench is run on the SG13G2 schematic at ff,
+       85 C and 100 nA, and the gain errors at the codes 1/31 and 1/1 are
+       recorded in the tcma datasheet, section on SG13G2. The full test, on
+       an extracted SG13G2 netlist, is not covered yet.
+   * - DR7
+     - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
+       the 20 mV margin is only about 3% of current. That is less than the
+       model's own 50 mV acceptance and the 5% gain_error row allow, so a
+       margin set on the model alone can be negative on the part.
+     - serious
+     - The design point is confirmed with fault-free nodes from ngspice at
+       the ten sign-off points, plus an extraction allowance measured on the
+       laid-out mirror (section 3.4). The fix is in the plan, and the sensor
+       and the sense bench are not built yet.
+     - Not covered yet. The review asks for a margin of at least 20 mV from
+       the sense bench at all ten points on the extracted netlist, which is
+       the fault_free_margin row.
+   * - DR8
+     - With 3 and 5 bits the gains next to unity were 6/7, 1 and 8/7, so a
+       vector just above unity took a gain about 13% higher than it needed.
+       That step alone used most of the resolution budget.
+     - serious
+     - Fixed. The tcma has 5 injection and 5 bias branches of 1, 2, 4, 8 and
+       16 units, which give 961 codes with a step of 3.2% near unity
+       (section 2.3).
+     - The gain bench checks all 961 codes on SKY130 after extraction. The
+       review's own test, the defect bench on SG13G2 with a vector whose half
+       ratio is about 1.07, is not covered yet.
+   * - DR9
+     - The offset row alone is 400 runs per kit, and a planted fault aimed at
+       that row ran them again. At a few seconds of model loading per run
+       that took about 25 minutes before layout checks, defect searches,
+       SG13G2 and pytest, against the 60 minutes that CI has on 2 cores.
+     - serious
+     - Each planted fault names the cheapest row that catches it, the defect
+       search has a fixed step count and a bench of its own, and the run
+       count per kit is the budget of section 8.
+     - The time of one sign-off run of the gain bench and the time of
+       ``make check`` on 2 cores are measured and recorded in the project's
+       run-time budget document. Every later issue that adds runs repeats
+       the measurement.
+   * - DR10
+     - An off pfet_01v8 at L = 0.15 um leaks 26 to 80 nA per um at ff, 85 C
+       and 1.98 V, so the 1 uA normal_current row allows only 12 to 38 um of
+       such width tied to VDD. The comparator and the select, mode and
+       footer drivers need more than that.
+     - serious
+     - Fixed in the design point, where every pMOS with its source at VDD has
+       L of at least 0.25 um. The select inverters of the tcma use 0.5 um.
+     - Not covered yet. The review asks for the idle bench at ff and 85 C
+       with every select and mode input high and then low, and that bench
+       is not built yet.
+   * - DR11
+     - The MIM capacitance moves by about 11% between its corners, so a node
+       at code 48 reads 54 at ss and 43 at ff. The ramp starts from GND, so
+       FAIL is high from the first clock and a count that stops when FAIL
+       rises returns 0.
+     - serious
+     - Each session converts the reset level and VREF with CAL high and
+       scales the codes between the two counts, and the count stops on the
+       falling edge of FAIL (section 2.6). The fix is in the plan, and the
+       converter is not built yet. Case 3 of section 3 adds a rule to this
+       calibration.
+     - Not covered yet. The review asks for the adc bench at ss and ff with
+       the calibration, and for one case without it, kept as a listed miss,
+       that shows the 5 LSB error.
+   * - DR12
+     - On SKY130 at 0 C the n+ diffusions on a virtual ground draw more
+       current into the substrate than the channels supply, so the fault-free
+       node stays within a few mV of GND. A defect must then be several times
+       the background current to reach VREF, while at 85 C the same node
+       sits near 0.8 V.
+     - serious
+     - The tables carry the junction current, the sizing report prints the
+       ratio of channel supply to junction sink per vector and corner, and
+       the design point holds one VREF for each test temperature (sections
+       2.5 and 3.4). A row that stays out of reach at 0 C is listed as unmet
+       with its best figure, and its limit is not changed. The fix is in the
+       plan, and the sizing tool is not built yet.
+     - Not covered yet. The review asks for the defect bench at fs and ss at
+       0 C on the 3 uA core, with the best figure recorded.
+   * - DR13
+     - With the steering switches of the plan, a transmission gate to the
+       port and a switch to VDD, a deselected bias-side unit has its drain
+       near VDD while a selected one has its drain at the output, which is
+       held at VREF. The pocket implants of nfet_01v8 make the subthreshold
+       drain current rise by about 6% for a 0.4 V step of drain voltage at
+       L = 1 um and still by about 3 to 4% at L = 4 to 8 um, so a longer
+       unit does not cure it. The steering study of the tcma datasheet
+       (section 4) gives a worst gain error over its eight stress codes of
+       11.8% (switch to VDD of pMOS) and 5.5% (nMOS follower to VDD) at ff,
+       85 C and 100 nA, and 52% and 28% at ss, 0 C and 10 uA, where the
+       follower also starves the unit of headroom, against the 5% gain_error
+       row.
+     - serious
+     - Every steering switch is an nfet_01v8_lvt, driven by drivers supplied
+       from the injection port X, and the switch that conducts has its gate
+       at X whether the unit is selected or deselected. A unit's drain then
+       sits at X less the switch's gate-source voltage in either state, and
+       the low threshold of the switch keeps the unit's top device in
+       saturation.
+     - Covered by the gain bench over all 961 codes, which the gain_error
+       row of the sign-off judges.
+
+3. Cases of the second review
+=============================
+
+"Cases from a second review of the plan" (issue 4) lists four cases that were
+found by reading the plan and the specification. None of the parts they
+concern is built yet, so no simulation was run for them here either. Each
+case was set against the text of "kurrentscale architecture" and held for the
+plan, because the plan does what the case describes, and each row says where.
+The issue grades no case. Each is rated serious here, because each would let
+a row of the specification pass on a part that misses it, or would leave the
+sized figures belonging to a mirror that is not the one laid out. The project
+adopts the rule of each row, which goes into the description of the part when
+the part is built.
+
+The table below gives the four cases, each with its rule and its state.
+
+.. list-table:: Cases of "Cases from a second review of the plan"
+   :header-rows: 1
+   :widths: 7 35 9 28 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule adopted
+     - State
+   * - 1
+     - The resolution row passes because vectors that fail it are discarded
+       before the defect bench sees them, and a VREF search that compares
+       kept vectors only favours discarding. For a core of 20 vectors, a VREF
+       A that keeps 2 of them at a worst resolution of 4% beats a VREF B that
+       keeps all 20 at 8%. The case holds for the plan, whose section 3.4
+       compares kept vectors only and whose section 3.5 discards every
+       vector above the resolution row.
+     - serious
+     - The vector list of the defect bench is fixed before sizing. A
+       discarded vector counts in the resolution row at its real figure.
+       VREF is chosen first by the most vectors and tested halves kept, and
+       then by resolution.
+     - Held for the plan. Not built yet, and listed on the pending list as
+       ``misses:plan_case_1``.
+   * - 2
+     - FAIL starts low, because the footers hold both virtual grounds near
+       0 V until TENB falls, and nothing states how long the tester must wait
+       before reading it. A 3 uA core of about 2 million cells at about 1 fF
+       each has about 1 nF on each half's virtual ground, and a 10% defect
+       needs about 0.28 ms to lift that node to 0.5 V even with the full
+       1.8 uA, while the real current falls as the node rises. The case
+       holds for the plan, whose decision bench holds only the comparator
+       and whose defect bench is solved at DC (section 7).
+     - serious
+     - A test sequence is defined, in which the footers are turned on, the
+       vector is applied, the footers are turned off, the tester waits, and
+       FAIL is read. The wait is computed from the virtual-ground
+       capacitance, and a transient defect bench reads FAIL after that wait.
+     - Held for the plan. Not built yet, and listed on the pending list as
+       ``misses:plan_case_2``.
+   * - 3
+     - Converter calibration at the reset level may give no FAIL edge. With
+       CAL high and VREF at 0 V both comparator inputs start at 0 V, and an
+       offset within the 10 mV comparator_offset row can hold FAIL low from
+       the start. With a 0.4 V full scale one LSB is 6.3 mV, so the low codes
+       are then wrong by about 1.6 LSB against the 1 LSB adc_error row. The
+       case holds for the plan, whose section 2.6 converts the reset level
+       with CAL high.
+     - serious
+     - The converter is calibrated at two VREF levels, both inside the
+       comparator's window and well above its offset, and the line through
+       them is extrapolated to zero. The adc bench is run with +10 mV and
+       with -10 mV of added offset.
+     - Held for the plan. Not built yet, and listed on the pending list as
+       ``misses:plan_case_3``.
+   * - 4
+     - The VREF search of section 3.4 derives the unit width from each
+       candidate VREF and searches the entries for 0, 27 and 85 C in that
+       way, so each temperature gives its own width while the layout has
+       one. Since the fault-free node moves from a few mV at 0 C to about
+       0.8 V at 85 C, the widths differ, and the codes and resolutions of two
+       of the temperatures belong to a mirror that is not built.
+     - serious
+     - The unit width is the outer search variable. For each width the tool
+       finds the three VREF entries and one shared code set, and it scores
+       the width by its worst result over all temperatures.
+     - Held for the plan. Not built yet, and listed on the pending list as
+       ``misses:plan_case_4``.
+
+4. Changes to the rows
+======================
+
+A row's coverage is updated when its test is built and passes. A test that is
+built and fails stays listed by name as a miss on the pending list, with its
+reason, and the row names that miss until the test passes. No limit of the
+specification is changed to close a row.
