@@ -11,7 +11,11 @@
 * port converged in about 150 Newton iterations a code, and the held port in
 * about 20, for the same gain error to four digits.
 
-.option gmin=1e-18
+.option gmin=1e-18 rshunt=1e15
+* rshunt: at 0 C the extracted mirror left mid nodes near-singular at gmin
+* 1e-18 and most codes fell back to gmin stepping; 1e-15 S to ground on every
+* node moved no figure by more than 0.01 points at the typical corner on
+* the schematic (test_gain_held_port.py)
 
 * supplies and stimulus; GND is node 0 in ngspice
 VSUPPLY VDD 0 {vdd}
