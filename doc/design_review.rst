@@ -124,12 +124,18 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        the deselected units add more current than the wanted output, a gain
        error of 150% or more.
      - serious
-     - Fixed in the tcma schematic, where every deselected branch keeps its
-       gates on X and Y and its current is steered to VDD.
-     - Covered in part. The gain bench is run on the SG13G2 schematic at ff,
-       85 C and 100 nA, and the gain errors at the codes 1/31 and 1/1 are
-       recorded in the tcma datasheet, section on SG13G2. The full test, on
-       an extracted SG13G2 netlist, is not covered yet.
+     - Steering is in the tcma schematic on both kits: every deselected
+       branch keeps its gates on X and Y and its current is steered to VDD,
+       so no unit is cut by grounding its gates. On SG13G2 this is not
+       enough. At ff, 85 C and 100 nA the SG13G2 design point puts X near
+       80 mV, so an off switch's source sits only about 40 mV above GND and
+       its gate-source voltage is too small to stop its leakage, and the
+       units of L = 1 um leak about as much as a unit's share of 100 nA.
+     - Run, and missed. The gain bench on the SG13G2 schematic at ff, 85 C
+       and 100 nA gives the errors at the codes 1/31 and 1/1 that the tcma
+       datasheet records in its section on SG13G2; the case is listed as
+       misses:sg13g2_steering_ff_85c. The full test, on an extracted SG13G2
+       netlist, is not covered yet.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the

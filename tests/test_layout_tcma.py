@@ -66,8 +66,32 @@ def test_mirror_devices_marked(written):
     cell = layout.cell("tcma")
     index = layout.find_layer(*technology.LAYERS["mirror_marker"])
     texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
-    # two fingers for each of the 124 mirror devices
-    assert len(texts) == 2 * 124
+    # one finger for each of the 124 mirror devices
+    assert len(texts) == 124
+
+
+def test_mirror_fingers_have_the_full_unit_width(written):
+    _, layout, _ = written
+    cell = layout.cell("tcma")
+
+    def shapes(name):
+        return klayout.db.Region(cell.begin_shapes_rec(layout.find_layer(*technology.LAYERS[name]))).merged()
+
+    texts = klayout.db.Texts(cell.begin_shapes_rec(layout.find_layer(*technology.LAYERS["mirror_marker"])))
+    gates = (shapes("poly") & shapes("diff")).interacting(texts)
+    # unit_w = 8 um and unit_l = 1 um, every branch factor 1
+    assert gates.count() == 124
+    assert {(round(gate.bbox().width() * layout.dbu, 3), round(gate.bbox().height() * layout.dbu, 3))
+            for gate in gates.each()} == {(1.0, 8.0)}
+
+
+def test_mirror_rows_hold_every_unit_once():
+    counts = {}
+    for row in tcma.mirror_rows():
+        for kind, unit in row:
+            if unit:
+                counts[unit] = counts.get(unit, 0) + (2 if kind == "pair" else 1)
+    assert counts == {(side, branch): 2 ** branch for side in "IB" for branch in range(tcma.BRANCHES)}
 
 
 def test_sizes_come_from_the_design_point(tmp_path):

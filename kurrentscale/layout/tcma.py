@@ -4,14 +4,15 @@
 """Layout generator of the tunable current mirror tcma.
 
 The cell has three blocks stacked from top to bottom. The mirror array holds
-the 62 stacked units, each drawn as two fingers of half the unit width,
-injection and bias units alternating in eight rows closed by dummy gates on
-GND, inside a closed p+ guard ring with a p+ strip across its middle. The
-switch block holds one low-threshold row per side, each branch drawn as
-fingers of the switch width that alternate between dump and select. The
-driver block holds two rows of five drivers, side I below and side B above,
-sharing one n+ tap. Each driver is a select inverter and, for each switch
-gate, a transmission gate from INJ with a pull-down to GND.
+the 62 stacked units, each device drawn as one finger of the full unit
+width. Units of one kind pair up on a shared drain, injection and bias pairs
+alternate in four rows closed by dummy gates, and the array sits inside a
+closed p+ guard ring with a p+ strip across its middle. The switch block
+holds one low-threshold row per side, each branch drawn as fingers of the
+switch width that alternate between dump and select. The driver block holds
+two rows of five drivers, side I below and side B above, sharing one n+ tap.
+Each driver is a select inverter and, for each switch gate, a transmission
+gate from INJ with a pull-down to GND.
 
 Horizontal nets run on metal 2 tracks and vertical trunks on metal 3.
 Usage: python3 -m kurrentscale.layout.tcma DESIGN.toml OUT.gds
@@ -130,22 +131,56 @@ def spread(bottom, top, count, pitch):
 
 # ---- Mirror array --------------------------------------------------------------
 def mirror_rows():
-    """Unit kinds per row, bottom row first, with a p+ strip after row three.
+    """Pieces per row, bottom row first, with a p+ strip after row one.
 
-    62 units fill 64 slots; None marks a slot of plain GND diffusion that
-    keeps the bottom row continuous between its end dummies.
+    A pair is two units of one kind that share their drain, with gates Y,
+    INJ, INJ, Y from left to right. A single is a unit whose drain faces the
+    left dummy, with gates INJ and Y. An empty piece is plain GND diffusion of
+    a single's width that keeps its row continuous between the end dummies.
+    Each row spans the width of SLOTS pairs.
     """
     def alternate(branch):
-        count = 2 ** branch
         units = []
-        for index in range(count):
+        for index in range(2 ** (branch - 1)):
             units += [("I", branch), ("B", branch)] if index % 2 == 0 else [("B", branch), ("I", branch)]
-        return units
+        return [("pair", unit) for unit in units]
+
+    def swapped(pieces):
+        return [(kind, ("B" if side == "I" else "I", branch)) for kind, (side, branch) in pieces]
+
+    # row one repeats row zero with I and B swapped
+    low = [("pair", unit) for unit in
+           [("I", 3), ("I", 2), ("B", 3), ("I", 1), ("B", 3), ("B", 2), ("I", 3)]]
     four = alternate(4)
-    three = alternate(3)
-    low = [None, ("I", 1), ("B", 1), ("I", 0), ("B", 0), ("B", 1), ("I", 1), None]
-    return [low, three[:SLOTS], four[:SLOTS], four[SLOTS:2 * SLOTS],
-            four[2 * SLOTS:3 * SLOTS], four[3 * SLOTS:], three[SLOTS:], alternate(2)]
+    return [[("single", ("I", 0))] + low + [("empty", None)],
+            [("single", ("B", 0))] + swapped(low) + [("empty", None)],
+            four[:SLOTS], four[SLOTS:]]
+
+
+def row_sequence(row, index):
+    """Net of the column right of the left dummy, and one (gate net, unit,
+    net of the column after the gate) per gate place, left to right."""
+    lead = "GND"
+    places = []
+    for place, (kind, unit) in enumerate(row):
+        if kind == "empty":
+            places += [(None, None, "GND")] * 2
+            continue
+        side, branch = unit
+        drain = f"D{side}{branch}"
+
+        def middle(half):
+            return "Y" if side == "B" else f"MI{index}_{place}_{half}"
+        if kind == "single":
+            if place != 0:
+                raise LayoutError("a single mirror unit must open its row")
+            lead = drain
+            places += [("INJ", unit, middle(0)), ("Y", unit, "GND")]
+        else:
+            places += [("Y", unit, middle(0)), ("INJ", unit, drain), ("INJ", unit, middle(1)), ("Y", unit, "GND")]
+    if len(places) != 4 * SLOTS:
+        raise LayoutError(f"mirror row {index} holds {len(places)} gate places instead of {4 * SLOTS}")
+    return lead, places
 
 
 def draw_mirror(drawing, routes, sizes, x0, y0):
@@ -155,21 +190,23 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
     rows = mirror_rows()
     middle = len(rows) // 2
     inner = technology.SOURCE_DRAIN_INNER
-    pitch = 4 * length + 4 * inner
+    step = length + inner
     first = technology.SOURCE_DRAIN_END + length + inner
-    span = first + SLOTS * pitch + length + technology.SOURCE_DRAIN_END
+    span = first + 4 * SLOTS * step + length + technology.SOURCE_DRAIN_END
     gap = 2 * (technology.POLY_ENDCAP + technology.POLY_SPACE) + technology.POLY_BAR
     bar_offset = technology.POLY_ENDCAP + technology.POLY_SPACE
     # bar contact pads clear the ring and the middle strip by one li space
     margin = bar_offset + technology.POLY_BAR / 2 + 0.185 + technology.LI_SPACE + 0.01
     ring = technology.TAP_STRIP
+    end_column = technology.SOURCE_DRAIN_END - technology.LICON_GATE_SPACE - technology.LICON / 2
 
     def finger(unit):
         side, branch = unit
         factor = sizes["branch_i" if side == "I" else "branch_b"][branch]
-        return sizes["unit_w"] * factor / 2
+        return sizes["unit_w"] * factor
 
-    heights = [max(finger(unit) for unit in row if unit) for row in rows]
+    sequences = [row_sequence(row, index) for index, row in enumerate(rows)]
+    heights = [max(finger(unit) for kind, unit in row if unit) for row in rows]
     if min(heights) < technology.TRANSISTOR_WIDTH:
         raise LayoutError("mirror finger narrower than the minimum transistor width")
     left = x0 + ring + technology.DIFF_SPACE
@@ -201,75 +238,55 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
     gates_by_bar = {}
     for index, row in enumerate(rows):
         bottom, height = bottoms[index], heights[index]
-        slot_heights = [finger(unit) if unit else height for unit in row]
+        lead, places = sequences[index]
+        place_heights = [finger(unit) if unit else height for _, unit, _ in places]
         drawing.rect("diff", left, bottom, left + first, bottom + height)
-        drawing.rect("diff", left + first + SLOTS * pitch, bottom, right, bottom + height)
-        for slot, unit in enumerate(row):
-            start = left + first + slot * pitch
-            drawing.rect("diff", start, bottom, start + pitch, bottom + slot_heights[slot])
+        drawing.rect("diff", left + first + len(places) * step, bottom, right, bottom + height)
+        for place, place_height in enumerate(place_heights):
+            start = left + first + place * step
+            drawing.rect("diff", start, bottom, start + step, bottom + place_height)
         drawing.rect("nsdm", left - technology.IMPLANT_ENCLOSURE, bottom - technology.IMPLANT_ENCLOSURE,
                      right + technology.IMPLANT_ENCLOSURE, bottom + height + technology.IMPLANT_ENCLOSURE)
         top_net = bars[("top", index)][0]
-        end_column = technology.SOURCE_DRAIN_END - technology.LICON_GATE_SPACE - technology.LICON / 2
-        columns = [(left + end_column, "GND", height), (left + first - inner / 2, "GND", height),
+        columns = [(left + end_column, lead, height), (left + first - inner / 2, lead, height),
                    (right - end_column, "GND", height)]
-        segments = []
-        for slot, unit in enumerate(row):
-            start = left + first + slot * pitch
-            unit_height = slot_heights[slot]
-            gate_x = [start + step * (length + inner) for step in range(4)]
-            if unit:
-                side, branch = unit
-                middle_net = "Y" if side == "B" else f"MI{slot}"
-                drain = f"D{side}{branch}"
-                nets = [middle_net, drain, middle_net, "GND"]
-                for step, gate_left in enumerate(gate_x):
-                    drawing.text("mirror_marker", gate_left + length / 2, bottom + unit_height / 2, MIRROR_TEXT)
-                    net = "Y" if step in (0, 3) else "INJ"
-                    if net == top_net:
-                        drawing.rect("poly", gate_left, bottom - technology.POLY_ENDCAP, gate_left + length,
-                                     bottom + height + bar_offset + technology.POLY_BAR)
-                        gates_by_bar.setdefault(("top", index), []).append(gate_left)
-                    else:
-                        drawing.rect("poly", gate_left, bottom - bar_offset - technology.POLY_BAR,
-                                     gate_left + length, bottom + unit_height + technology.POLY_ENDCAP)
-                        gates_by_bar.setdefault(("bottom", index), []).append(gate_left)
-                if side == "I":
-                    segments.append((gate_x[0] + length + inner / 2, gate_x[2] + length + inner / 2))
+        for place, (net, unit, after) in enumerate(places):
+            gate_left = left + first + place * step
+            unit_height = place_heights[place]
+            columns.append((gate_left + length + inner / 2, after, unit_height))
+            if net is None:
+                continue
+            drawing.text("mirror_marker", gate_left + length / 2, bottom + unit_height / 2, MIRROR_TEXT)
+            if net == top_net:
+                drawing.rect("poly", gate_left, bottom - technology.POLY_ENDCAP, gate_left + length,
+                             bottom + height + bar_offset + technology.POLY_BAR)
+                gates_by_bar.setdefault(("top", index), []).append(gate_left)
             else:
-                nets = ["GND"] * 4
-            for step in range(4):
-                column_x = gate_x[step] + length + inner / 2
-                columns.append((column_x, nets[step], unit_height))
+                drawing.rect("poly", gate_left, bottom - bar_offset - technology.POLY_BAR,
+                             gate_left + length, bottom + unit_height + technology.POLY_ENDCAP)
+                gates_by_bar.setdefault(("bottom", index), []).append(gate_left)
         for column_x, net, column_height in columns:
             primitives.diffusion_column(drawing, column_x, bottom, bottom + column_height)
         # metal 2 tracks over the row
         nets = ["GND"]
-        if any(unit and unit[0] == "B" for unit in row):
+        if any(unit and unit[0] == "B" for kind, unit in row):
             nets.append("Y")
-        if segments:
-            nets.append("MI")
-        nets += sorted({f"D{unit[0]}{unit[1]}" for unit in row if unit})
+        nets += sorted({f"D{unit[0]}{unit[1]}" for kind, unit in row if unit})
         low_edge = bottom + technology.LICON_DIFF_ENCLOSURE_END - technology.LI_LICON_ENCLOSURE_END + 0.16
-        high_edge = bottom + min(slot_heights) - technology.LICON_DIFF_ENCLOSURE_END + \
+        high_edge = bottom + min(place_heights) - technology.LICON_DIFF_ENCLOSURE_END + \
             technology.LI_LICON_ENCLOSURE_END - 0.16
-        places = dict(zip(nets, spread(low_edge, high_edge, len(nets), technology.MET2_PITCH)))
-        for net, y in places.items():
-            if net == "MI":
-                for start_x, stop_x in segments:
-                    drawing.rect("met2", start_x - 0.17, y - technology.MET2_TRACK / 2, stop_x + 0.17,
-                                 y + technology.MET2_TRACK / 2)
-                    routes.drop(start_x, y)
-                    routes.drop(stop_x, y)
-            elif net == "GND":
-                routes.track(net, x0, x1, y)
-                routes.drop(x0 + ring / 2, y)
-                routes.drop(x1 - ring / 2, y)
+        levels = dict(zip(nets, spread(low_edge, high_edge, len(nets), technology.MET2_PITCH)))
+        for net, level in levels.items():
+            if net == "GND":
+                routes.track(net, x0, x1, level)
+                routes.drop(x0 + ring / 2, level)
+                routes.drop(x1 - ring / 2, level)
             else:
-                routes.track(net, left, right, y)
+                # reaches past the end columns' vias
+                routes.track(net, left - 0.1, right + 0.1, level)
         for column_x, net, column_height in columns:
-            if net in places and net != "MI":
-                routes.drop(column_x, places[net])
+            if net in levels:
+                routes.drop(column_x, levels[net])
     # bars, their contacts and tracks
     drawn = set()
     for (place, index), (net, bar_bottom) in bars.items():
@@ -290,17 +307,35 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
             primitives.poly_contact(drawing, gate_left + length / 2, centre)
             primitives.via_stack(drawing, gate_left + length / 2, centre, "li", "met2")
         routes.track(net, left, right, centre)
-    # dummy stripes, split at the middle strip and tied to the ring
-    stripe_spans = [(y0 + ring, middle_tap), (middle_tap + ring, top_inner)]
+    # dummies: stripes on GND split at the middle strip and tied to the ring
+    halves = [(range(middle), (y0 + ring, middle_tap)), (range(middle, len(rows)), (middle_tap + ring, top_inner))]
     for dummy in (left + technology.SOURCE_DRAIN_END, right - technology.SOURCE_DRAIN_END - length):
-        for low, high in stripe_spans:
-            # contacts keep the p+ spacing of licon.9 from the taps
-            drawing.rect("poly", dummy, low + 0.155, dummy + length, high - 0.155)
-            for contact_y, edge in ((low + 0.32, low), (high - 0.32, high)):
-                centre_x = dummy + length / 2
+        centre_x = dummy + length / 2
+        for indices, (low, high) in halves:
+            leads = [sequences[index][0] for index in indices] if dummy < left + first else ["GND"]
+            if all(lead == "GND" for lead in leads):
+                # contacts keep the p+ spacing of licon.9 from the taps
+                drawing.rect("poly", dummy, low + 0.155, dummy + length, high - 0.155)
+                for contact_y, edge in ((low + 0.32, low), (high - 0.32, high)):
+                    primitives.poly_contact(drawing, centre_x, contact_y)
+                    drawing.rect("li", centre_x - technology.LI_WIDTH / 2, min(contact_y, edge),
+                                 centre_x + technology.LI_WIDTH / 2, max(contact_y, edge))
+                continue
+            # a dummy with its gate on GND beside a drain is a device that LVS keeps
+            if len(indices) != 2:
+                raise LayoutError("drain-tied dummies need two rows in their half of the array")
+            for index, outward in zip(indices, (-1, 1)):
+                bottom, height = bottoms[index], heights[index]
+                edge = bottom if outward < 0 else bottom + height
+                contact_y = edge + outward * (bar_offset + technology.POLY_BAR / 2)
+                far = edge - outward * (height + technology.POLY_ENDCAP)
+                drawing.rect("poly", dummy, contact_y + outward * technology.POLY_BAR / 2, dummy + length, far)
                 primitives.poly_contact(drawing, centre_x, contact_y)
-                drawing.rect("li", centre_x - technology.LI_WIDTH / 2, min(contact_y, edge),
-                             centre_x + technology.LI_WIDTH / 2, max(contact_y, edge))
+                # li from the contact to the end column, which carries the drain
+                column_x = left + end_column
+                half = technology.LI_WIDTH / 2
+                drawing.rect("li", column_x - half, contact_y - half, centre_x, contact_y + half)
+                drawing.rect("li", column_x - half, contact_y, column_x + half, edge - outward * 0.1)
     # guard ring and the p+ strip across the middle
     primitives.guard_ring(drawing, x0, y0, x1, y1, ring)
     primitives.tap_strip(drawing, "p", x0 + ring, middle_tap, x1 - ring, middle_tap + ring)
