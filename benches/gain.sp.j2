@@ -15,7 +15,8 @@
 * rshunt: at 0 C the extracted mirror left mid nodes near-singular at gmin
 * 1e-18 and most codes fell back to gmin stepping; 1e-15 S to ground on every
 * node moved no figure by more than 0.01 points at the typical corner on
-* the schematic (test_gain_held_port.py)
+* the schematic (test_gain_held_port.py), and 0.00001 points at tt, 0 C and
+* 1 uA on an extracted netlist
 
 * supplies and stimulus; GND is node 0 in ngspice
 VSUPPLY VDD 0 {vdd}

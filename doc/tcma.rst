@@ -180,7 +180,85 @@ missing or open or leaves a mirror gate outside it.
 7. Sign-off results
 ===================
 
-RESULTS_PLACEHOLDER
+The SKY130 configuration was run whole with
+``signoff run signoff/bics_sky130.toml`` (signoff 1.6c) on the committed
+design point, on the netlist that Magic extracts from the layout, on a machine
+of 8 cores; the run took 27 minutes and ended SIGNOFF OPEN, open only on rows
+of the pending list. DRC (the kit's KLayout deck and Magic's full rules), LVS
+(328 devices and 14 ports) and extraction passed, and both planted faults
+were caught.
+
+The gain_error row passed at all 30 points, with a worst of 2.19% against the
+5% limit of the specification. The table below gives the worst error over the
+961 codes at each point, in percent, from that run.
+
+.. list-table:: gain_error_pct on the extracted netlist
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 0 C, 100 nA
+     - 0 C, 1 uA
+     - 0 C, 10 uA
+     - 85 C, 100 nA
+     - 85 C, 1 uA
+     - 85 C, 10 uA
+   * - tt
+     - 0.38
+     - 0.40
+     - 0.58
+     - 2.14
+     - 0.41
+     - 0.71
+   * - ss
+     - 0.34
+     - 0.35
+     - 0.55
+     - 2.19
+     - 0.36
+     - 0.69
+   * - ff
+     - 0.42
+     - 0.44
+     - 0.59
+     - 2.10
+     - 0.44
+     - 0.71
+   * - sf
+     - 0.36
+     - 0.37
+     - 0.51
+     - 2.12
+     - 0.39
+     - 0.63
+   * - fs
+     - 0.41
+     - 0.43
+     - 0.66
+     - 2.13
+     - 0.43
+     - 0.81
+
+The error is largest at 85 C and 100 nA, where junction leakage of the drawn
+diffusions, which the schematic leaves out, is a larger share of a unit's
+current (100 nA over 31 injection units is 3.2 nA). The input current stayed
+within 0.37% of iin while the port was held, at every point.
+
+The stretch row gain_error_mismatch, 40 mismatch samples at tt and 1 uA, was
+missed: its 40 values run from 2.30% to 10.44% (median 5.71%), and 24 of them
+exceed 5%. The worst codes are those with one selected unit on one side
+(errors at gains 1/31 and 1/1 reach 7.96% and 8.35%), where a single unit's
+mismatch is not averaged. With units of 8 um by 1 um in weak inversion, the
+threshold mismatch of one unit alone is several percent of its current.
+Scaling the measured spread with the inverse square root of gate area, the
+worst of 40 samples would need about four times the unit area to fall under
+5%, an estimate that was not simulated and which the 10000 um2 area row of the specification leaves no room for
+once the comparator, switches and footers are added. The row gates nothing;
+the miss is listed as misses:sky130_gain_mismatch.
+
+The layout is 49.06 um by 88.40 um (4337 um2), with 1168 fF of extracted
+wiring capacitance. The extracted netlist holds 336 transistors: 124 mirror
+devices, 124 switches, 80 driver devices and 8 dummies.
 
 8. SG13G2
 =========

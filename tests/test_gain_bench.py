@@ -28,6 +28,8 @@ def run_bench(tmp_path, errors, vdd=1.8, iin="1u"):
     # the sign-off command supplies parameters and cells; the test does the same
     text.insert(1, f".param vdd={vdd} iin={iin}\n" + stub)
     deck.write_text("\n".join(text) + "\n")
+    # one thread a run
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     if "gain_error_pct" not in figures:

@@ -32,6 +32,8 @@ def header():
 
 
 def ngspice(path):
+    # one thread a run
+    (path.parent / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent, timeout=900)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
 

@@ -11,6 +11,7 @@ Usage: python3 doc/studies/steering.py SCHEME CORNER VDD TEMP IIN [VOUT]
 Prints the error in percent at eight codes, one ngspice run, one thread.
 """
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -22,7 +23,6 @@ CODES = [(1, 1), (1, 31), (31, 1), (31, 31), (1, 2), (2, 1), (16, 15), (15, 16)]
 
 
 def deck(scheme, corner, vdd, temperature, current, output):
-    import os
     lines = ["* steering study", f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
              f".temp {temperature}", ".option gmin=1e-18", f"VSUPPLY vdd 0 {vdd}", f"IINPUT vdd inj {current}",
              f"VOUTPUT out 0 {output}"]
@@ -32,8 +32,7 @@ def deck(scheme, corner, vdd, temperature, current, output):
             for unit in range(2 ** branch):
                 source = f"m{side}{branch}_{unit}" if side == "i" else "y"
                 lines.append(f"XT{side}{branch}_{unit} {drain} inj {source} 0 {NMOS} W={UNIT_WIDTH} L={UNIT_LENGTH}")
-                bottom_drain = source
-                lines.append(f"XB{side}{branch}_{unit} {bottom_drain} y 0 0 {NMOS} W={UNIT_WIDTH} L={UNIT_LENGTH}")
+                lines.append(f"XB{side}{branch}_{unit} {source} y 0 0 {NMOS} W={UNIT_WIDTH} L={UNIT_LENGTH}")
                 if scheme == "injection":
                     lines.append(f"XS{side}{branch}_{unit} {port} g{select} {drain} 0 {LOW} W=16 L=0.5")
                     lines.append(f"XD{side}{branch}_{unit} vdd g{inverse} {drain} 0 {LOW} W=16 L=0.5")
@@ -69,6 +68,8 @@ def main(arguments):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "study.sp"
         path.write_text(deck(scheme, corner, float(vdd), temperature, current, output))
+        # one thread a run
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
     rows = [line.split() for line in result.stdout.splitlines() if line.startswith("code ")]
     if len(rows) != len(CODES):

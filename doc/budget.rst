@@ -1,0 +1,85 @@
+.. ----------------------------------------------------------------------------
+.. budget.rst : run-time budget of sign-off and continuous integration
+.. ----------------------------------------------------------------------------
+
+==================================
+kurrentscale run-time budget
+==================================
+
+1. Purpose
+==========
+
+"kurrentscale architecture", section 8, gives continuous integration 60
+minutes on a machine of 2 cores, and "Design review of the architecture",
+DR9, asks that the time of one sign-off run of each bench and the time of
+``make check`` on 2 cores be measured and kept here at every issue that adds
+runs. This document holds those measurements. Every figure names the command
+that made it and the machine state it ran in.
+
+2. Runs a full check
+====================
+
+The table below counts the ngspice runs of one ``make check`` at this stage.
+The rows come from the locked specification; the sign-off command runs every
+row at every corner and temperature, pending or not.
+
+.. list-table:: ngspice runs of one make check
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Item
+     - Runs
+     - Where the count comes from
+   * - SKY130 gain_error row, extracted netlist
+     - 30
+     - 5 corners, 0 and 85 C, 100 nA, 1 uA and 10 uA
+   * - SKY130 gain_error_mismatch stretch row
+     - 40
+     - 40 samples at tt and 1 uA
+   * - SKY130 half_width_branch fault
+     - 30
+     - the fault simulates the gain_error row again on its own extraction
+   * - SG13G2 gain_error row, schematic
+     - 30
+     - as for SKY130
+   * - SG13G2 gain_error_mismatch stretch row
+     - 40
+     - as for SKY130
+   * - pytest
+     - 8
+     - the gain bench on its ideal stand-in (5 runs, no models) and the
+       held-port comparison (3 runs with the SKY130 models)
+
+3. Time of one gain-bench run
+=============================
+
+ONE_RUN_PLACEHOLDER
+
+4. Time of make check
+=====================
+
+MAKE_CHECK_PLACEHOLDER
+
+5. What moved the budget
+========================
+
+Three changes to the gain bench and the layout cut the time of a run. The
+figures below are wall times of single runs of the same deck.
+
+.. list-table:: Changes that cut the run time
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Effect
+   * - Port held at the current source's voltage while the bias units are
+       swept (tcma datasheet, section 5)
+     - 205 s to 31 s on the SKY130 schematic at ff, 85 C and 100 nA, with the
+       same gain error to four digits
+   * - Shunt of 1e-15 S on every node (rshunt)
+     - at tt, 0 C and 1 uA on the extracted netlist of the first layout, one
+       run took 6.1 minutes without it and 2.5 minutes with it on a busy
+       machine, and gave 0.446317% and 0.446327%
+   * - One full-width finger a mirror device in the layout
+     - 468 to 336 transistors in the extracted netlist; 393 s to 146 s at tt,
+       85 C and 1 uA on 2 busy cores
