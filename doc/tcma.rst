@@ -263,7 +263,55 @@ devices, 124 switches, 80 driver devices and 8 dummies.
 8. SG13G2
 =========
 
-SG13G2_PLACEHOLDER
+The SG13G2 tcma has its schematic and no layout yet, so its rows are
+measured on the schematic. "Design review of the architecture", DR6, asks for
+the gain bench at ff, 85 C and 100 nA at the codes 1/31 and 1/1. The run
+``signoff sim signoff/bics_sg13g2.toml gain --schematic --corner ff --at temp=85 --at iin=100n``
+printed the figures in the table below for the committed SG13G2 design point
+(the nominal run; the command also drew 40 mismatch samples, whose worst
+was 10551%). The held port let the input current depart from iin by up to
+3.13% here, against at most 0.37% on SKY130, because the port current of
+these leaky units moves with the bias-side codes; at errors of this size
+that does not matter, but the held-port method must be checked again when a
+working SG13G2 mirror exists.
+
+.. list-table:: SG13G2 gain error at ff, 85 C and 100 nA, schematic
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - gain error at gain 1/31
+     - 10151.5%
+   * - gain error at gain 1/1
+     - 207.3%
+   * - worst over all 961 codes
+     - 10151.5%
+   * - input current's worst departure from iin while the port is held
+     - 3.13%
+
+Both miss the 5% row by far, and the case is listed as
+misses:sg13g2_steering_ff_85c. At this point X sits near 80 mV and node Y
+near 30 mV: sg13_lv_nmos at ff and 85 C carries a unit's share of 100 nA
+(3.2 nA over 8 um) at almost zero gate-source voltage. An off switch then has
+its source only about 40 mV above GND, so its negative gate-source voltage is
+far too small, and the 16 um wide off select switches leak more into BIAS than
+the 3.2 nA that gain 1/31 should sink; units of L = 1 um also leak more than
+short ones on this kit. The whole configuration run
+``signoff run signoff/bics_sg13g2.toml`` gave errors from 37% to 10152% over
+its 30 points, and the mismatch stretch row 43% to 57%.
+
+The study script doc/studies/sg13g2_sizes.py, with ideal drivers, found no
+size that holds both ends of the current range. The runs
+``python3 doc/studies/sg13g2_sizes.py 0.5 0.13 2 ff 1.32 85 100n`` and
+``python3 doc/studies/sg13g2_sizes.py 0.5 0.13 2 ss 1.08 0 10u`` gave a worst
+of 14.3% (gain 1/1) at ff, 85 C and 100 nA for units of 0.5 um by 0.13 um with
+2 um switches, but 460% at ss, 0 C and 10 uA, where the port of such small
+units rises to 4 V, far above the supply. Steering keeps every
+unit conducting, as DR6 asks, but a working SG13G2 mirror needs either a
+device of higher threshold for the units and switches or a negative
+gate-source voltage for the off switches; that belongs to the SG13G2 work of
+"kurrentscale architecture", section 10, step 6.
 
 9. Hazards and open points
 ==========================
