@@ -64,7 +64,8 @@ MAKE_CHECK_PLACEHOLDER
 ========================
 
 Three changes to the gain bench and the layout cut the time of a run. The
-figures below are wall times of single runs of the same deck.
+figures below are wall times of single ``ngspice -b`` runs of the rendered
+bench with the SKY130 models, each run once, on this machine of 8 cores.
 
 .. list-table:: Changes that cut the run time
    :header-rows: 1
@@ -74,8 +75,10 @@ figures below are wall times of single runs of the same deck.
      - Effect
    * - Port held at the current source's voltage while the bias units are
        swept (tcma datasheet, section 5)
-     - 205 s to 31 s on the SKY130 schematic at ff, 85 C and 100 nA, with the
-       same gain error to four digits
+     - at ff, 85 C and 100 nA on the schematic, the first form of the bench
+       (one DC sweep of all codes from the current source), run on the
+       first switch-gate drivers before they were committed, took 205 s; the
+       held-port bench of commit 3e50edf took 31 s on the committed drivers
    * - Shunt of 1e-15 S on every node (rshunt)
      - at tt, 0 C and 1 uA on the extracted netlist of the first layout, one
        run took 6.1 minutes without it and 2.5 minutes with it on a busy

@@ -159,10 +159,11 @@ A current source swept alone converged in about 150 Newton iterations a code,
 because ngspice extrapolates every device's voltages from the last two sweep
 points and each code change is a step, so one run took about 3.5 minutes on
 the schematic. The held port converges in about 20 iterations a code. The test
-test_gain_held_port.py compares the two methods at the typical corner and
-1 uA at the codes 1/31 and 1/1 and requires agreement within 0.02 percentage
-points; at ff, 85 C and 100 nA on the schematic the held port gave 0.4848%
-and one operating point a code with the current source alone gave 0.4848%.
+test_gain_held_port.py compares the two methods on the SKY130 schematic at tt,
+27 C and 1 uA, at the codes 1/31 and 1/1, and requires agreement within 0.02
+percentage points. In its run the current source alone gave 0.3762% and
+0.3972%, and the held port 0.3761% and 0.3972%, with the input current within
+0.18% of iin.
 
 The results of the sign-off run on the extracted netlist are in section 7.
 

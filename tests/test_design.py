@@ -107,3 +107,19 @@ def test_tcma_netlist_structure(tmp_path, point):
 def test_command_line_reports_bad_input(tmp_path, capsys):
     assert cli.main(["netlist", "tcma", str(tmp_path / "absent.toml"), str(tmp_path / "out.spice")]) == 2
     assert "no such design point" in capsys.readouterr().err
+
+
+def test_unknown_bench_stops(tmp_path):
+    with pytest.raises(design.DesignError, match="no such bench template"):
+        design.bench("nobench", SKY130, ROOT, tmp_path / "nobench.sp")
+
+
+def test_gain_bench_renders_design_point(tmp_path):
+    deck = tmp_path / "gain.sp"
+    design.bench("gain", SKY130, ROOT, deck)
+    text = deck.read_text()
+    vref = design.load_point(SKY130)["sense"]["vref"]
+    assert f"VOUTPUT BIAS 0 {vref}" in text
+    assert ".option gmin=1e-18" in text
+    assert text.count("alter VSELI") == 5 and text.count("BSELB") == 5
+    assert "{{" not in text and "{%" not in text
