@@ -53,12 +53,34 @@ row at every corner and temperature, pending or not.
 3. Time of one gain-bench run
 =============================
 
-ONE_RUN_PLACEHOLDER
+The sign-off run ``signoff run signoff/bics_sky130.toml`` of commit bb3f551
+ran every SKY130 gain-bench run on the extracted netlist of 336 transistors,
+eight at a time on 8 cores. Each of its 30 binding runs took 72 to 146 s from
+deck to figure (log file times), with a median near 115 s. The SG13G2 run
+``signoff run signoff/bics_sg13g2.toml`` of commit 0bfaf67 ran its 70
+schematic runs, eight at a time, in 847 s of wall time, about 90 s a run.
+
+TWO_CORE_RUN_PLACEHOLDER
 
 4. Time of make check
 =====================
 
-MAKE_CHECK_PLACEHOLDER
+The table below gives the wall times of whole runs.
+
+.. list-table:: Wall times of whole runs
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Command
+     - Cores
+     - Wall time
+   * - ``signoff run signoff/bics_sky130.toml`` (commit bb3f551)
+     - 8
+     - 1626 s (27 minutes), of which spec 1014 s and faults 611 s
+   * - ``signoff run signoff/bics_sg13g2.toml`` (commit 0bfaf67)
+     - 8
+     - 847 s (14 minutes)
+CI_ROWS
 
 5. What moved the budget
 ========================

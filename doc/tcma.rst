@@ -68,7 +68,8 @@ The cell has the pins below, in the order of its subcircuit.
 ====================
 
 The sizes are the starting values of the design point of the 3 uA reference
-instance of each kit, which were chosen by hand before the sizing tool exists.
+instance of each kit, which were set from exploratory simulations before the
+sizing tool exists.
 The table below lists them in um.
 
 .. list-table:: Sizes of the design points
