@@ -326,8 +326,12 @@ this reason.
 In normal mode both virtual grounds sit near GND, so X is near GND and every
 switch gate is near GND; the dump switches then see VDD across them, and
 their leakage reaches GND only through the off mirror units below them. The
-idle bench, which is not built yet, must show this within the normal_current
-row of the specification; until then the figure is not known.
+run ``python3 doc/studies/tcma_idle.py`` (schematic, ff, 1.98 V, 85 C, both
+ports grounded) gave a supply current of 14.8 nA with the select inputs all
+low and 14.8 nA with them all high, against the 1 uA normal_current row of
+the specification for the whole sensor. The schematic leaves out junction
+leakage, and the idle bench of the whole sensor, which is the sign-off
+measurement of that row, is not built yet.
 
 The schematic netlist carries no diffusion areas, so its simulations leave out
 the junction leakage of the mirror. The extracted netlist carries them, and
