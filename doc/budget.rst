@@ -60,7 +60,9 @@ deck to figure (log file times), with a median near 115 s. The SG13G2 run
 ``signoff run signoff/bics_sg13g2.toml`` of commit 0bfaf67 ran its 70
 schematic runs, eight at a time, in 847 s of wall time, about 90 s a run.
 
-TWO_CORE_RUN_PLACEHOLDER
+On 2 cores (``taskset -c 0,1 make check`` on a clean clone of commit
+b97c47a, two runs at a time) the 30 binding SKY130 runs took 62 to 127 s each
+(median 90 s) and the 40 mismatch samples 61 to 128 s (median 93 s).
 
 4. Time of make check
 =====================
@@ -80,7 +82,28 @@ The table below gives the wall times of whole runs.
    * - ``signoff run signoff/bics_sg13g2.toml`` (commit 0bfaf67)
      - 8
      - 847 s (14 minutes)
-CI_ROWS
+   * - ``bash .ci/run`` on a clean clone of commit b97c47a, empty HOME,
+       ``taskset -c 2-7``
+     - 6
+     - 3405 s (57 minutes), exit 0; pytest 153 s
+   * - ``make check`` on a clean clone of commit b97c47a,
+       ``taskset -c 0,1``
+     - 2
+     - pytest 206 s, SKY130 sign-off 5830 s (spec 3249 s, faults 2557 s),
+       97 minutes from the start to the end of the SKY130 run; the SG13G2
+       run was still going when this document was written
+
+The SG13G2 run on 2 cores was not waited for. At the 90 s a run seen on 2
+cores, its 70 runs would take about 53 minutes, so ``make check`` on 2 cores
+is estimated at about 150 minutes, two and a half times the 60 minutes of
+"kurrentscale architecture", section 8. The faults alone took 43 minutes on
+2 cores, because the sign-off command gives each of the two faults one core
+and the half-width fault simulates all 30 points of the gain_error row. The
+miss is listed on the pending list as misses:ci_two_cores. The counts of runs
+come from the locked rows, so the remedies are a faster bench (fewer Newton
+iterations for the 31 operating points that set the injection port, which
+take roughly a third of the 30,000 Newton iterations of a run on the
+schematic) and fewer extracted devices.
 
 5. What moved the budget
 ========================
