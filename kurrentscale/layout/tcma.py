@@ -20,20 +20,18 @@ Usage: python3 -m kurrentscale.layout.tcma DESIGN.toml OUT.gds
 
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import design, kits
 from . import primitives
 from . import tech_sky130
 
-BRANCHES = 5
+BRANCHES = design.BRANCHES
 SLOTS = 8
 PORTS = ["VDD", "GND", "INJ", "BIAS"] + [f"SEL{side}{branch}" for side in "IB" for branch in range(BRANCHES)]
 # text that marks each mirror gate for the guard-ring check
 MIRROR_TEXT = "mirror_gate"
-SIZE_KEYS = ("unit_w", "unit_l", "switch_w", "switch_l", "drive_nw", "drive_nl", "drive_pw",
-             "drive_pl", "select_nw", "select_nl", "select_pw", "select_pl")
 
 
 class LayoutError(ValueError):
@@ -41,25 +39,14 @@ class LayoutError(ValueError):
 
 
 def load_sizes(path):
-    """The [tcma] table of a design point, checked."""
+    """The [tcma] table of a design point, checked by the design-point reader."""
     try:
-        point = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LayoutError(f"{path}: {error}") from None
-    table = point.get("tcma")
-    if not isinstance(table, dict):
-        raise LayoutError(f"{path}: no [tcma] table")
-    sizes = {}
-    for key in SIZE_KEYS:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise LayoutError(f"{path}: tcma.{key} must be a positive number")
-        sizes[key] = float(value)
+        table = design.load_point(path)["tcma"]
+    except (design.DesignError, kits.KitError) as error:
+        raise LayoutError(str(error)) from None
+    sizes = {key: float(table[key]) for key in design.TCMA_KEYS}
     for key in ("branch_i", "branch_b"):
-        factors = table.get(key)
-        if not isinstance(factors, list) or len(factors) != BRANCHES:
-            raise LayoutError(f"{path}: tcma.{key} must list {BRANCHES} factors")
-        sizes[key] = [float(factor) for factor in factors]
+        sizes[key] = [float(factor) for factor in table[key]]
     return sizes
 
 
