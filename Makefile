@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 PYTHON ?= python3
 KIT ?= sky130
-KITS := sky130 sg13g2
 POINT = designs/$(KIT)/ref3u.toml
 SIGNOFF ?= signoff
 
@@ -48,9 +47,14 @@ signoff:
 	$(SIGNOFF) run signoff/bics_sg13g2.toml || status=1; \
 	exit $$status
 
-check: test signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# tests and both sign-off runs all run, then the worst status stands
+check:
+	status=0; \
+	$(MAKE) test || status=1; \
+	$(MAKE) signoff || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build spec
