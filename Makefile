@@ -16,8 +16,10 @@ build: netlists benches layouts
 netlists:
 	$(PYTHON) -m kurrentscale netlist tcma $(POINT) build/$(KIT)/spice/tcma.spice
 
+# gain_sweep is the second simulation of the gain bench
 benches:
 	$(PYTHON) -m kurrentscale bench gain $(POINT) build/$(KIT)/benches/gain.sp
+	$(PYTHON) -m kurrentscale bench gain_sweep $(POINT) build/$(KIT)/benches/gain_sweep.sp
 
 # no SG13G2 layout yet
 layouts:

@@ -13,7 +13,9 @@ This document is the project's design review table. It holds one row for
 each finding DR1 to DR12 of "Design review of the architecture", one row for
 a finding of our own (DR13) that was made while the tunable mirror was sized,
 and one row for each case of "Cases from a second review of the plan", the
-second review of the plan (issue 4 of the project's tracker). Each row gives
+second review of the plan (issue 4 of the project's tracker), and one row
+for each of the budget finding B1 and the findings R1 to R5 of the review of
+the changed plan. Each row gives
 the failing case in a sentence or two of our own words, its severity, the fix
 or the reason there is none, and the test or run that covers it. The plan is
 "kurrentscale architecture", and the sensor follows "A current monitoring
@@ -321,7 +323,111 @@ The table below gives the four cases, each with its rule and its state.
      - Held for the plan. Not built yet, and listed on the pending list as
        ``misses:plan_case_4``.
 
-4. Changes to the rows
+4. Budget finding and the review of the changed plan
+====================================================
+
+"Design review of the architecture" adds a budget finding, B1, found while
+the first landing was measured, and five findings, R1 to R5, of a reviewer
+who read the plan after the second review's cases and B1 had changed it.
+Each is rated serious here: B1 kept every landing on a machine of 2 cores
+past its time limit, and each of R1 to R5 would let a row pass on a part that
+misses it, or fail a good part. The table below gives each finding with its
+fix and its state at this stage.
+
+.. list-table:: Findings B1 and R1 to R5 and their coverage
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - The gain bench solved all 961 codes, about 23 Newton iterations for
+       each change of one select and about 26,000 a run. The locked rows and
+       the half-width fault run it about 100 times a kit, so ``make check``
+       on 2 cores took about 150 minutes with only the mirror built, past
+       the 120 minutes at which a landing is refused and the 60 minutes of
+       the plan.
+     - serious
+     - The gain bench now solves eight bias states for each injection count
+       and composes the other codes from them, with a fitted share for the
+       loading between selected branches. It solves the all-selected code
+       directly and adds the largest composition residual of the run to its
+       figure. The full sweep stays as benches/gain_sweep.sp.j2, the second
+       simulation (tcma datasheet, section 5).
+     - Covered. tests/test_gain_compare.py compares the two benches over all
+       961 codes on the SKY130 schematic at ss, 1.62 V, 85 C and 100 nA and
+       fails above 0.05 points; the same comparison on the extracted netlist
+       at two more points is recorded in the tcma datasheet, section 5. The
+       times are in the run-time budget document.
+   * - R1
+     - Selected bias units starve when deselected units are steered to VDD
+       through plain switches, because the units share node Y and one whose
+       drain sits at VDD takes more of its current: -21% for one unit and
+       -6.4% for the 16-unit branch at tt and 27 C.
+     - serious
+     - The case holds for the plan's first text but not for the built tcma,
+       whose low-threshold steering switches have their conducting gate on
+       X and cascode every unit, so a unit's drain sits at X less one switch
+       gate-source voltage in either state (DR13). Architecture section 2.3
+       now describes this scheme.
+     - Covered on SKY130. The gain bench solves one unit and the 16-unit
+       branch with 31 injection units at every point of every run, and the
+       gain_error row was met at all 30 points on the extracted netlist. On
+       SG13G2 the case is the subject of the SG13G2 mirror study, which is
+       not done yet (``misses:sg13g2_steering_ff_85c``).
+   * - R2
+     - The wait before FAIL is read was taken from the tested node alone,
+       with the mirror already biased. In a two-node model of a 3 uA SKY130
+       core with a half ratio of 20, the injection port charges from a
+       current that falls to 6.6 nA, the mirror sinks too little for
+       milliseconds, and the fault-free node stays above VREF from 0.8 to
+       16.7 ms.
+     - serious
+     - The wait comes from a transient of both nodes per vector group; if no
+       wait within 3 ms holds both the margin and the threshold defect, the
+       injecting half is released first (architecture section 3.7).
+     - Not covered yet. The review asks for the defect bench's no-defect
+       transient on a ratio-20 vector at tt and 27 C in both directions;
+       the defect bench is not built.
+   * - R3
+     - A transient bisection of the defect, 8 vectors in both directions, 8
+       steps and 3 corners, is 384 transient runs a kit, each reading the
+       models again, against about 60 runs for every other binding row.
+     - serious
+     - Budgets are kept in processes and Newton iterations; every bench
+       reads the models once and searches inside the run with ``alter``; the
+       defect search bisects at DC and confirms each pair with two
+       transients (architecture sections 3.7 and 8).
+     - Not covered yet. ``make check`` on 2 cores with both the gain and the
+       defect bench in place is the review's test; the defect bench is not
+       built. The projection in the run-time budget document counts the
+       planned defect search.
+   * - R4
+     - A SKY130 node at 5 mV at 0 C, converted with -10 mV of added offset,
+       leaves FAIL low from the end of reset, and the count runs to 63.
+     - serious
+     - The tester samples FAIL at the end of reset and reads low as code 0
+       (architecture section 2.6).
+     - Not covered yet. The review asks for the adc bench at ss and ff at
+       0 C with -10 mV of offset on a vector whose node is below 10 mV; the
+       converter is not built.
+   * - R5
+     - A 0 C VREF entry placed near 50 mV sits below the mirror's output
+       compliance (Y plus about four thermal voltages, with Y at 0.44 V for
+       4/4 um units at 10 nA), so the gain bench fails every design there
+       and widths cannot be ranked on the 0 C resolution.
+     - serious
+     - Each VREF entry is bounded below by the worst-corner compliance at its
+       temperature, and widths are ranked on the temperatures at which the
+       node sits above it (architecture section 3.4).
+     - Not covered yet. The review asks for the gain bench at ss and 0 C with
+       the output at the design point's 0 C entry; the design point holds one
+       VREF until the sizing tool exists.
+
+5. Changes to the rows
 ======================
 
 A row's coverage is updated when its test is built and passes. A test that is

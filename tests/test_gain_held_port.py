@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_gain_held_port.py : held-port gain bench against a plain current source
 # ------------------------------------------------------------------------------
-"""The gain bench holds the injection port while it sweeps the bias units.
+"""The gain bench holds the injection port while it solves the bias states.
 
 This second simulation drives the port from the ideal current source alone,
 one operating point a code, at the two codes the bench names, on the real
@@ -68,8 +68,8 @@ def bench_errors(netlist, folder, shunt=True):
     design.bench("gain", POINT, ROOT, deck)
     text = deck.read_text().splitlines()
     if not shunt:
-        assert ".option gmin=1e-18 rshunt=1e15" in text
-        text = [".option gmin=1e-18" if line.startswith(".option gmin") else line for line in text]
+        assert ".option gmin=1e-18 rshunt=1e15 bypass=1" in text
+        text = [line.replace(" rshunt=1e15", "") for line in text]
     text[1:1] = header() + [f".include {netlist}"]
     deck.write_text("\n".join(text) + "\n")
     return ngspice(deck)
