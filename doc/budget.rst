@@ -16,8 +16,8 @@ DR9, asks that the time of one sign-off run of each bench and the time of
 runs. This document holds those measurements. Every figure names the command
 that made it and the machine state it ran in.
 
-2. Runs a full check
-====================
+2. Runs of one make check
+=========================
 
 The table below counts the ngspice runs of one ``make check`` at this stage.
 The rows come from the locked specification; the sign-off command runs every
@@ -45,43 +45,87 @@ row at every corner and temperature, pending or not.
    * - SG13G2 gain_error_mismatch stretch row
      - 40
      - as for SKY130
-   * - pytest
-     - 8
-     - the gain bench on its ideal stand-in (5 runs, no models) and the
-       held-port comparison (3 runs with the SKY130 models)
+   * - pytest, gain benches on the ideal stand-in
+     - 22
+     - both gain benches around tests/cases/tcma_stub.spice.j2, no models
+   * - pytest, gain benches on the SKY130 schematic
+     - 6
+     - the held port against the current source (4 runs) and the composed
+       bench against the full sweep (2 runs)
 
 3. Time of one gain-bench run
 =============================
 
-The sign-off run ``signoff run signoff/bics_sky130.toml`` of commit bb3f551
-ran every SKY130 gain-bench run on the extracted netlist of 336 transistors,
-eight at a time on 8 cores. Each of its 30 binding runs took 72 to 146 s from
-deck to figure (log file times), with a median near 115 s. The SG13G2 run
-``signoff run signoff/bics_sg13g2.toml`` of commit 0bfaf67 ran its 70
-schematic runs, eight at a time, in 847 s of wall time, about 90 s a run.
+The composed gain bench of commit 1bc6757 (tcma datasheet, section 5)
+replaced the full sweep of the first landing, which stays in the repository
+as benches/gain_sweep.sp.j2. The four runs of the table below ran at the
+same time on this machine of 8 cores, each pinned to its own idle core with
+``taskset``, at tt, 1.8 V, 85 C and 100 nA, on decks that
+``signoff sim signoff/bics_sky130.toml gain [--schematic] --corner tt --at temp=85 --at iin=100n --samples 0``
+wrote; the decks of the full sweep were the same with the bench body of
+commit 9fce000. Times are wall times from ``/usr/bin/time``, and the Newton
+iterations are ngspice's own count (``rusage totiter``).
 
-On 2 cores (``taskset -c 0,1 make check`` on a clean clone of commit
-b97c47a, two runs at a time) the 30 binding SKY130 runs took 62 to 127 s each
-(median 90 s) and the 40 mismatch samples 61 to 128 s (median 93 s).
+.. list-table:: One gain run before and after, side by side
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Netlist
+     - Full sweep, time
+     - Composed, time
+     - Full sweep, iterations
+     - Composed, iterations
+   * - SKY130 schematic, 328 devices
+     - 20.4 s
+     - 4.8 s
+     - 29,640
+     - 7,372
+   * - SKY130 extracted, 336 devices and 1,002 capacitors
+     - 29.7 s
+     - 8.5 s
+     - 36,020
+     - 11,282
+
+On the extracted netlist the composed bench is 3.5 times faster, and 4.3
+times on the schematic. It printed 2.14503% against the full sweep's
+2.14472% on the extracted netlist, and 0.433858% against 0.433437% on the
+schematic. Reading the SKY130 models takes about 0.2 s a run on this
+machine (a deck of one transistor and one operating point with the sign-off
+header, 0.16 to 0.17 s in three runs), and the SG13G2 models with their
+compiled PSP models about 0.15 s, so a run's cost is nearly all Newton
+iterations.
+
+The runs of the first landing are kept here for comparison. The sign-off run
+``signoff run signoff/bics_sky130.toml`` of commit bb3f551 took 72 to 146 s a
+run on the extracted netlist, eight at a time on 8 cores, and on 2 cores
+(``taskset -c 0,1 make check`` on a clean clone of commit b97c47a, two runs
+at a time) the 30 binding runs took 62 to 127 s each.
 
 4. Time of make check
 =====================
 
-The table below gives the wall times of whole runs.
+The table below gives the wall times of whole runs. The rows of commit
+1bc6757 ran on clean clones with a copy of the shared folder beside them, at
+the same time: continuous integration on cores 2 to 7 and the README's test
+command on cores 0 and 1.
 
 .. list-table:: Wall times of whole runs
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 50 15 35
 
    * - Command
      - Cores
      - Wall time
-   * - ``signoff run signoff/bics_sky130.toml`` (commit bb3f551)
-     - 8
-     - 1626 s (27 minutes), of which spec 1014 s and faults 611 s
-   * - ``signoff run signoff/bics_sg13g2.toml`` (commit 0bfaf67)
-     - 8
-     - 847 s (14 minutes)
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit 1bc6757)
+     - 6
+     - 480 s (8 minutes), exit 0; pytest 77 s (65 tests), SKY130 spec 104 s
+       and faults 87 s, SG13G2 spec 201 s
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit 1bc6757)
+     - 2
+     - 1210 s (20 minutes), exit 0; pytest 82 s, SKY130 spec 290 s and
+       faults 248 s, SG13G2 spec 581 s
    * - ``bash .ci/run`` on a clean clone of commit b97c47a, empty HOME,
        ``taskset -c 2-7``
      - 6
@@ -89,28 +133,21 @@ The table below gives the wall times of whole runs.
    * - ``make check`` on a clean clone of commit b97c47a,
        ``taskset -c 0,1``
      - 2
-     - pytest 206 s, SKY130 sign-off 5830 s (spec 3249 s, faults 2557 s),
-       97 minutes from the start to the end of the SKY130 run; the SG13G2
-       run was still going when this document was written
+     - pytest 206 s and SKY130 sign-off 5830 s, 97 minutes to the end of the
+       SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
+       in all were estimated
 
-The SG13G2 run on 2 cores was not waited for. At the 90 s a run seen on 2
-cores, its 70 runs would take about 53 minutes, so ``make check`` on 2 cores
-is estimated at about 150 minutes, two and a half times the 60 minutes of
-"kurrentscale architecture", section 8. The faults alone took 43 minutes on
-2 cores, because the sign-off command gives each of the two faults one core
-and the half-width fault simulates all 30 points of the gain_error row. The
-miss is listed on the pending list as misses:ci_two_cores. The counts of runs
-come from the locked rows, so the remedies are a faster bench (fewer Newton
-iterations for the 31 operating points that set the injection port, which
-take roughly a third of the 30,000 Newton iterations of a run on the
-schematic) and fewer extracted devices.
+``make check`` on 2 cores now ends in 20 minutes, within the 60 minutes of
+"kurrentscale architecture", section 8, so the pending row
+misses:ci_two_cores is removed.
 
 5. What moved the budget
 ========================
 
-Three changes to the gain bench and the layout cut the time of a run. The
-figures below are wall times of single ``ngspice -b`` runs of the rendered
-bench with the SKY130 models, each run once, on this machine of 8 cores.
+Four changes to the gain bench and the layout cut the time of a run. The
+figures of the first three rows are wall times of single ``ngspice -b`` runs
+of the rendered bench with the SKY130 models, each run once; the last row is
+from section 3.
 
 .. list-table:: Changes that cut the run time
    :header-rows: 1
@@ -119,11 +156,10 @@ bench with the SKY130 models, each run once, on this machine of 8 cores.
    * - Change
      - Effect
    * - Port held at the current source's voltage while the bias units are
-       swept (tcma datasheet, section 5)
+       swept
      - at ff, 85 C and 100 nA on the schematic, the first form of the bench
-       (one DC sweep of all codes from the current source), run on the
-       first switch-gate drivers before they were committed, took 205 s; the
-       held-port bench of commit 3e50edf took 31 s on the committed drivers
+       (one DC sweep of all codes from the current source) took 205 s; the
+       held-port bench of commit 3e50edf took 31 s
    * - Shunt of 1e-15 S on every node (rshunt)
      - at tt, 0 C and 1 uA on the extracted netlist of the first layout, one
        run took 6.1 minutes without it and 2.5 minutes with it on a busy
@@ -131,3 +167,112 @@ bench with the SKY130 models, each run once, on this machine of 8 cores.
    * - One full-width finger a mirror device in the layout
      - 468 to 336 transistors in the extracted netlist; 393 s to 146 s at tt,
        85 C and 1 uA on 2 busy cores
+   * - Eight bias states an injection count, the other codes composed; the
+       port found by held operating points instead of the current source;
+       only the port signals kept; device bypass
+     - 36,020 to 11,282 Newton iterations and 29.7 s to 8.5 s on the
+       extracted netlist at tt, 85 C and 100 nA. Keeping only the port
+       signals took one run on the schematic at ss, 85 C and 100 nA from
+       9.3 s to 6.2 s, and bypass one extracted run at tt, 85 C and 100 nA
+       from 9.6 s to 7.8 s, with figures within 0.0001 points
+
+6. Projection of the finished project
+=====================================
+
+The table below projects the ngspice work of one ``make check`` once every
+row, cell and fault of the locked specification is built, for one kit. The
+run counts come from the locked rows and faults (five corners at 0 and 85 C
+unless a row says otherwise; each fault simulates the row that it names
+again). The cost of a gain run is measured (section 4: core-seconds of the
+2-core sign-off runs divided by their run count). Every other cost is an
+estimate, because those benches are not built yet: it takes the measured
+cost of a Newton iteration (0.6 ms for the 328-device SKY130 schematic,
+0.73 ms for its extraction, and 1.3 ms for the SG13G2 schematic with its PSP
+models, from the runs of sections 3 and 4), scales it with the device count,
+and assumes a count of iterations for each analysis.
+
+The assumptions are these. The offset bench solves the comparator (about 25
+devices) alone, searching its offset in about 20 DC steps within one run. The
+sense and defect benches hold the whole sensor (about 450 devices) and the 3
+uA reference core (about 700 devices, with m factors), about 2.2 ms an
+iteration on SKY130 and 4.6 ms on SG13G2, and 28 vector and tested-half
+pairs. The sense bench spends 30 iterations a pair at DC and one fault-free
+transient a pair read at the wait; the defect bench bisects in 8 DC steps a
+pair and confirms each pair with two transients ("kurrentscale
+architecture", section 3.7). A transient of the test sequence is taken at
+2,000 iterations (for example 500 time points of 4 iterations); that figure
+is the least certain, and the sense and defect rows scale with it.
+
+.. list-table:: Projected ngspice work of one make check, one kit
+   :header-rows: 1
+   :widths: 30 10 16 16 14 14
+
+   * - Bench and rows
+     - Runs
+     - SKY130, core-s a run
+     - SG13G2, core-s a run
+     - SKY130, core-s
+     - SG13G2, core-s
+   * - gain: gain_error, gain_error_mismatch, half_width_branch
+     - 100
+     - 8.3 (measured)
+     - 16.6 (measured)
+     - 830
+     - 1,660
+   * - offset: comparator_offset, 40 samples
+     - 400
+     - 0.5
+     - 1
+     - 200
+     - 400
+   * - decision: decision_time
+     - 5
+     - 2
+     - 4
+     - 10
+     - 20
+   * - sense: fault_free_margin, margin_mismatch
+     - 50
+     - 134
+     - 280
+     - 6,700
+     - 14,000
+   * - defect: resolution, shorted_input_pair
+     - 20
+     - 280
+     - 585
+     - 5,600
+     - 11,700
+   * - idle and footer: normal_current, footer_drop, opened_footer
+     - 30
+     - 1
+     - 2
+     - 30
+     - 60
+   * - adc: adc_error, adc_dnl
+     - 8
+     - 11
+     - 23
+     - 88
+     - 184
+   * - Sum
+     - 613
+     -
+     -
+     - 13,458
+     - 28,024
+
+With pytest (about 80 core-seconds now) and the layout checks, the two kits
+come to about 41,600 core-seconds, which is about 350 minutes on 2 cores and
+about 87 minutes on 8 cores if the runs spread evenly, against the 60 minutes
+of the specification's plan and the 120 minutes at which a landing is
+refused. The gain bench, now 2,490 core-seconds for both kits, is no longer
+the obstacle; the sense and defect benches are 38,000 of the 41,600. For
+``make check`` to end within 60 minutes on 2 cores (7,200 core-seconds), the
+140 sense and defect runs of both kits may spend about 3,600 core-seconds
+together, about 26 core-seconds a run, about a tenth of the estimate above. The issues that build those benches have to win that
+factor in the bench, for example by confirming transients only at the
+slowest corner at which the wait is computed, by one transient per vector
+group instead of per pair, or by fewer time points, and measure it. This
+projection was made from the figures above and not from any run of the
+unbuilt benches.

@@ -147,26 +147,107 @@ top device in saturation.
 5. Gain error
 =============
 
-The gain bench (benches/gain.sp.j2) holds the bias port at VREF and drives the
-injection port from an ideal current source iin. For each count of injection
-units, the current source sets the injection port in one operating point; the
-port is then held at that voltage while a DC sweep steps the bias units in
-Gray order, and the gain is taken against the input current that flows. The
-bench prints the worst error over the 961 codes (gain_error_pct), the errors
-at gains 1/31 and 1/1, and the worst departure of the input current from iin
-while the port is held (input_deviation_pct).
+5.1 Bench
+---------
 
-A current source swept alone converged in about 150 Newton iterations a code,
-because ngspice extrapolates every device's voltages from the last two sweep
-points and each code change is a step, so one run took about 3.5 minutes on
-the schematic. The held port converges in about 20 iterations a code. The test
-test_gain_held_port.py compares the two methods on the SKY130 schematic at tt,
+The gain bench (benches/gain.sp.j2) holds the bias port at VREF and the
+injection port at the voltage that draws iin from it, and takes the gain of
+each code against the input current that flows. For each count of injection
+units, one DC sweep solves eight bias states: one unit, none, each branch
+alone, the 8 and 16 branches together, and all 31 units. Every other code is
+composed from the branch steps over the none state, as a current-steering
+converter is tested.
+
+The branches are not independent. Selected bias units share node Y with the
+others, so each selected branch loses a small share of its current for every
+other selected unit; on the SKY130 schematic at ss, 85 C and 100 nA the share
+is about 6.3e-5 a unit, which leaves a plain sum 0.14 points high at the
+all-selected code. The bench fits that share for each injection count on the
+8 and 16 pair and composes with it. It also solves the all-selected code
+directly, and the largest difference between the composed and the solved
+gain there over the 31 injection counts is printed as gain_residual_pct and
+added to gain_error_pct, so that the printed worst carries a guard band for
+the composition. The bench also prints the errors at gains 1/31 and 1/1
+(both solved directly), the worst departure of the input current from iin
+while the port is held (input_deviation_pct), and the counts of the port
+search's extra steps (port_retries) and fallbacks (port_fallbacks). It writes
+the error of every code to gain_codes.txt in its run folder.
+
+Each change of a select costs about 25 Newton iterations whether it flips one
+branch or four, and a cold operating point with the port driven by the
+current source costs about 160, so the bench avoids both where it can. The
+current source sets the port once, at one injection unit. A held injection
+unit then carries about the same current whatever the count, so each later
+count starts one logarithmic Newton step from the last one, with the exponent
+learnt from the last two counts. The first state of the sweep checks the
+port; a port more than 0.02% of iin off takes secant steps on held operating
+points and the sweep again, and a count that does not converge in eight
+tries falls back to the current source. The bench keeps only the port
+currents and voltage, and runs with device bypass on, which moved no figure
+by more than 0.0001 points on the extracted netlist and saved a fifth of the
+run time.
+
+5.2 Second simulations
+----------------------
+
+The full bench (benches/gain_sweep.sp.j2, rendered by
+``kurrentscale bench gain_sweep``) is the bench of the first landing. For
+each injection count the current source sets the port in an operating point,
+and a DC sweep then steps all 31 bias codes in Gray order with the port held.
+The test tests/test_gain_compare.py runs both benches on the SKY130 schematic
+at ss, 1.62 V, 85 C and 100 nA, the worst point of the last sign-off run, and
+fails if any of the 961 codes differs by more than 0.05 points. The same
+comparison was run on the netlist that Magic extracts from the layout, at two
+more points, with ``python3 doc/studies/gain_compare.py NETLIST CORNER VDD
+TEMP IIN`` (doc/studies/gain_compare.py) on the extracted netlist that
+``signoff run signoff/bics_sky130.toml`` of commit 1bc6757 left
+(build/signoff/bics_sky130/netlists/tcma.spice, NETLIST in the table). The
+table below gives the results.
+
+.. list-table:: Composed gain bench against the full sweep, all 961 codes
+   :header-rows: 1
+   :widths: 26 20 14 14 13 13
+
+   * - Netlist and point
+     - Command
+     - Composed figure
+     - Full sweep
+     - Residual
+     - Largest code difference
+   * - schematic, ss, 1.62 V, 85 C, 100 nA
+     - ``gain_compare.py build/sky130/spice/tcma.spice ss 1.62 85 100n``
+     - 0.384239%
+     - 0.382541%
+     - 0.00168
+     - 0.0084 at 3 injection and 2 bias units
+   * - extracted, tt, 1.8 V, 27 C, 1 uA
+     - ``gain_compare.py NETLIST tt 1.8 27 1u``
+     - 0.398193%
+     - 0.397190%
+     - 0.00099
+     - 0.0038 at 17 injection and 2 bias units
+   * - extracted, ss, 1.62 V, 0 C, 10 uA
+     - ``gain_compare.py NETLIST ss 1.62 0 10u``
+     - 0.557566%
+     - 0.556919%
+     - 0.00065
+     - 0.00067 at 1 injection and 31 bias units
+
+Every code agrees within 0.01 points, against the 0.05 points that the test
+allows. The largest differences fall on codes that both benches solve
+directly (2 bias units), so they are not composition errors: they come from
+the port search's 0.02% tolerance and from Newton convergence, which ngspice
+stops at a relative change of 1e-3 and which the two benches approach from
+different previous solutions. The composed figure read above the full
+sweep's at all three points, by the residual and by those differences.
+
+The test test_gain_held_port.py compares the held port with the current
+source alone, one operating point a code, on the SKY130 schematic at tt,
 27 C and 1 uA, at the codes 1/31 and 1/1, and requires agreement within 0.02
-percentage points. In its run the current source alone gave 0.3762% and
-0.3972%, and the held port 0.3761% and 0.3972%, with the input current within
-0.18% of iin.
+points.
 
-The results of the sign-off run on the extracted netlist are in section 7.
+The results of the sign-off run on the extracted netlist are in section 7,
+and the run times of both benches are in the run-time budget document.
 
 6. Layout
 =========
@@ -184,11 +265,13 @@ missing or open or leaves a mirror gate outside it.
 
 The SKY130 configuration was run whole with
 ``signoff run signoff/bics_sky130.toml`` (signoff 1.6c) on the committed
-design point, on the netlist that Magic extracts from the layout, on a machine
-of 8 cores; the run took 27 minutes and ended SIGNOFF OPEN, open only on rows
-of the pending list. DRC (the kit's KLayout deck and Magic's full rules), LVS
-(328 devices and 14 ports) and extraction passed, and both planted faults
-were caught.
+design point, on the netlist that Magic extracts from the layout, within
+``bash .ci/run`` on a clean clone of commit 1bc6757 on 6 cores of a machine of
+8; the sign-off run took about 3.5 minutes and ended SIGNOFF OPEN, open only
+on rows of the pending list. DRC (the kit's KLayout deck and Magic's full
+rules), LVS (328 devices and 14 ports) and extraction passed, and both planted
+faults were caught: the half-width branch by the gain_error row and the
+removed ring by the ring check.
 
 The gain_error row passed at all 30 points, with a worst of 2.19% against the
 5% limit of the specification. The table below gives the worst error over the
@@ -209,7 +292,7 @@ The gain_error row passed at all 30 points, with a worst of 2.19% against the
      - 0.38
      - 0.40
      - 0.58
-     - 2.14
+     - 2.15
      - 0.41
      - 0.71
    * - ss
@@ -238,16 +321,20 @@ The gain_error row passed at all 30 points, with a worst of 2.19% against the
      - 0.43
      - 0.66
      - 2.13
-     - 0.43
+     - 0.44
      - 0.81
 
 The error is largest at 85 C and 100 nA, where junction leakage of the drawn
 diffusions, which the schematic leaves out, is a larger share of a unit's
 current (100 nA over 31 injection units is 3.2 nA). The input current stayed
-within 0.37% of iin while the port was held, at every point.
+within 0.37% of iin while the port was held, at every point. The composition
+residual added to each figure was at most 0.0017 points at the 30 binding
+points and at most 0.020 points over the 40 mismatch samples, where unequal
+units follow the fitted loading share less closely; no run fell back to the
+current source.
 
 The stretch row gain_error_mismatch, 40 mismatch samples at tt and 1 uA, was
-missed: its 40 values run from 2.30% to 10.44% (median 5.71%), and 24 of them
+missed: its 40 values run from 2.31% to 10.45% (median 5.73%), and 24 of them
 exceed 5%. The worst codes are those with one selected unit on one side
 (errors at gains 1/31 and 1/1 reach 7.96% and 8.35%), where a single unit's
 mismatch is not averaged. With units of 8 um by 1 um in weak inversion, the

@@ -5,7 +5,7 @@
 
 kurrentscale sizes a built-in IDDQ current sensor for a digital core and builds the sensor's xschem schematics, klayout.db layouts and ngspice benches, on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The sensor follows the partitioned scheme of "A current monitoring technique for IDDQ testing in digital integrated circuits".
 
-At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, and the gain bench that covers all 961 codes.
+At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, the gain bench, which composes all 961 codes from eight solved bias states an injection count, and the full sweep of all codes as that bench's second simulation.
 
 ## 1. Set-up and the two commands
 
@@ -31,11 +31,11 @@ The table below lists where things are.
 
 | Path | Contents |
 |---|---|
-| kurrentscale/ | the Python package: kit table, design points, netlist and bench rendering |
+| kurrentscale/ | the Python package: kit table, design points, netlist and bench rendering, ngspice runs of benches outside sign-off |
 | kurrentscale/layout/ | SKY130 technology table, primitives, the tcma generator and the guard-ring check |
 | xschem/ | schematics, the project's own symbols with one device map a kit, one xschemrc a kit |
-| benches/ | jinja2 templates of the sign-off benches |
+| benches/ | jinja2 templates of the sign-off benches and of gain_sweep, the gain bench's second simulation |
 | designs/ | design points of the reference instances |
 | signoff/ | configurations, locked specification copies, the pending list |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | datasheet, design review table, budget |
+| doc/ | datasheet, design review table, budget; doc/studies holds the study scripts |
