@@ -85,11 +85,14 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        and interpolated, every deck sets gmin to 1e-18 with a check of its
        sensitivity, and the tool reports every corner and vector at which the
        injecting half cannot supply the mirror (sections 2.5, 3.2 and 3.3).
-       The fix is in the plan, and the leakage tables are not built yet.
-     - Not covered yet. The review asks for a unit test that needs the
-       negative inv_1 current at 0.75 V, for the 0.3 uA reference core at
-       ss, 1.62 V and 0 C against ngspice within 50 mV, and for the sense
-       bench at that point, listed as unmet if it fails.
+       The signed tables are built (core datasheet, section 3); the model
+       and the report of a half that cannot supply the mirror are not.
+     - Partly covered. tests/test_leakage.py requires the SKY130 inv_1 table
+       with its input high at tt and 27 C to be negative at 0.75 V and
+       positive at 0 V, and the gmin sensitivity run is in the core
+       datasheet. The 0.3 uA reference core at ss, 1.62 V and 0 C against
+       ngspice within 50 mV and the sense bench at that point are not
+       covered yet.
    * - DR4
      - In test mode the two virtual grounds differ by a few hundred mV, and a
        cell whose input is driven from the other half draws thousands of
@@ -100,11 +103,15 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
      - The netlist step records each instance's half and the half that
        drives each input, rejects an instance with no half, and the leakage
        tables carry the input-low level as an axis (sections 2.5, 3.1 and
-       3.2). The fix is in the plan, and the netlist reader is not built yet.
-     - Not covered yet. The review asks for an inverter in the left half
-       driving a NAND2 with an m factor in the right half, against ngspice
-       within 50 mV at ss and ff, and for a reference core with crossing
-       nets through the fault_free_margin row.
+       3.2). The netlist reader and the tables with the other half's low
+       level as an axis are built (core datasheet, sections 2 and 3).
+     - Partly covered. tests/test_netlist.py reads an inverter in the left
+       half driving a NAND2 in the right half as a low on the other half's
+       ground, and tests/test_leakage.py compares the NAND2's table entries
+       for that input low on the other and on its own ground with a second
+       simulation of the two cells together. The reference cores have nets
+       crossing between the halves. The comparison within 50 mV at ss and ff
+       and the fault_free_margin row are not covered yet.
    * - DR5
      - The SG13G2 standard cells carry a p+ substrate tap under their VSS
        rail. On silicon both virtual grounds of a partitioned core are then
@@ -114,11 +121,12 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
      - The plan states that an SG13G2 core needs cells with separate
        substrate ties, that SG13G2 results hold in simulation only until such
        cells exist, and that on SKY130 the core's tap cells tie VNB to the
-       true ground (section 2.5). The fix is in the plan, and the tap check is
-       not built yet.
-     - Not covered yet. The review asks for a klayout.db check of the
-       reference core's cells that reports a VSS-tied tap, which passes on
-       SKY130 and stands as a listed miss on SG13G2.
+       true ground (section 2.5). The core datasheet, section 3, states that
+       the SG13G2 tables and every figure made from them hold in simulation
+       only. The tap check is not built yet.
+     - Partly covered by that statement. The klayout.db check of the
+       reference core's cells that reports a VSS-tied tap is not built
+       yet.
    * - DR6
      - On SG13G2 at ff and 85 C an sg13_lv_nmos with its gate at its source
        still leaks several nA per um of width, so a branch that is deselected
@@ -213,8 +221,12 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        2.5 and 3.4). A row that stays out of reach at 0 C is listed as unmet
        with its best figure, and its limit is not changed. The fix is in the
        plan, and the sizing tool is not built yet.
-     - Not covered yet. The review asks for the defect bench at fs and ss at
-       0 C on the 3 uA core, with the best figure recorded.
+     - Not covered yet. The report of channel supply against junction sink
+       per cell and state is not built, because the tables do not separate
+       the two (core datasheet, section 7); that datasheet records that the
+       0.3 uA SKY130 core still sends 15 to 80 nA a half into its virtual
+       ground at ss and 0 C. The defect bench at fs and ss at 0 C is not
+       built.
    * - DR13
      - With the steering switches of the plan, a transmission gate to the
        port and a switch to VDD, a deselected bias-side unit has its drain

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # cli.py : kurrentscale command line
 # ------------------------------------------------------------------------------
-"""kurrentscale netlist | bench | layout: the build steps of this stage."""
+"""kurrentscale netlist | bench | characterise: the steps of this stage."""
 
 import argparse
 import sys
 
-from . import design, kits
+from . import characterise, design, kits, leakage, netlist
 
 
 def main(argv=None):
@@ -20,16 +20,45 @@ def main(argv=None):
     step.add_argument("bench")
     step.add_argument("design_point")
     step.add_argument("output")
+    step = steps.add_parser("characterise", help="leakage tables of a core's cell states, and each half's current")
+    step.add_argument("core", help="Yosys JSON gate netlist")
+    step.add_argument("--partition", required=True)
+    step.add_argument("--vectors", required=True)
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", help="one locked corner; default every one")
+    step.add_argument("--temp", type=float, help="one temperature, C; default 0, 27 and 85")
+    step.add_argument("--node", type=float, help="virtual-ground voltage of the second column; default VDD / 2")
+    step.add_argument("--tables", help="table folder; default build/KIT/leakage")
+    step.add_argument("--workers", type=int, default=1, help="ngspice runs at a time, one thread each")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "netlist":
             design.netlist(arguments.cell, arguments.design_point, ".", arguments.output)
-        else:
+        elif arguments.step == "bench":
             design.bench(arguments.bench, arguments.design_point, ".", arguments.output)
-    except (design.DesignError, kits.KitError) as error:
+        else:
+            characterise_core(arguments)
+    except (design.DesignError, kits.KitError, netlist.NetlistError, leakage.LeakageError) as error:
         print(f"kurrentscale: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def characterise_core(arguments):
+    kit = kits.kit(arguments.kit)
+    read_core = characterise.read(arguments.core, arguments.partition, arguments.vectors, arguments.kit)
+    corners = characterise.corners_of(arguments.kit, arguments.corner)
+    temperatures = [arguments.temp] if arguments.temp is not None else list(characterise.TEMPERATURES)
+    temperatures = [int(value) if float(value).is_integer() else value for value in temperatures]
+    node = arguments.node if arguments.node is not None else kit.vdd / 2
+    folder = arguments.tables or f"build/{arguments.kit}/leakage"
+    print(f"{arguments.core}: {len(read_core.core.instances)} instances, {len(read_core.states)} vectors, "
+          f"{len(read_core.used)} cell states")
+    leakage.characterise(arguments.kit, read_core.used, corners, temperatures, folder, progress=print,
+                         workers=arguments.workers)
+    tables = leakage.Tables(folder, arguments.kit)
+    for line in characterise.report(read_core, tables, corners, temperatures, node):
+        print(line)
 
 
 if __name__ == "__main__":

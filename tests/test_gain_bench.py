@@ -93,7 +93,7 @@ def test_composed_codes_carry_their_branch_errors(tmp_path, bench):
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_loading_between_branches_is_composed(tmp_path, bench):
-    # each selected unit loses 0.1% for every other selected unit; by hand,
+    # each selected unit loses 0.1% for every other selected unit; a hand calculation:
     # code 31 loses (31 x 31 - 341) x 0.001 / 31 = 2.0% and code 24 loses
     # (24 x 24 - 320) x 0.001 / 24 = 1.0667%
     figures, codes = run_bench(tmp_path, bench, loading=1e-3)
@@ -104,7 +104,7 @@ def test_loading_between_branches_is_composed(tmp_path, bench):
 
 
 def test_all_selected_error_is_the_residual(tmp_path):
-    # 4% at code 31 alone does not compose; the direct solve sees it. By hand,
+    # 4% at code 31 alone does not compose; the direct solve sees it. A hand calculation:
     # branch 1 at +3% gives a composed gain at (1, 31) of 31.03 against a
     # direct 31.03 x 1.04 = 32.2712, so the residual is 100 x 1.2412 / 31 =
     # 4.004 points, and the printed figure is the 3% of code (1, 1) plus it.

@@ -1,0 +1,801 @@
+# ------------------------------------------------------------------------------
+# leakage.py : signed leakage tables of core cells
+# ------------------------------------------------------------------------------
+"""Signed ground-pin current of each cell state against its virtual ground.
+
+A state is a triple (cell, inputs, lows). inputs is a sorted tuple of
+(pin, 0 or 1) for every input pin; lows is a sorted tuple of (pin, level)
+for the inputs at 0, level being 'own' (the cell's own virtual ground),
+'other' (the other half's virtual ground) or 'true' (0 V).
+
+One ngspice deck holds every state of one cell at one corner and
+temperature: an instance a state, each with a zero-volt ammeter from its
+ground pin to the swept node VG, and on SKY130 one from VNB to 0 V. Inputs
+at 1 sit at the corner's supply, inputs low on 'own' on VG, on 'other' on
+the second swept node VO, on 'true' at 0 V. VG sweeps from 0 V to the
+supply less 0.1 V in a fixed count of points, 5 mV apart below 0.1 V;
+where a state has an 'other' input, VO sweeps the same range in
+OTHER_POINTS even steps.
+Each VG sweep runs up and then down, and the two must agree. ngspice writes
+one raw file of a plot a sweep, and spicelib's RawRead reads it.
+
+The ground current is positive when it leaves the cell's ground pin into
+VG. The body current (SKY130's VNB) is positive when it leaves the cell
+through VNB; it never reaches the sensor and is kept apart. SG13G2 cells
+have no body pin: the kit's netlists put the nMOS body on VSS ("Design
+review of the architecture", DR5), so their junction current is inside the
+ground current. The
+current of an input pin is not in the table: it returns through the
+driver.
+
+Flip-flops and latches are refused, because a state does not carry the
+stored value.
+"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import functools
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from pathlib import Path
+
+import numpy
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+
+from . import kits, spice
+
+# VG grid: 5 mV to 0.1 V, where the junction current saturates within a
+# few thermal voltages, then 32 steps (50 mV on SKY130 at 1.8 V)
+FINE_TOP = 0.1
+FINE_POINTS = 21
+COARSE_POINTS = 33
+OTHER_POINTS = 35
+# ngspice's default gmin of 1e-12 S exceeds the channel leakage of most states
+GMIN = 1e-18
+# default abstol (1 pA) accepts unconverged fA currents, up to 88% off on
+# sky130_fd_sc_hd__nand2_1; there 1e-19 agrees with 1e-21 within 0.02% and
+# stalls less. SG13G2's models stall below 1e-15 at gmin 1e-18 (nand2_1,
+# ss, 27 C), so its entries hold to about 1% or 1 fA (0.35 fA against 1e-16
+# on inv_1, tt, 27 C). A tighter reltol stalls or fails at ss and 0 C.
+ABSTOL = {"sky130": 1e-19, "sg13g2": 1e-15}
+# where Newton stalls, ngspice falls back to gmin and source stepping, which
+# end in a converged solution, and then to a transient operating point, which
+# left the same wrong point sweeping up and down (sg13g2_nand2_1, tt, 27 C,
+# abstol 1e-19); raised iteration limits make stalls rare, a transient
+# operating point fails the run, and the up and down sweeps must agree within
+# 0.5% or an absolute floor, which on SG13G2 follows its abstol
+ITERATIONS = 500
+AGREEMENT = {"sky130": (0.005, 5e-17), "sg13g2": (0.005, 2.5e-15)}
+FALLBACK = re.compile(r"^Note: Transient op started", re.M)
+TEMPERATURES = (0, 27, 85)
+LEVELS = ("own", "other", "true")
+HEADROOM = 0.1
+# monotone cubic on an asinh scale, logarithmic above 10 fA and linear
+# below: the best of five schemes at the midpoints of a grid of twice the
+# density (nand2_1 and inv_1 on SKY130, nand2_1 on SG13G2)
+SCALE = 1e-14
+# voltage tolerance of the grid and of a lookup
+SLACK = 1e-6
+COLUMNS = ("inputs", "lows", "own_v", "other_v", "ground_a", "body_a")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class LeakageError(RuntimeError):
+    """A state, deck, run or table that cannot be used."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Library:
+    spice: str           # below PDK_ROOT
+    liberty: str         # below PDK_ROOT, for pin directions and storage
+    ground: str
+    body: str | None
+    supplies: tuple
+
+
+LIBRARIES = {
+    "sky130": Library("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+                      "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                      "VGND", "VNB", ("VPWR", "VPB")),
+    "sg13g2": Library("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                      "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+                      "VSS", None, ("VDD",)),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple          # subcircuit order
+    inputs: frozenset    # input pins from the liberty file
+    sequential: bool
+    text: str            # subcircuit and the subcircuits it calls
+
+
+# ---- Kit data ----------------------------------------------------------------
+
+def library(kit_name):
+    kits.kit(kit_name)
+    return LIBRARIES[kit_name]
+
+
+def kit_file(relative):
+    path = Path(os.environ["PDK_ROOT"]) / relative
+    if not path.exists():
+        raise LeakageError(f"{path}: no such file")
+    return path
+
+
+def supply(kit_name, corner, limits=None):
+    """The corner's supply in the specification's limits file."""
+    kit = kits.kit(kit_name, check_installed=False)
+    limits = Path(limits or ROOT / "signoff" / f"bics_{kit_name}.limits.toml")
+    try:
+        specification = tomllib.loads(limits.read_text())
+    except FileNotFoundError:
+        raise LeakageError(f"{limits}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LeakageError(f"{limits}: {error}") from None
+    if specification.get("kit") != kit.signoff_kit:
+        raise LeakageError(f"{limits}: kit {specification.get('kit')!r} is not {kit.signoff_kit!r}")
+    found = [entry for entry in specification.get("corner", []) if entry.get("name") == corner]
+    if len(found) != 1 or not isinstance(found[0].get("vdd"), (int, float)):
+        raise LeakageError(f"{limits}: no single corner {corner!r} with a vdd")
+    return float(found[0]["vdd"])
+
+
+def grids(vdd):
+    """The swept VG and VO voltages of a supply."""
+    span = vdd - HEADROOM
+    own = numpy.concatenate([numpy.linspace(0.0, FINE_TOP, FINE_POINTS),
+                             numpy.linspace(FINE_TOP, span, COARSE_POINTS)[1:]])
+    return own, numpy.linspace(0.0, span, OTHER_POINTS)
+
+
+def nearest(values, grid, what):
+    """Grid index of each value; a value off the grid raises."""
+    values = numpy.atleast_1d(numpy.asarray(values, float))
+    index = numpy.abs(values[:, None] - grid[None, :]).argmin(axis=1)
+    if (numpy.abs(values - grid[index]) > SLACK).any():
+        raise LeakageError(f"{what}: a voltage is off the grid of {len(grid)} points to {grid[-1]:g} V")
+    return index
+
+
+@functools.lru_cache(maxsize=None)
+def subcircuits(path):
+    """{name: (pins, lines)} of a cell library, continuation lines joined."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    found, name, body = {}, None, []
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name, body = words[1], [line]
+        elif keyword == ".ends" and name:
+            body.append(line)
+            pins = tuple(word for word in body[0].split()[2:] if "=" not in word)
+            found[name] = (pins, body)
+            name = None
+        elif name:
+            body.append(line)
+    return found
+
+
+LIBERTY = re.compile(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)|\bpin\s*\(\s*"?(\w+)"?\s*\)'
+                     r'|\bdirection\s*:\s*"?(\w+)"?|\b(ff|latch|statetable|ff_bank|latch_bank)\s*\(')
+
+
+@functools.lru_cache(maxsize=None)
+def liberty(path):
+    """{cell: (input pins, sequential)} of a liberty file."""
+    cells, cell, pin = {}, None, None
+    for match in LIBERTY.finditer(Path(path).read_text()):
+        if match[1]:
+            cell, pin = match[1], None
+            cells[cell] = (set(), [False])
+        elif cell is None:
+            continue
+        elif match[2]:
+            pin = match[2]
+        elif match[3]:
+            if pin and match[3] == "input":
+                cells[cell][0].add(pin)
+            pin = None
+        else:
+            cells[cell][1][0] = True
+    return {name: (frozenset(pins), flag[0]) for name, (pins, flag) in cells.items()}
+
+
+def cell(kit_name, name):
+    """A kit cell: its pins, inputs, whether it stores, and its netlist."""
+    kit_library = library(kit_name)
+    spice_path = kit_file(kit_library.spice)
+    known = subcircuits(str(spice_path))
+    if name not in known:
+        raise LeakageError(f"kit {kit_name}: no cell {name!r} in {spice_path}")
+    liberty_path = kit_file(kit_library.liberty)
+    directions = liberty(str(liberty_path))
+    if name not in directions:
+        raise LeakageError(f"kit {kit_name}: cell {name!r} is not in {liberty_path}, so its inputs are unknown")
+    # subcircuits the cell calls
+    wanted, order = [name], []
+    while wanted:
+        current = wanted.pop()
+        if current in order:
+            continue
+        order.append(current)
+        for line in known[current][1]:
+            if line[:1].lower() == "x":
+                words = [word for word in line.split() if "=" not in word]
+                if words[-1] in known:
+                    wanted.append(words[-1])
+    text = "\n".join("\n".join(known[each][1]) for each in reversed(order)) + "\n"
+    inputs, sequential = directions[name]
+    return Cell(name, known[name][0], inputs, sequential, text)
+
+
+# ---- States ------------------------------------------------------------------
+
+def other(state):
+    """Whether a state has an input low on the other half's ground."""
+    return any(level == "other" for _, level in state[2])
+
+
+def check(kit_name, state, found=None):
+    """The state's cell after checking the state against it."""
+    if not (isinstance(state, tuple) and len(state) == 3):
+        raise LeakageError(f"state {state!r} is not a triple (cell, inputs, lows)")
+    name, inputs, lows = state
+    found = found or cell(kit_name, name)
+    if found.sequential:
+        raise LeakageError(f"kit {kit_name}: {name} stores a value that the state does not give; "
+                           "sequential cells have no tables yet")
+    try:
+        values = dict(inputs)
+        levels = dict(lows)
+    except (TypeError, ValueError):
+        raise LeakageError(f"state {state!r}: inputs and lows must be (pin, value) pairs") from None
+    if tuple(sorted(values.items())) != tuple(inputs) or tuple(sorted(levels.items())) != tuple(lows):
+        raise LeakageError(f"state {state!r}: inputs and lows must be sorted tuples without repeats")
+    if set(values) != set(found.inputs):
+        raise LeakageError(f"state {state!r}: inputs must be exactly {sorted(found.inputs)}")
+    if any(value not in (0, 1) or isinstance(value, bool) for value in values.values()):
+        raise LeakageError(f"state {state!r}: an input value is not 0 or 1")
+    if set(levels) != {pin for pin, value in values.items() if value == 0}:
+        raise LeakageError(f"state {state!r}: lows must name exactly the inputs at 0")
+    if any(level not in LEVELS for level in levels.values()):
+        raise LeakageError(f"state {state!r}: a low level is not one of {', '.join(LEVELS)}")
+    return found
+
+
+def all_states(kit_name, name, levels=("own",)):
+    """Every input state of a cell with each low at each of the levels."""
+    found = cell(kit_name, name)
+    pins = sorted(found.inputs)
+    states = []
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        low_pins = [pin for pin, value in zip(pins, values) if value == 0]
+        for chosen in itertools.product(levels, repeat=len(low_pins)):
+            states.append((name, tuple(zip(pins, values)), tuple(zip(low_pins, chosen))))
+    return states
+
+
+def key(inputs, lows):
+    """The inputs and lows columns of a state."""
+    return (" ".join(f"{pin}={value}" for pin, value in inputs) or "-",
+            " ".join(f"{pin}={level}" for pin, level in lows) or "-")
+
+
+# ---- Deck and run --------------------------------------------------------------
+
+def deck(kit_name, corner, temperature, states, gmin=GMIN):
+    """The ngspice deck of every state of one cell, and its saved vectors."""
+    names = {state[0] for state in states}
+    if len(names) != 1:
+        raise LeakageError(f"one deck holds one cell, not {sorted(names)}")
+    found = cell(kit_name, names.pop())
+    kit_library = library(kit_name)
+    vdd = supply(kit_name, corner)
+    span = vdd - HEADROOM
+    fine = FINE_TOP / (FINE_POINTS - 1)
+    coarse = (span - FINE_TOP) / (COARSE_POINTS - 1)
+    lines = [f"* leakage of {found.name}, {kit_name} {corner} {vdd} V {temperature} C",
+             *spice.header(kit_name, corner, temperature, {}),
+             f".option gmin={gmin:g} abstol={ABSTOL[kit_name]:g} itl1={ITERATIONS} itl2={ITERATIONS}",
+             found.text,
+             f"Vsupply vdd 0 {vdd}",
+             "Vown vg 0 0",
+             "Vother vo 0 0"]
+    saved = ["v(vg)", "v(vo)"]
+    node = {"own": "vg", "other": "vo", "true": "0"}
+    for index, (_, inputs, lows) in enumerate(states, start=1):
+        check(kit_name, (found.name, inputs, lows), found)
+        values, levels = dict(inputs), dict(lows)
+        nodes = []
+        for pin in found.pins:
+            if pin == kit_library.ground:
+                nodes.append(f"g{index}")
+            elif pin == kit_library.body:
+                nodes.append(f"b{index}")
+            elif pin in kit_library.supplies:
+                nodes.append("vdd")
+            elif pin in values:
+                nodes.append("vdd" if values[pin] else node[levels[pin]])
+            else:
+                nodes.append(f"n{index}_{pin}")
+        if f"g{index}" not in nodes:
+            raise LeakageError(f"kit {kit_name}: {found.name} has no {kit_library.ground} pin")
+        lines.append(f"X{index} {' '.join(nodes)} {found.name}")
+        lines.append(f"Vground{index} g{index} vg 0")
+        saved.append(f"i(vground{index})")
+        if f"b{index}" in nodes:
+            lines.append(f"Vbody{index} b{index} 0 0")
+            saved.append(f"i(vbody{index})")
+    # one VG sweep up and one down a VO value: ngspice's two-source .dc
+    # stalls on sg13g2_inv_1 at gmin 1e-18
+    lines += [".save " + " ".join(saved), ".control", "set appendwrite"]
+    for volts in grids(vdd)[1] if any(other(state) for state in states) else [0.0]:
+        # half a step past each end, or rounding drops the last point
+        lines += [f"alter Vother = {volts:.15g}",
+                  f"dc Vown 0 {FINE_TOP + fine / 2:.12g} {fine:.15g}", "write leakage.raw",
+                  f"dc Vown {FINE_TOP + coarse:.15g} {span + coarse / 2:.12g} {coarse:.15g}", "write leakage.raw",
+                  f"dc Vown {span:.15g} {FINE_TOP + coarse / 2:.12g} {-coarse:.15g}", "write leakage.raw",
+                  f"dc Vown {FINE_TOP:.15g} {-fine / 2:.12g} {-fine:.15g}", "write leakage.raw"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(kit_name, corner, temperature, states, folder, gmin=GMIN, timeout=600):
+    """Runs one cell's deck in folder and returns its CellTable."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    states = sorted(set(states))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(kit_name, corner, temperature, states, gmin)
+    (folder / "leakage.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
+    raw = folder / "leakage.raw"
+    raw.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "leakage.sp"], capture_output=True,
+                                text=True, cwd=folder, timeout=timeout)
+    except FileNotFoundError:
+        raise LeakageError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise LeakageError(f"{folder}: ngspice ran past {timeout} s") from None
+    output = result.stdout + result.stderr
+    (folder / "leakage.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
+        raise LeakageError(f"{folder}: ngspice failed\n{output[-2000:]}")
+    if FALLBACK.search(output):
+        raise LeakageError(f"{folder}: ngspice fell back to a transient operating point, which can leave a "
+                           "wrong point")
+    vdd = supply(kit_name, corner)
+    try:
+        plots = RawRead(str(raw), verbose=False).plots
+        if len(plots) != 4 * (OTHER_POINTS if any(other(state) for state in states) else 1):
+            raise LeakageError(f"{raw}: {len(plots)} sweeps, not two up and two down a VO value")
+        up = collect([plot for index, plot in enumerate(plots) if index % 4 < 2], states, text, vdd, raw)
+        down = collect([plot for index, plot in enumerate(plots) if index % 4 >= 2], states, text, vdd, raw)
+    except (SpiceReadException, KeyError, IndexError, ValueError) as error:
+        raise LeakageError(f"{raw}: unreadable raw file: {error}") from None
+    table = CellTable(kit_name, corner, vdd, float(temperature), states[0][0], gmin, {}, None)
+    for (_, inputs, lows), first, second in zip(states, up, down):
+        for name, one, two in (("ground", first[0], second[0]), ("body", first[1], second[1])):
+            if one is None:
+                continue
+            relative, floor = AGREEMENT[kit_name]
+            allowance = numpy.maximum(relative * numpy.abs(one), floor)
+            worst = numpy.unravel_index(numpy.argmax(numpy.abs(one - two) / allowance), one.shape)
+            if abs(one[worst] - two[worst]) > allowance[worst]:
+                raise LeakageError(f"{folder}: {name} current of {' / '.join(key(inputs, lows))} at grid point "
+                                   f"{tuple(int(index) for index in worst)} is {one[worst]:.4e} A sweeping up "
+                                   f"and {two[worst]:.4e} A sweeping down")
+        table.states[(inputs, lows)] = StateTable(table, inputs, lows, *first)
+    return table
+
+
+def collect(plots, states, text, vdd, raw):
+    """[(ground, body)] of each state on the grid, from one direction's plots."""
+    def wave(name):
+        return numpy.concatenate([plot.get_trace(name).get_wave() for plot in plots])
+
+    own, second = wave("v(vg)"), wave("v(vo)")
+    own_grid, other_grid = grids(vdd)
+    swept = any(other(state) for state in states)
+    shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
+    if len(own) != math.prod(shape):
+        raise LeakageError(f"{raw}: {len(own)} sweep points a direction, expected {math.prod(shape)}")
+    # each row to its grid point
+    rows = nearest(own, own_grid, raw)
+    columns = nearest(second, other_grid, raw) if swept else nearest(second, numpy.zeros(1), raw)
+    if len(set(zip(rows, columns))) != len(own):
+        raise LeakageError(f"{raw}: a grid point is missing or repeated")
+    found = []
+    for index, state in enumerate(states, start=1):
+        arrays = []
+        for name in (f"i(vground{index})", f"i(vbody{index})"):
+            if name.startswith("i(vbody") and f"Vbody{index} " not in text:
+                arrays.append(None)
+                continue
+            values = wave(name)
+            if other(state):
+                array = numpy.full(shape, numpy.nan)
+                array[rows, columns] = values
+            else:
+                array = numpy.full(len(own_grid), numpy.nan)
+                array[rows[columns == 0]] = values[columns == 0]
+            arrays.append(array)
+        found.append(tuple(arrays))
+    return found
+
+
+# ---- Tables --------------------------------------------------------------------
+
+def within(grid, volts, what):
+    """A voltage inside the swept range, else an error."""
+    volts = float(volts)
+    if math.isnan(volts) or not -SLACK <= volts <= grid[-1] + SLACK:
+        raise LeakageError(f"{what} {volts} V is outside the swept 0 to {grid[-1]:g} V")
+    return min(max(volts, 0.0), grid[-1])
+
+
+@dataclasses.dataclass
+class StateTable:
+    """One state's ground and body current over VG (and VO)."""
+    owner: "CellTable"
+    inputs: tuple
+    lows: tuple
+    ground: numpy.ndarray    # [own] or [own, other], A
+    leaving: numpy.ndarray | None
+    curves: dict = dataclasses.field(default_factory=dict, repr=False)
+
+    @property
+    def swept_other(self):
+        return self.ground.ndim == 2
+
+    def lookup(self, name, values, own_volts, other_volts):
+        own_grid, other_grid = grids(self.owner.vdd)
+        where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"
+        point = [within(own_grid, own_volts, f"{where} VG")]
+        if other_volts is not None:
+            point.append(within(other_grid, other_volts, f"{where} VO"))
+        if self.swept_other and other_volts is None:
+            raise LeakageError(f"{where} an input is low on the other half's ground, so VO is needed")
+        if name not in self.curves:
+            scaled = numpy.arcsinh(values / SCALE)
+            self.curves[name] = (RegularGridInterpolator((own_grid, other_grid), scaled, method="pchip")
+                                 if self.swept_other else PchipInterpolator(own_grid, scaled))
+        if self.swept_other:
+            return float(numpy.sinh(self.curves[name]([point])[0]) * SCALE)
+        return float(numpy.sinh(self.curves[name](point[0])) * SCALE)
+
+    def current(self, own_volts, other_volts=None):
+        """Signed current into VG, A, positive out of the ground pin."""
+        return self.lookup("ground", self.ground, own_volts, other_volts)
+
+    def body(self, own_volts, other_volts=None):
+        """Current leaving through the body pin, A."""
+        if self.leaving is None:
+            raise LeakageError(f"{self.owner.describe()}: the cell has no body pin; its junctions are "
+                               "in the ground current")
+        return self.lookup("body", self.leaving, own_volts, other_volts)
+
+
+@dataclasses.dataclass
+class CellTable:
+    """Every characterised state of one cell at one corner and temperature."""
+    kit: str
+    corner: str
+    vdd: float
+    temperature: float
+    cell: str
+    gmin: float
+    states: dict             # {(inputs, lows): StateTable}
+    path: Path | None
+
+    def describe(self):
+        where = f"{self.path}: " if self.path else ""
+        return f"{where}{self.kit} {self.corner} {self.temperature:g} C {self.cell}"
+
+    def state(self, inputs, lows):
+        found = self.states.get((tuple(inputs), tuple(lows)))
+        if found is None:
+            columns = key(inputs, lows)
+            raise LeakageError(f"{self.describe()}: no state inputs {columns[0]}, lows {columns[1]}")
+        return found
+
+
+def table_path(folder, kit_name, corner, temperature, cell_name):
+    return Path(folder) / kit_name / f"{corner}_{float(temperature):g}C" / f"{cell_name}.csv"
+
+
+def write(table, path):
+    """Writes a CellTable as CSV with a commented header."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = any(state.leaving is not None for state in table.states.values())
+    lines = ["# kurrentscale leakage table",
+             f"# kit = {table.kit}", f"# corner = {table.corner}", f"# supply_v = {table.vdd:g}",
+             f"# temperature_c = {table.temperature:g}", f"# cell = {table.cell}", f"# gmin_s = {table.gmin:g}",
+             f"# abstol_a = {ABSTOL[table.kit]:g}",
+             f"# own_points = {FINE_POINTS + COARSE_POINTS - 1}", f"# other_points = {OTHER_POINTS}",
+             ",".join(COLUMNS if body else COLUMNS[:-1])]
+    own_grid, other_grid = grids(table.vdd)
+    for (inputs, lows), state in sorted(table.states.items()):
+        inputs_column, lows_column = key(inputs, lows)
+        for point in numpy.ndindex(state.ground.shape):
+            second = f"{other_grid[point[1]]:.6f}" if len(point) == 2 else "-"
+            row = [inputs_column, lows_column, f"{own_grid[point[0]]:.6f}", second, f"{state.ground[point]:.7e}"]
+            if body:
+                row.append(f"{state.leaving[point]:.7e}")
+            lines.append(",".join(row))
+    path.write_text("\n".join(lines) + "\n")
+    table.path = path
+    return path
+
+
+def parse_pairs(text, kind, where):
+    if text == "-":
+        return ()
+    pairs = []
+    for word in text.split():
+        pin, _, value = word.partition("=")
+        if not pin or not value:
+            raise LeakageError(f"{where}: unreadable {kind} {text!r}")
+        if kind == "inputs":
+            if value not in ("0", "1"):
+                raise LeakageError(f"{where}: input value {value!r} is not 0 or 1")
+            value = int(value)
+        elif value not in LEVELS:
+            raise LeakageError(f"{where}: low level {value!r} is not one of {', '.join(LEVELS)}")
+        pairs.append((pin, value))
+    return tuple(pairs)
+
+
+def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
+    """The CellTable in path; given names must match its header."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LeakageError(f"{path}: no such leakage table") from None
+    header, rows = {}, []
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("# ") and " = " in line:
+            name, _, value = line[2:].partition(" = ")
+            header[name.strip()] = value.strip()
+        elif line.startswith("#"):
+            continue
+        else:
+            rows.append((number, line))
+    needed = ("kit", "corner", "supply_v", "temperature_c", "cell", "gmin_s", "own_points", "other_points")
+    if any(name not in header for name in needed):
+        raise LeakageError(f"{path}: header lacks {', '.join(name for name in needed if name not in header)}")
+    try:
+        vdd, temperature_c = float(header["supply_v"]), float(header["temperature_c"])
+        gmin, points = float(header["gmin_s"]), (int(header["own_points"]), int(header["other_points"]))
+    except ValueError:
+        raise LeakageError(f"{path}: unreadable number in the header") from None
+    own_grid, other_grid = grids(vdd)
+    if points != (len(own_grid), len(other_grid)):
+        raise LeakageError(f"{path}: {points[0]} by {points[1]} points, this tool sweeps {len(own_grid)} by "
+                           f"{len(other_grid)}")
+    for name, given, found in (("kit", kit_name, header["kit"]), ("corner", corner, header["corner"]),
+                               ("cell", cell_name, header["cell"])):
+        if given is not None and given != found:
+            raise LeakageError(f"{path}: {name} is {found!r}, not {given!r}")
+    if temperature is not None and float(temperature) != temperature_c:
+        raise LeakageError(f"{path}: temperature is {temperature_c:g} C, not {temperature} C")
+    if not rows or tuple(rows[0][1].split(",")) not in (COLUMNS, COLUMNS[:-1]):
+        raise LeakageError(f"{path}: the column line is not {','.join(COLUMNS)}")
+    body = len(rows[0][1].split(",")) == len(COLUMNS)
+    table = CellTable(header["kit"], header["corner"], vdd, temperature_c, header["cell"], gmin, {}, path)
+    collected = {}
+    for number, line in rows[1:]:
+        where = f"{path}:{number}"
+        words = line.split(",")
+        if len(words) != (6 if body else 5):
+            raise LeakageError(f"{where}: unreadable line {line!r}")
+        inputs, lows = parse_pairs(words[0], "inputs", where), parse_pairs(words[1], "lows", where)
+        try:
+            own = float(words[2])
+            second = None if words[3] == "-" else float(words[3])
+            values = [float(word) for word in words[4:]]
+        except ValueError:
+            raise LeakageError(f"{where}: unreadable line {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise LeakageError(f"{where}: a current is not finite")
+        swept = any(level == "other" for _, level in lows)
+        if swept != (second is not None):
+            raise LeakageError(f"{where}: other_v must be given exactly for states with an 'other' input")
+        point = (int(nearest(own, own_grid, where)[0]),)
+        if swept:
+            point += (int(nearest(second, other_grid, where)[0]),)
+        state = collected.setdefault((inputs, lows), {})
+        if point in state:
+            raise LeakageError(f"{where}: repeated grid point")
+        state[point] = values
+    for (inputs, lows), entries in collected.items():
+        swept = any(level == "other" for _, level in lows)
+        shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
+        if len(entries) != math.prod(shape):
+            raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} has {len(entries)} of "
+                               f"{math.prod(shape)} grid points")
+        ground = numpy.empty(shape)
+        leaving = numpy.empty(shape) if body else None
+        for point, values in entries.items():
+            ground[point] = values[0]
+            if body:
+                leaving[point] = values[1]
+        table.states[(inputs, lows)] = StateTable(table, inputs, lows, ground, leaving)
+    if not table.states:
+        raise LeakageError(f"{path}: no rows")
+    return table
+
+
+def load(folder, kit_name, corner, temperature, cell_name):
+    """The CellTable of a cell in a table folder."""
+    return read(table_path(folder, kit_name, corner, temperature, cell_name), kit_name, corner, temperature,
+                cell_name)
+
+
+class Tables:
+    """Lookups of states in a table folder, each file read once."""
+
+    def __init__(self, folder, kit_name):
+        kits.kit(kit_name, check_installed=False)
+        self.folder, self.kit = Path(folder), kit_name
+        self.cells = {}
+
+    def state(self, corner, temperature, state):
+        name, inputs, lows = state
+        index = (corner, float(temperature), name)
+        if index not in self.cells:
+            self.cells[index] = load(self.folder, self.kit, corner, temperature, name)
+        return self.cells[index].state(inputs, lows)
+
+
+# ---- Characterisation ------------------------------------------------------------
+
+def characterise(kit_name, states, corners, temperatures, folder, progress=print, workers=1, work=None,
+                 gmin=GMIN):
+    """Runs one deck a cell, corner and temperature and writes the tables.
+
+    work keeps the run folders (deck, log, raw); without it they are removed.
+    Returns the table paths.
+    """
+    kits.kit(kit_name)
+    if int(workers) < 1:
+        raise LeakageError(f"workers must be at least 1, not {workers}")
+    by_cell = {}
+    for state in states:
+        check(kit_name, state)
+        by_cell.setdefault(state[0], set()).add(state)
+    for corner in corners:
+        supply(kit_name, corner)
+    jobs = [(name, corner, temperature) for corner in corners for temperature in temperatures
+            for name in sorted(by_cell)]
+    if not jobs:
+        raise LeakageError("no states to characterise")
+    with tempfile.TemporaryDirectory() as scratch:
+        base = Path(work) if work else Path(scratch)
+
+        def job(name, corner, temperature):
+            run_folder = base / f"{kit_name}_{corner}_{float(temperature):g}C_{name}"
+            table = run(kit_name, corner, temperature, by_cell[name], run_folder, gmin)
+            return write(table, table_path(folder, kit_name, corner, temperature, name))
+
+        paths = []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
+            futures = {pool.submit(job, *each): each for each in jobs}
+            try:
+                for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+                    paths.append(future.result())
+                    name, corner, temperature = futures[future]
+                    progress(f"ngspice run {count} of {len(jobs)}: {kit_name} {corner} {temperature} C {name}")
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
+    return sorted(paths)
+
+
+def compare(first, second, relative=0.01, absolute=1e-16):
+    """Entries of two CellTables that differ by more than relative or absolute.
+
+    Returns (excess, state columns, place, first value, second value), worst
+    first; excess is the difference over its allowance.
+    """
+    if set(first.states) != set(second.states):
+        raise LeakageError(f"{first.describe()} and {second.describe()} hold different states")
+    found = []
+    for index, state in first.states.items():
+        pairs = [("ground", state.ground, second.states[index].ground)]
+        if state.leaving is not None:
+            pairs.append(("body", state.leaving, second.states[index].leaving))
+        for name, one, two in pairs:
+            allowance = numpy.maximum(relative * numpy.abs(one), absolute)
+            excess = numpy.abs(one - two) / allowance
+            place = numpy.unravel_index(numpy.argmax(excess), excess.shape)
+            found.append((float(excess[place]), f"{name} {' / '.join(key(*index))}", place, float(one[place]),
+                          float(two[place])))
+    return sorted(found, reverse=True)
+
+
+def gmin_check(kit_name, states, corners, temperatures, folder, progress=print, workers=1, smaller=GMIN / 10):
+    """Tables at GMIN and at a ten times smaller gmin, compared entry by entry.
+
+    Returns {(corner, temperature, cell): worst comparison row}; an excess
+    above 1 is a change of more than 1% of the entry and 0.1 fA.
+    """
+    folder = Path(folder)
+    characterise(kit_name, states, corners, temperatures, folder / "nominal", progress, workers)
+    characterise(kit_name, states, corners, temperatures, folder / "smaller", progress, workers, gmin=smaller)
+    worst = {}
+    for corner in corners:
+        for temperature in temperatures:
+            for name in sorted({state[0] for state in states}):
+                rows = compare(load(folder / "nominal", kit_name, corner, temperature, name),
+                               load(folder / "smaller", kit_name, corner, temperature, name))
+                worst[(corner, temperature, name)] = rows[0]
+    return worst
+
+
+# ---- Command line ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kurrentscale.leakage")
+    parser.add_argument("action", choices=("characterise", "gmin-check"))
+    parser.add_argument("kit")
+    parser.add_argument("folder")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--levels", nargs="+", default=list(LEVELS), choices=LEVELS)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--temperatures", nargs="+", type=float, default=list(TEMPERATURES))
+    parser.add_argument("--workers", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    try:
+        states = [state for name in arguments.cells for state in all_states(arguments.kit, name, arguments.levels)]
+        temperatures = [int(value) if value == int(value) else value for value in arguments.temperatures]
+        start = time.monotonic()
+        if arguments.action == "characterise":
+            paths = characterise(arguments.kit, states, arguments.corners, temperatures, arguments.folder,
+                                 workers=arguments.workers)
+            print(f"{len(states)} states, {len(paths)} tables, {sum(path.stat().st_size for path in paths)} bytes, "
+                  f"{time.monotonic() - start:.1f} s")
+            return 0
+        worst = gmin_check(arguments.kit, states, arguments.corners, temperatures, arguments.folder,
+                           workers=arguments.workers)
+        for (corner, temperature, name), (excess, state, place, one, two) in sorted(worst.items()):
+            print(f"{corner} {temperature} C {name}: worst {excess:.3f} of the allowance, {state} at grid "
+                  f"{tuple(int(index) for index in place)}, {one:.4e} A against {two:.4e} A")
+        failed = [row for row in worst.values() if row[0] > 1]
+        print(f"gmin check {'FAIL' if failed else 'PASS'}: {len(states)} states, {len(worst)} tables, "
+              f"largest {max(row[0] for row in worst.values()):.3f} of the allowance, "
+              f"{time.monotonic() - start:.1f} s")
+        return 1 if failed else 0
+    except (LeakageError, kits.KitError) as error:
+        print(f"leakage: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

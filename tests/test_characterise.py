@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py : core background from tables against the whole core
+# ------------------------------------------------------------------------------
+"""The characterise step: half currents summed from the leakage tables.
+
+The second simulation is the whole SKY130 0.3 uA reference core in one
+ngspice deck, every instance with its m, both virtual grounds on sources.
+"""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kurrentscale import characterise, cli, leakage
+
+ROOT = Path(__file__).resolve().parents[1]
+CORES = ROOT / "tests" / "cases" / "cores"
+
+needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("yosys-filterlib") is None
+                               or not os.environ.get("PDK_ROOT"),
+                               reason="needs ngspice, yosys-filterlib and PDK_ROOT")
+
+
+def core_files(kit, core):
+    base = CORES / kit / core
+    return [str(base) + ".json", "--partition", str(base) + ".partition", "--vectors", str(base) + ".vectors"]
+
+
+@pytest.fixture(scope="module")
+def small_core(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    base = CORES / "sky130" / "ref0p3u"
+    read_core = characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", "sky130")
+    leakage.characterise("sky130", read_core.used, ["tt"], [27], folder, progress=lambda line: None, workers=2)
+    return read_core, leakage.Tables(folder, "sky130"), tmp_path_factory.mktemp("decks")
+
+
+@needs_kit
+@pytest.mark.parametrize("volts, tolerance", [(0.0, 0.005), (0.6, 0.10)])
+def test_table_sum_matches_the_whole_core(small_core, volts, tolerance):
+    # 0.6 V is on the table grid; there the whole core's logic levels sit a
+    # little off the ideal levels of the tables, about 4% in this run
+    read_core, tables, folder = small_core
+    state = read_core.states[0]
+    summed = characterise.half_currents(read_core, state, tables, "tt", 27, volts)
+    simulated = characterise.simulate_core(read_core, state, "tt", 27, volts, folder / f"core_{volts}")
+    for half in ("L", "R"):
+        assert summed[half] == pytest.approx(simulated[half], rel=tolerance)
+    if volts > 0.5:
+        # above about 0.45 V the junctions sink more than the channels supply
+        assert summed["L"] < 0 and summed["R"] < 0
+
+
+@needs_kit
+def test_dropped_multiplier_is_caught(small_core, monkeypatch):
+    read_core, _, folder = small_core
+    original = characterise.core_deck
+
+    def without_sentinel(*arguments):
+        return "\n".join(line for line in original(*arguments).splitlines()
+                         if not line.startswith("Xsentinel")) + "\n"
+
+    monkeypatch.setattr(characterise, "core_deck", without_sentinel)
+    with pytest.raises(leakage.LeakageError, match="dropped m"):
+        characterise.simulate_core(read_core, read_core.states[0], "tt", 27, 0.0, folder / "no_sentinel")
+
+
+def test_unknown_kit_stops_the_command(capsys):
+    assert cli.main(["characterise", *core_files("sky130", "ref3u"), "--kit", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_missing_partition_stops_the_command(capsys, tmp_path):
+    arguments = core_files("sky130", "ref3u")
+    arguments[2] = str(tmp_path / "absent.partition")
+    assert cli.main(["characterise", *arguments, "--kit", "sky130"]) == 2
+    assert "absent.partition" in capsys.readouterr().err
+
+
+@needs_kit
+def test_unknown_corner_stops_the_command(capsys):
+    assert cli.main(["characterise", *core_files("sky130", "ref3u"), "--kit", "sky130", "--corner", "slow"]) == 2
+    assert "slow" in capsys.readouterr().err

@@ -5,11 +5,11 @@
 
 kurrentscale sizes a built-in IDDQ current sensor for a digital core and builds the sensor's xschem schematics, klayout.db layouts and ngspice benches, on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The sensor follows the partitioned scheme of "A current monitoring technique for IDDQ testing in digital integrated circuits".
 
-At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, the gain bench, which composes all 961 codes from eight solved bias states an injection count, and the full sweep of all codes as that bench's second simulation.
+At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, the gain bench, which composes all 961 codes from eight solved bias states an injection count, and the full sweep of all codes as that bench's second simulation. The first step of the sizing tool is there too: `kurrentscale characterise` reads a core's Yosys gate netlist with its partition and test vectors, characterises the cell states it uses as signed leakage tables in ngspice, and prints each half's current into its virtual ground for every vector (doc/core.rst); three reference cores a kit are in tests/cases/cores.
 
 ## 1. Set-up and the two commands
 
-The project needs a machine that has ngspice, xschem, KLayout, Magic, Netgen, the SKY130 and SG13G2 process kits under `PDK_ROOT`, Python 3.11 or newer, and the sign-off command `signoff`. Both commands below install the Python package with its test extras first.
+The project needs a machine that has ngspice, xschem, KLayout, Magic, Netgen, Yosys with its yosys-filterlib, the SKY130 and SG13G2 process kits under `PDK_ROOT`, Python 3.11 or newer, and the sign-off command `signoff`. The netlist step reads cell pins and Boolean functions from the kits' Liberty files through yosys-filterlib, the Liberty filter that ships with Yosys, which reduces the 12.8 MB SKY130 typical file to its cells, pins and functions in about 0.1 s and adds no Python dependency. Both commands below install the Python package with its test extras first.
 
 The main job builds the bundled SKY130 mirror from source and signs it off:
 
@@ -31,11 +31,11 @@ The table below lists where things are.
 
 | Path | Contents |
 |---|---|
-| kurrentscale/ | the Python package: kit table, design points, netlist and bench rendering, ngspice runs of benches outside sign-off |
+| kurrentscale/ | the Python package: kit table, design points, netlist and bench rendering, ngspice runs of benches outside sign-off, the core netlist reader (netlist), leakage tables (leakage) and the characterise step |
 | kurrentscale/layout/ | SKY130 technology table, primitives, the tcma generator and the guard-ring check |
 | xschem/ | schematics, the project's own symbols with one device map a kit, one xschemrc a kit |
 | benches/ | jinja2 templates of the sign-off benches and of gain_sweep, the gain bench's second simulation |
 | designs/ | design points of the reference instances |
 | signoff/ | configurations, locked specification copies, the pending list |
-| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
+| tests/ | pytest; tests/cases holds inputs written here (tests/cases/cores the reference cores), tests/faults the planted faults |
 | doc/ | datasheet, design review table, budget; doc/studies holds the study scripts |
