@@ -104,10 +104,10 @@ at a time) the 30 binding runs took 62 to 127 s each.
 4. Time of make check
 =====================
 
-The table below gives the wall times of whole runs. The rows of commit
-1bc6757 ran on clean clones with a copy of the shared folder beside them, at
-the same time: continuous integration on cores 2 to 7 and the README's test
-command on cores 0 and 1.
+The table below gives the wall times of whole runs. The rows of commits
+1bc6757 and ea663ce ran on clean clones with a copy of the shared folder
+beside them, two at a time: continuous integration on cores 2 to 7 and the
+README's test command on cores 0 and 1.
 
 .. list-table:: Wall times of whole runs
    :header-rows: 1
@@ -116,6 +116,18 @@ command on cores 0 and 1.
    * - Command
      - Cores
      - Wall time
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit ea663ce, with the characterise step)
+     - 6
+     - 781 s (13 minutes), exit 0; pytest 141 s (156 tests), SKY130 spec
+       325 s and faults 93 s, SG13G2 spec 206 s; leakage runs of a study
+       shared cores 4 to 7 for part of it
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit ea663ce)
+     - 2
+     - 1442 s (24 minutes), exit 0; pytest 138 s, SKY130 spec 312 s and
+       faults 266 s, SG13G2 spec 712 s, with the run above and leakage runs
+       on the other cores
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit 1bc6757)
      - 6
@@ -137,7 +149,7 @@ command on cores 0 and 1.
        SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
        in all were estimated
 
-``make check`` on 2 cores now ends in 20 minutes, within the 60 minutes of
+``make check`` on 2 cores now ends in 20 to 24 minutes, within the 60 minutes of
 "kurrentscale architecture", section 8, so the pending row
 misses:ci_two_cores is removed.
 

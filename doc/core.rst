@@ -82,9 +82,15 @@ own zero-volt ammeter from its ground pin (VGND on SKY130, VSS on SG13G2) to
 a swept node VG, and on SKY130 one from its body pin VNB to true ground.
 Inputs at 1 sit on the supply; inputs low on the cell's own ground sit on
 VG, on true ground at 0 V, and on the other half's ground on a second swept
-node VO. VG, and VO where a state needs it, sweep from 0 V to the supply
-less 0.1 V in 35 points. Every deck runs with gmin 1e-18 and one ngspice
-thread, and spicelib reads its raw file. The ground current is positive when
+node VO. VG sweeps from 0 V to the supply less 0.1 V, in 5 mV steps up to
+0.1 V and in 32 steps above, once up and once down, and the two sweeps must
+agree within 0.5% or an absolute floor (0.1 fA on SKY130, 2.5 fA on
+SG13G2); VO, where a state needs it, takes 35 points over the same range.
+Every deck runs with gmin 1e-18, an abstol of 1e-19 A on SKY130 (ngspice's
+default of 1 pA accepted unconverged fA currents) and 1e-15 A on SG13G2
+(whose models stall below it), and one ngspice thread; a deck in which
+ngspice falls back to a transient operating point is refused, and spicelib
+reads the raw file. The ground current is positive when
 it leaves the cell's ground pin into VG; the current that leaves through VNB
 never reaches the sensor and is kept in its own column.
 
@@ -100,10 +106,51 @@ message. The reference cores of section 5 are therefore cut at their
 registers (the stored value is a primary input, the next value an output),
 and the miss is listed as misses:sequential_leakage.
 
+3.1 Sensitivity to gmin
+-----------------------
+
+The tables of the reference cores' cell states were made at gmin 1e-18 and
+again at 1e-19 at tt and 27 C, and every entry compared, with the run
+``python3 doc/studies/gmin_check.py KIT tt 27 FOLDER CORE ...``. The
+table below gives the largest change of each kit as a share of its allowance,
+the larger of 1% of the entry and 0.1 fA; a share above 1 would fail.
+
+.. list-table:: Table entries at gmin 1e-19 against 1e-18, tt and 27 C
+   :header-rows: 1
+   :widths: 15 30 15 15 25
+
+   * - Kit
+     - Cores
+     - States
+     - Tables
+     - Largest change
+   * - SKY130
+     - ref0p3u and ref30u
+     - 203
+     - 23
+     - 0.26 of the allowance
+   * - SG13G2
+     - ref0p3u, ref3u and ref30u
+     - 224
+     - 24
+     - 0.00007 of the allowance
+
+Both pass. The SKY130 run left out ref3u, whose o22ai_1 deck stops the
+step (section 5). On SG13G2 the abstol of 1e-15 A is above the change that a
+gmin step of 1e-18 S makes over 1 V, so the SG13G2 result shows only that the
+solutions did not move at that abstol. The SG13G2 run used the module before
+its SKY130 agreement floor was set to 0.1 fA, a change that does not touch
+SG13G2.
+
 4. Cost and size of the tables
 ==============================
 
-The run ``kurrentscale characterise tests/cases/cores/KIT/ref3u.json
+The figures of this section and of section 5 were made with the leakage
+module as it stood before its up and down sweeps, its finer grid near 0 V
+and its refusal of transient operating points; the committed module gives
+the same currents at tt and 27 C on the five cores that it completes
+(section 5), and it runs every VG sweep twice, so a deck now costs more than
+below. The run ``kurrentscale characterise tests/cases/cores/KIT/ref3u.json
 --partition ... --vectors ... --kit KIT --tables DIR --workers 4`` covered
 every locked corner at 0, 27 and 85 C, 225 ngspice decks a kit (15 cells at
 15 corner and temperature points). The table below gives its cost on this
@@ -203,6 +250,12 @@ tests/cases/cores/KIT/CORE.partition --vectors tests/cases/cores/KIT/CORE.vector
      - 4,800
      - 30.1 uA
      - 28.1 to 33.3 uA
+
+The committed module reproduced every figure of this table to the last
+printed digit on five of the six cores. On the SKY130 3 uA core it stops at
+sky130_fd_sc_hd__o22ai_1, whose deck at tt and 27 C falls back to a
+transient operating point, so the ref3u row comes from the earlier run;
+the miss is listed as misses:sky130_o22ai_transient_op.
 
 With both virtual grounds at half the supply the same runs show the two
 kits apart. Every SKY130 half sends a negative current into its virtual

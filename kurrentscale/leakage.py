@@ -71,9 +71,12 @@ ABSTOL = {"sky130": 1e-19, "sg13g2": 1e-15}
 # left the same wrong point sweeping up and down (sg13g2_nand2_1, tt, 27 C,
 # abstol 1e-19); raised iteration limits make stalls rare, a transient
 # operating point fails the run, and the up and down sweeps must agree within
-# 0.5% or an absolute floor, which on SG13G2 follows its abstol
+# 0.5% or an absolute floor, which on SG13G2 follows its abstol; on SKY130
+# it is the 0.1 fA resolution of the gmin check, since the ground current of
+# sky130_fd_sc_hd__conb_1 is 0 or 5.55e-17 A, the rounding of a sum, from
+# one direction to the other (tt, 27 C)
 ITERATIONS = 500
-AGREEMENT = {"sky130": (0.005, 5e-17), "sg13g2": (0.005, 2.5e-15)}
+AGREEMENT = {"sky130": (0.005, 1e-16), "sg13g2": (0.005, 2.5e-15)}
 FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 TEMPERATURES = (0, 27, 85)
 LEVELS = ("own", "other", "true")
