@@ -50,7 +50,7 @@ from pathlib import Path
 import numpy
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
-from . import kits, spice
+from . import kits, netlist, spice
 
 # VG grid: 5 mV to 0.1 V, where the junction current saturates within a
 # few thermal voltages, then 32 steps (50 mV on SKY130 at 1.8 V)
@@ -98,7 +98,6 @@ class LeakageError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Library:
     spice: str           # below PDK_ROOT
-    liberty: str         # below PDK_ROOT, for pin directions and storage
     ground: str
     body: str | None
     supplies: tuple
@@ -106,10 +105,8 @@ class Library:
 
 LIBRARIES = {
     "sky130": Library("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-                      "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
                       "VGND", "VNB", ("VPWR", "VPB")),
     "sg13g2": Library("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-                      "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
                       "VSS", None, ("VDD",)),
 }
 
@@ -199,31 +196,6 @@ def subcircuits(path):
     return found
 
 
-LIBERTY = re.compile(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)|\bpin\s*\(\s*"?(\w+)"?\s*\)'
-                     r'|\bdirection\s*:\s*"?(\w+)"?|\b(ff|latch|statetable|ff_bank|latch_bank)\s*\(')
-
-
-@functools.lru_cache(maxsize=None)
-def liberty(path):
-    """{cell: (input pins, sequential)} of a liberty file."""
-    cells, cell, pin = {}, None, None
-    for match in LIBERTY.finditer(Path(path).read_text()):
-        if match[1]:
-            cell, pin = match[1], None
-            cells[cell] = (set(), [False])
-        elif cell is None:
-            continue
-        elif match[2]:
-            pin = match[2]
-        elif match[3]:
-            if pin and match[3] == "input":
-                cells[cell][0].add(pin)
-            pin = None
-        else:
-            cells[cell][1][0] = True
-    return {name: (frozenset(pins), flag[0]) for name, (pins, flag) in cells.items()}
-
-
 def cell(kit_name, name):
     """A kit cell: its pins, inputs, whether it stores, and its netlist."""
     kit_library = library(kit_name)
@@ -231,10 +203,11 @@ def cell(kit_name, name):
     known = subcircuits(str(spice_path))
     if name not in known:
         raise LeakageError(f"kit {kit_name}: no cell {name!r} in {spice_path}")
-    liberty_path = kit_file(kit_library.liberty)
-    directions = liberty(str(liberty_path))
-    if name not in directions:
-        raise LeakageError(f"kit {kit_name}: cell {name!r} is not in {liberty_path}, so its inputs are unknown")
+    # pins and storage from the netlist step's Liberty reader
+    try:
+        described = netlist.liberty_cell(netlist.liberty_path(kits.kit(kit_name)), name)
+    except netlist.NetlistError as error:
+        raise LeakageError(f"kit {kit_name}: {error}, so its inputs are unknown") from None
     # subcircuits the cell calls
     wanted, order = [name], []
     while wanted:
@@ -248,8 +221,7 @@ def cell(kit_name, name):
                 if words[-1] in known:
                     wanted.append(words[-1])
     text = "\n".join("\n".join(known[each][1]) for each in reversed(order)) + "\n"
-    inputs, sequential = directions[name]
-    return Cell(name, known[name][0], inputs, sequential, text)
+    return Cell(name, known[name][0], frozenset(described.inputs), described.storage is not None, text)
 
 
 # ---- States ------------------------------------------------------------------

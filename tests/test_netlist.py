@@ -429,26 +429,19 @@ def test_unflattened_netlist_stops(tmp_path):
 
 
 @needs_liberty
-def test_active_clear_against_the_stored_value_stops(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
     # reset_n low while u_flop stores 1
-    text = (CASES / "sg13g2_small.vectors").read_text().replace("0000110 reset", "0000111 reset")
-    path = written(tmp_path, "core.vectors", text)
-    core = core_of("sg13g2_small")
-    halves = netlist.load_partition(CASES / "sg13g2_small.partition", core)
-    vectors = netlist.load_vectors(path, core)
-    with pytest.raises(NetlistError, match=names(path, "line 4: ff u_flop stores 1, but its inputs force IQ=0")):
-        netlist.evaluate(core, halves, vectors)
-
-
-@needs_liberty
-def test_transparent_latch_against_the_stored_value_stops(tmp_path):
+    ("0000110 reset", "0000111 reset", "line 4: ff u_flop stores 1, but its inputs force IQ=0"),
     # hold_n low with D 1 while u_latch stores 0
-    text = (CASES / "sg13g2_small.vectors").read_text().replace("1011011 transparent", "1011001 transparent")
+    ("1011011 transparent", "1011001 transparent", "line 5: latch u_latch stores 0, but its inputs force IQ=1"),
+])
+def test_forced_storage_against_the_stored_value_stops(tmp_path, old, new, message):
+    text = (CASES / "sg13g2_small.vectors").read_text().replace(old, new)
     path = written(tmp_path, "core.vectors", text)
     core = core_of("sg13g2_small")
     halves = netlist.load_partition(CASES / "sg13g2_small.partition", core)
     vectors = netlist.load_vectors(path, core)
-    with pytest.raises(NetlistError, match=names(path, "line 5: latch u_latch stores 0, but its inputs force IQ=1")):
+    with pytest.raises(NetlistError, match=names(path, message)):
         netlist.evaluate(core, halves, vectors)
 
 
