@@ -293,16 +293,17 @@ unbuilt benches.
 =================
 
 The characterise step (core datasheet, section 4) ran every locked corner at
-0, 27 and 85 C for the 3 uA reference core of each kit, 225 ngspice decks a
-kit, four at a time: 916 core-seconds and 48 MB of tables on SKY130, 167
-core-seconds and 33 MB on SG13G2. The tables are neither committed, at tens
-of megabytes a core, nor rebuilt whole in continuous integration, which for
-the six reference cores at every corner would take about an hour of one core
-on SKY130 alone. The tests build the few tables they use, about 30 seconds of
-pytest (tests/test_leakage.py 15 s and tests/test_characterise.py 25 s in
-single runs on this machine), and ``kurrentscale characterise`` builds the
-others when it is run. The model acceptance of the next step will need the
-tables of the reference cores at five corner and temperature points in
-continuous integration; at about 30 cells a kit, 4.1 core-seconds a SKY130
-deck and 0.7 an SG13G2 deck, that is about 12 minutes of one core for both
-kits, an estimate to be measured then.
+0, 27 and 85 C for all six reference cores at once, nine ngspice workers on
+the eight cores of this machine: 630 SKY130 decks in about 3,450
+core-seconds with 162 MB of tables, and 705 SG13G2 decks in about 1,330
+core-seconds with 144 MB. The tables are neither committed, at tens of
+megabytes a core, nor rebuilt whole in continuous integration, which for
+the six cores would take about 75 core-minutes. The tests build the few
+tables they use (tests/test_leakage.py, tests/test_characterise.py and
+tests/test_junction.py, 59 s together in one pytest process on this
+machine), and ``kurrentscale characterise`` builds the others when it is
+run. The model acceptance of the next step will need the tables of the
+reference cores at five corner and temperature points in continuous
+integration; at about 30 cells a kit, 5 core-seconds a SKY130 deck and 2 an
+SG13G2 deck, that is about 18 minutes of one core for both kits, an
+estimate to be measured then.

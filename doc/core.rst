@@ -82,17 +82,58 @@ own zero-volt ammeter from its ground pin (VGND on SKY130, VSS on SG13G2) to
 a swept node VG, and on SKY130 one from its body pin VNB to true ground.
 Inputs at 1 sit on the supply; inputs low on the cell's own ground sit on
 VG, on true ground at 0 V, and on the other half's ground on a second swept
-node VO. VG sweeps from 0 V to the supply less 0.1 V, in 5 mV steps up to
-0.1 V and in 32 steps above, once up and once down, and the two sweeps must
-agree within 0.5% or an absolute floor (0.1 fA on SKY130, 2.5 fA on
-SG13G2); VO, where a state needs it, takes 35 points over the same range.
-Every deck runs with gmin 1e-18, an abstol of 1e-19 A on SKY130 (ngspice's
-default of 1 pA accepted unconverged fA currents) and 1e-15 A on SG13G2
-(whose models stall below it), and one ngspice thread; a deck in which
-ngspice falls back to a transient operating point is refused, and spicelib
-reads the raw file. The ground current is positive when
-it leaves the cell's ground pin into VG; the current that leaves through VNB
-never reaches the sensor and is kept in its own column.
+node VO. VG sweeps from 0 V to the supply less 0.3 V, in 5 mV steps up to
+0.1 V and in 32 steps above; VO, where a state needs it, takes 35 points
+over the same range. The ground current is positive when it leaves the
+cell's ground pin into VG; the current that leaves through VNB never
+reaches the sensor and is kept in its own column.
+
+The whole deck is one DC sweep of a step count. Behavioural sources drive
+the supply, VG and VO from that count: the supply first rises from 0 V in 60
+steps, then VG runs up at the first VO point, down at the next and so on,
+and then the whole path is run back. Every point therefore starts from its
+neighbour's solution, and no point after the first, at 0 V, starts cold.
+Each table entry is solved twice, once on the way out and once on the way
+back, and the two must agree within 0.5% or an absolute floor (0.1 fA on
+SKY130, 2.5 fA on SG13G2). Every deck runs with gmin 1e-18, an abstol of
+1e-17 A on SKY130 and 1e-15 A on SG13G2, 500 Newton iterations a point and
+one ngspice thread; a deck in which ngspice falls back to a transient
+operating point is refused, and spicelib reads the raw file.
+
+Three findings of this stage set those choices, and the table below gives
+each with the deck that showed it.
+
+.. list-table:: Convergence findings of the leakage decks
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Finding
+     - Deck that showed it
+     - Choice
+   * - A cold operating point at a raised VO, or even at 0 V, can end in a
+       transient operating point, which gave currents of 1e-8 A where the
+       cell leaks femtoamperes
+     - sky130_fd_sc_hd__o22ai_1 at tt and 27 C (VO 0.65 V) and at sf and
+       27 C (first point)
+     - One sweep with a supply ramp and a serpentine path, so that only the
+       point at 0 V supply starts cold
+   * - With less than about 0.3 V across a cell every device is off, and
+       at ss and 0 C ngspice falls back to transient operating points at
+       most points above 1.3 V
+     - sky130_fd_sc_hd__a21bo_1 and nor2b_1 at ss and 0 C
+     - The sweep stops at the supply less 0.3 V instead of 0.1 V; a
+       virtual ground never sits there
+   * - At an abstol of 1e-19 A Newton fails at ordinary points, while
+       1e-17 A converges and agrees with 1e-19 A wherever both converge
+       within 0.23 of the allowance of section 3.1
+     - sky130_fd_sc_hd__o22ai_1 at sf and 27 C, a21oi_1 at ss and 0 C;
+       the comparison on inv_1, nand2_1, nor2_1 and a21oi_1 at tt and
+       27 C, ss and 0 C and ff and 85 C, every state
+     - abstol 1e-17 A on SKY130
+
+The plan ("kurrentscale architecture", section 3.2) sweeps to the supply
+less 0.1 V; the tables stop 0.2 V lower, and the difference is listed as
+misses:leakage_sweep_top.
 
 The SG13G2 kit's cells tie VSS to the substrate ("Design review of the
 architecture", DR5), and its netlists put the nMOS body on VSS, so an SG13G2
@@ -110,10 +151,11 @@ and the miss is listed as misses:sequential_leakage.
 -----------------------
 
 The tables of the reference cores' cell states were made at gmin 1e-18 and
-again at 1e-19 at tt and 27 C, and every entry compared, with the run
-``python3 doc/studies/gmin_check.py KIT tt 27 FOLDER CORE ...``. The
-table below gives the largest change of each kit as a share of its allowance,
-the larger of 1% of the entry and 0.1 fA; a share above 1 would fail.
+again at 1e-19 at tt and 27 C, and every entry compared, with the runs
+``python3 doc/studies/gmin_check.py KIT tt 27 FOLDER ref0p3u ref3u ref30u``
+of the committed module. The table below gives the largest change of each
+kit as a share of its allowance, the larger of 1% of the entry and 0.1 fA;
+a share above 1 would fail.
 
 .. list-table:: Table entries at gmin 1e-19 against 1e-18, tt and 27 C
    :header-rows: 1
@@ -125,145 +167,189 @@ the larger of 1% of the entry and 0.1 fA; a share above 1 would fail.
      - Tables
      - Largest change
    * - SKY130
-     - ref0p3u and ref30u
-     - 203
-     - 23
-     - 0.26 of the allowance
+     - ref0p3u, ref3u and ref30u
+     - 250
+     - 27
+     - 0.295 of the allowance
    * - SG13G2
      - ref0p3u, ref3u and ref30u
      - 224
      - 24
-     - 0.00007 of the allowance
+     - below 0.001 of the allowance
 
-Both pass. The SKY130 run left out ref3u, whose o22ai_1 deck stops the
-step (section 5). On SG13G2 the abstol of 1e-15 A is above the change that a
-gmin step of 1e-18 S makes over 1 V, so the SG13G2 result shows only that the
-solutions did not move at that abstol. The SG13G2 run used the module before
-its SKY130 agreement floor was set to 0.1 fA, a change that does not touch
-SG13G2.
+Both pass. A second run, ``python3 -m kurrentscale.leakage gmin-check sky130
+FOLDER --cells sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__inv_1
+sky130_fd_sc_hd__nand2_1 --workers 6``, covered every input state of those
+three cells with every low level at all five corners and 0, 27 and 85 C
+(36 states, 45 tables) and passed with a largest change of 0.292 of the
+allowance; with the earlier module the nor2_1 deck at gmin 1e-19, ff and
+27 C could not finish. A gmin step of 1e-18 S moves a current by at most
+about 1e-18 A a volt, which is below both kits' abstol, so these runs show
+that the solutions did not move at that abstol rather than measuring the
+gmin error itself.
 
 4. Cost and size of the tables
 ==============================
 
-The figures of this section and of section 5 were made with the leakage
-module as it stood before its up and down sweeps, its finer grid near 0 V
-and its refusal of transient operating points; the committed module gives
-the same currents at tt and 27 C on the five cores that it completes
-(section 5), and it runs every VG sweep twice, so a deck now costs more than
-below. The run ``kurrentscale characterise tests/cases/cores/KIT/ref3u.json
---partition ... --vectors ... --kit KIT --tables DIR --workers 4`` covered
-every locked corner at 0, 27 and 85 C, 225 ngspice decks a kit (15 cells at
-15 corner and temperature points). The table below gives its cost on this
-machine, four runs at a time on four cores, and the size of its tables.
+The runs ``kurrentscale characterise tests/cases/cores/KIT/CORE.json
+--partition tests/cases/cores/KIT/CORE.partition --vectors
+tests/cases/cores/KIT/CORE.vectors --kit KIT --tables DIR --workers N`` of
+the committed module covered every locked corner at 0, 27 and 85 C for all
+six reference cores, all six at once with nine ngspice workers in all on the
+eight cores of this machine. The table below gives each run's decks, its
+workers, its wall time and the size of its tables.
 
-.. list-table:: Full characterisation of the 3 uA reference core
+.. list-table:: Full characterisation of the reference cores
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 14 14 14 14 20 24
 
    * - Kit
+     - Core
      - Decks
+     - Workers
      - Wall time
-     - Core-seconds
      - Tables on disk
    * - SKY130
+     - ref0p3u
+     - 60
+     - 1
+     - 344 s
+     - 8.7 MB
+   * - SKY130
+     - ref3u
      - 225
-     - 250 s
-     - 916 s
-     - 48 MB
+     - 2
+     - 596 s
+     - 73 MB
+   * - SKY130
+     - ref30u
+     - 345
+     - 3
+     - 638 s
+     - 80 MB
    * - SG13G2
+     - ref0p3u
+     - 165
+     - 1
+     - 187 s
+     - 16 MB
+   * - SG13G2
+     - ref3u
      - 225
-     - 48 s
-     - 167 s
-     - 33 MB
+     - 1
+     - 446 s
+     - 50 MB
+   * - SG13G2
+     - ref30u
+     - 315
+     - 1
+     - 701 s
+     - 78 MB
 
-The tables are therefore not committed: one core's tables at every corner
-are tens of megabytes, mostly the two-dimensional tables of states with an
-input driven from the other half. Nor are all of them rebuilt in continuous
-integration, since the six reference cores at every corner would cost about
-an hour of one core on SKY130 alone. Each test builds the few tables it
-needs (tests/test_leakage.py and tests/test_characterise.py), and
-``kurrentscale characterise`` builds the rest when it is run. The decision
-and its figures are also in the run-time budget document.
+A SKY130 deck thus costs about 5 core-seconds and an SG13G2 deck about 2,
+with the machine fully loaded. The tables are therefore not committed: one
+core's tables at every corner are tens of megabytes, mostly the
+two-dimensional tables of states with an input driven from the other half.
+Nor are all of them rebuilt in continuous integration, since the six cores
+at every corner cost about 75 core-minutes. Each test builds the few tables
+it needs (tests/test_leakage.py, tests/test_characterise.py and
+tests/test_junction.py), and ``kurrentscale characterise`` builds the rest
+when it is run. The decision and its figures are also in the run-time budget
+document.
 
 5. Reference cores
 ==================
 
 Three reference cores, small Verilog in tests/cases/cores that serves both
 kits, are synthesised by Yosys with each kit's typical Liberty file (one
-synth.tcl a kit, which generates the JSON and sets every instance's m). Their registers are cut as section 3
-says. tests/cases/cores/cases.py writes each core's partition (the
-lower-numbered half of the gates on the left, so that many nets cross
-between the halves) and fourteen vectors drawn from a seeded random
-generator. Every instance carries the same m, chosen so that the median
-background current over the vectors at tt and 27 C lands near 0.3, 3 and
-30 uA.
+synth.tcl a kit, which generates the JSON and sets every instance's m).
+Their registers are cut as section 3 says. tests/cases/cores/cases.py
+writes each core's partition (the lower-numbered half of the gates on the
+left, so that many nets cross between the halves) and fourteen vectors
+drawn from a seeded random generator. Every instance carries the same m,
+chosen so that the median background current over the vectors at tt and
+27 C lands near 0.3, 3 and 30 uA.
 
-The table below gives the cores and their background current at tt and
-27 C, the sum of both halves with both virtual grounds at 0 V, from the runs
-``kurrentscale characterise tests/cases/cores/KIT/CORE.json --partition
-tests/cases/cores/KIT/CORE.partition --vectors tests/cases/cores/KIT/CORE.vectors
---kit KIT --corner tt --temp 27``.
+The table below gives the cores and their background current, the sum of
+both halves with both virtual grounds at 0 V, from the full runs of
+section 4: the median and range over the 14 vectors at tt and 27 C, and
+the median at the two extreme points, ss at 0 C and ff at 85 C.
 
-.. list-table:: Reference cores at tt and 27 C
+.. list-table:: Reference cores, background current at 0 V
    :header-rows: 1
-   :widths: 14 14 12 14 16 30
+   :widths: 11 11 8 11 13 18 14 14
 
    * - Kit
      - Core
      - Cells
      - m
-     - Median current
-     - Range over 14 vectors
+     - tt, 27 C, median
+     - tt, 27 C, range
+     - ss, 0 C, median
+     - ff, 85 C, median
    * - SKY130
      - ref0p3u
      - 13
      - 12,000
      - 0.289 uA
      - 0.212 to 0.502 uA
+     - 0.069 uA
+     - 16.2 uA
    * - SKY130
      - ref3u
      - 30
      - 83,000
      - 2.99 uA
      - 2.54 to 4.18 uA
+     - 0.644 uA
+     - 184 uA
    * - SKY130
      - ref30u
      - 59
      - 320,000
      - 30.2 uA
      - 25.3 to 35.0 uA
+     - 6.63 uA
+     - 1,679 uA
    * - SG13G2
      - ref0p3u
      - 20
      - 150
      - 0.303 uA
      - 0.242 to 0.358 uA
+     - 0.0145 uA
+     - 18.6 uA
    * - SG13G2
      - ref3u
      - 33
      - 1,100
      - 3.09 uA
      - 2.79 to 3.59 uA
+     - 0.153 uA
+     - 181 uA
    * - SG13G2
      - ref30u
      - 70
      - 4,800
      - 30.1 uA
      - 28.1 to 33.3 uA
+     - 1.45 uA
+     - 1,807 uA
 
-The committed module reproduced every figure of this table to the last
-printed digit on five of the six cores. On the SKY130 3 uA core it stops at
-sky130_fd_sc_hd__o22ai_1, whose deck at tt and 27 C falls back to a
-transient operating point, so the ref3u row comes from the earlier run;
-the miss is listed as misses:sky130_o22ai_transient_op.
+The tt and 27 C figures are those of the earlier module to the printed
+digit. The SKY130 cores fall only 4 to 5 times from tt and 27 C to ss and
+0 C, against 20 times on SG13G2. In the one cell checked alone,
+sky130_fd_sc_hd__inv_1 with its input high, whose current at 0 V is the off
+current of its pfet_01v8_hvt, the current falls from 1.5 pA at tt and 27 C
+to 0.31 pA at ss and 0 C, also about 5 times.
 
 With both virtual grounds at half the supply the same runs show the two
-kits apart. Every SKY130 half sends a negative current into its virtual
-ground at 0.9 V (for ref3u, -29 to -55 nA a half), because the junctions of
-the diffusions on the virtual ground sink more than the channels supply, as
-"Design review of the architecture", DR3, found for a single inverter. The
-SG13G2 halves at 0.6 V still send 0.3 to 0.7 uA (ref3u), about a fifth of
-their current at 0 V.
+kits apart. At tt and 27 C every SKY130 half sends a negative current into
+its virtual ground at 0.9 V (for ref3u, -29 to -55 nA a half), because the
+junctions of the diffusions on the virtual ground sink more than the
+channels supply, as "Design review of the architecture", DR3, found for a
+single inverter; section 7 splits the two. The SG13G2 halves at 0.6 V still
+send 0.32 to 0.68 uA (ref3u), about a fifth of their current at 0 V.
 
 6. Second simulations
 =====================
@@ -296,17 +382,168 @@ its first cell against an m = 2 instance, with all inputs low and all high,
 and fails unless both ratios are 2 within 0.1%. A test removes the sentinel
 lines from a copy of the deck and requires that failure.
 
-7. Open items
+7. Channel supply against junction sink
+=======================================
+
+"Design review of the architecture", DR12, asks for the ratio of channel
+supply to junction sink per cell and state at the cold corners. The ground
+and body columns of a table cannot give it, since the body column also
+holds the junctions of every other node. The command
+
+    kurrentscale junctions CORE.json --partition P --vectors V --kit sky130
+        [--corner C] [--temp T] [--volts V ...]
+
+(kurrentscale/junction.py) therefore runs one more DC sweep a cell, with
+both virtual grounds on VG, and saves the junction currents (ibd and ibs)
+of the kit's BSIM4 instances whose drain or source is on VGND. Their sum is
+the junction sink, and the channel part is the ground current plus the
+sink. The channel part is a net figure: where an internal node between off
+devices sits below VG, its own junction draws current from VG through a
+channel, and the channel part turns negative. The command refuses SG13G2,
+whose cells put the nMOS body on VSS (DR5), and a device that reads zero at
+every point, which is what ngspice writes for a device that does not exist.
+By default it covers every locked corner at 0 C at VG of 0.05 and 0.3 V.
+
+The run ``kurrentscale junctions tests/cases/cores/sky130/ref0p3u.json
+--partition tests/cases/cores/sky130/ref0p3u.partition --vectors
+tests/cases/cores/sky130/ref0p3u.vectors --kit sky130`` gave the figures
+below, each over the 28 halves of the 14 vectors, with the m factors of the
+0.3 uA core counted.
+
+.. list-table:: Halves of the 0.3 uA SKY130 core at 0 C
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - Corner
+     - VG
+     - Junction sink
+     - Channel part
+     - Ratio
+     - Halves whose sink exceeds the channel part
+   * - tt
+     - 0.05 V
+     - 1.65 to 2.03 nA
+     - 51 to 199 nA
+     - 25 to 98
+     - 0
+   * - tt
+     - 0.3 V
+     - 2.04 to 2.52 nA
+     - 6.1 to 25.8 nA
+     - 2.4 to 10.2
+     - 0
+   * - ss
+     - 0.05 V
+     - 1.65 to 2.03 nA
+     - 9.2 to 49 nA
+     - 4.5 to 24
+     - 0
+   * - ss
+     - 0.3 V
+     - 2.04 to 2.52 nA
+     - -0.29 to 2.36 nA
+     - -0.11 to 1.16
+     - 27
+   * - ff
+     - 0.05 V
+     - 1.65 to 2.03 nA
+     - 222 to 644 nA
+     - 109 to 341
+     - 0
+   * - ff
+     - 0.3 V
+     - 2.04 to 2.52 nA
+     - 44 to 131 nA
+     - 17.5 to 54
+     - 0
+   * - sf
+     - 0.3 V
+     - 2.04 to 2.52 nA
+     - 5.9 to 25.7 nA
+     - 2.4 to 10.2
+     - 0
+   * - fs
+     - 0.3 V
+     - 2.04 to 2.52 nA
+     - 7.1 to 31 nA
+     - 2.8 to 12.3
+     - 0
+
+The junction sink is about 10 fA a drain or source on VGND at 0.3 V and
+8 fA at 0.05 V, the figure that the review gives. It hardly depends on the
+corner; the body currents of sky130_fd_sc_hd__inv_1 at 0, 27 and 85 C are
+all 10 fA, so the kit's models give it almost no temperature dependence.
+The kit's cell netlists give no diffusion areas. At 0 C only the ss corner
+lets the sink exceed the channels at 0.3 V, in 27 of 28 halves, so the
+fault-free node of this core settles between 0.05 and 0.3 V at ss and 0 C
+and above 0.3 V at the other corners, with no sensor attached.
+
+The table below gives each cell of the core at ss and 0 C and 0.3 V, with
+the sink of each state and the range of the channel part over its states;
+the command prints every state.
+
+.. list-table:: Cells of the 0.3 uA SKY130 core at ss, 0 C and 0.3 V
+   :header-rows: 1
+   :widths: 28 12 18 24 18
+
+   * - Cell
+     - States
+     - Sink a state
+     - Channel part
+     - States below their sink
+   * - sky130_fd_sc_hd__and2_0
+     - 4
+     - 20 fA
+     - 2.4 to 68 fA
+     - 1
+   * - sky130_fd_sc_hd__maj3_1
+     - 12
+     - 40 fA
+     - -39 to 58 fA
+     - 9
+   * - sky130_fd_sc_hd__o211ai_1
+     - 10
+     - 20 fA
+     - -50 to 25 fA
+     - 8
+   * - sky130_fd_sc_hd__xnor2_1
+     - 8
+     - 30 fA
+     - -5.9 to 14 fA
+     - 8
+
+tests/test_junction.py checks the split against a second simulation: for
+sky130_fd_sc_hd__inv_1 with its input low on its own ground at ss, 0 C and
+0.3 V, the channel part must equal the drain current that ngspice reports
+for the cell's one nMOS in its own operating point within 2%, and the sink
+must be half the body current of the leakage table within 10%, since VNB
+collects both junctions of that nMOS. It also checks the sums per half
+against a hand sum with made-up parts, and the refusals above.
+
+The design review's test for DR12, the defect bench at fs and ss at 0 C on
+the 3 uA core, needs the sensor and is not built yet (codes:defect_search).
+
+8. Open items
 =============
 
-The report of channel supply against junction sink per cell and state at the
-cold corners ("Design review of the architecture", DR12) is not built: the
-ground and body columns of a table do not separate the channel current from
-the junction current of the diffusions on the virtual ground, since the body
-column also holds the junctions of every other node. At 0 C the 0.3 uA
-SKY130 core still sends 15 to 80 nA a half into its virtual ground at ss and
-0 V, and 46% to 61% of that at 0.05 V (run ``kurrentscale characterise
-tests/cases/cores/sky130/ref0p3u.json ... --kit sky130 --temp 0 --node
-0.05``), far more than the review's single-cell figures at 0 C suggest; the
-source of that current in the kit models is not yet found. Both items are on
-the pending list.
+The following items of this step stay on the pending list.
+
+.. list-table:: Open items of the characterise step
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Pending row
+     - Reason
+   * - misses:sequential_leakage
+     - Flip-flops and latches have no tables, because a state does not
+       carry the stored value; the reference cores are cut at their
+       registers.
+   * - misses:leakage_interpolation
+     - Between grid points 91 to 95% of lookups fall within 1% or 0.1 fA
+       of a run at twice the grid density; the figure was measured with
+       the module of commit 7df908c, before the sweep top moved.
+   * - misses:leakage_sweep_top
+     - The tables stop at the supply less 0.3 V (section 3), below the
+       highest injection port of the SKY130 schematic, 1.536 V at ss,
+       0 C, 10 uA and one injection unit, read from the port search of
+       the gain bench.

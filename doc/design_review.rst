@@ -85,8 +85,11 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        and interpolated, every deck sets gmin to 1e-18 with a check of its
        sensitivity, and the tool reports every corner and vector at which the
        injecting half cannot supply the mirror (sections 2.5, 3.2 and 3.3).
-       The signed tables are built (core datasheet, section 3); the model
-       and the report of a half that cannot supply the mirror are not.
+       The signed tables are built (core datasheet, section 3); they stop
+       at VDD - 0.3 V, below the highest injection port at ss and 0 C,
+       because ngspice cannot solve the cells above it there
+       (misses:leakage_sweep_top). The model and the report of a half that
+       cannot supply the mirror are not built.
      - Partly covered. tests/test_leakage.py requires the SKY130 inv_1 table
        with its input high at tt and 27 C to be negative at 0.75 V and
        positive at 0 V, and the gmin sensitivity run is in the core
@@ -221,12 +224,13 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        2.5 and 3.4). A row that stays out of reach at 0 C is listed as unmet
        with its best figure, and its limit is not changed. The fix is in the
        plan, and the sizing tool is not built yet.
-     - Not covered yet. The report of channel supply against junction sink
-       per cell and state is not built, because the tables do not separate
-       the two (core datasheet, section 7); that datasheet records that the
-       0.3 uA SKY130 core still sends 15 to 80 nA a half into its virtual
-       ground at ss and 0 C. The defect bench at fs and ss at 0 C is not
-       built.
+     - Partly covered. ``kurrentscale junctions`` reports the junction sink
+       and the channel part per cell and state and per vector and half
+       (core datasheet, section 7). On the 0.3 uA SKY130 core at 0 C the
+       sink exceeds the channels at 0.3 V in 27 of 28 halves at ss and in
+       none at the other corners; tests/test_junction.py checks the split
+       against the device current of a second simulation. The defect bench
+       at fs and ss at 0 C on the 3 uA core is not built.
    * - DR13
      - With the steering switches of the plan, a transmission gate to the
        port and a switch to VDD, a deselected bias-side unit has its drain

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # cli.py : kurrentscale command line
 # ------------------------------------------------------------------------------
-"""kurrentscale netlist | bench | characterise: the steps of this stage."""
+"""kurrentscale netlist | bench | characterise | junctions: the steps of this stage."""
 
 import argparse
 import sys
 
-from . import characterise, design, kits, leakage, netlist
+from . import characterise, design, junction, kits, leakage, netlist
 
 
 def main(argv=None):
@@ -30,12 +30,23 @@ def main(argv=None):
     step.add_argument("--node", type=float, help="virtual-ground voltage of the second column; default VDD / 2")
     step.add_argument("--tables", help="table folder; default build/KIT/leakage")
     step.add_argument("--workers", type=int, default=1, help="ngspice runs at a time, one thread each")
+    step = steps.add_parser("junctions", help="channel supply against junction sink of a SKY130 core's states")
+    step.add_argument("core", help="Yosys JSON gate netlist")
+    step.add_argument("--partition", required=True)
+    step.add_argument("--vectors", required=True)
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", help="one locked corner; default every one")
+    step.add_argument("--temp", type=float, default=0.0, help="temperature, C; default 0")
+    step.add_argument("--volts", type=float, nargs="+", default=[0.05, 0.3],
+                      help="virtual-ground voltages, steps of 5 mV; default 0.05 and 0.3")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "netlist":
             design.netlist(arguments.cell, arguments.design_point, ".", arguments.output)
         elif arguments.step == "bench":
             design.bench(arguments.bench, arguments.design_point, ".", arguments.output)
+        elif arguments.step == "junctions":
+            split_core(arguments)
         else:
             characterise_core(arguments)
     except (design.DesignError, kits.KitError, netlist.NetlistError, leakage.LeakageError) as error:
@@ -58,6 +69,17 @@ def characterise_core(arguments):
                          workers=arguments.workers)
     tables = leakage.Tables(folder, arguments.kit)
     for line in characterise.report(read_core, tables, corners, temperatures, node):
+        print(line)
+
+
+def split_core(arguments):
+    read_core = characterise.read(arguments.core, arguments.partition, arguments.vectors, arguments.kit)
+    corners = characterise.corners_of(arguments.kit, arguments.corner)
+    temperature = int(arguments.temp) if float(arguments.temp).is_integer() else arguments.temp
+    print(f"{arguments.core}: {len(read_core.core.instances)} instances, {len(read_core.states)} vectors, "
+          f"{len(read_core.used)} cell states")
+    splits = junction.split_core(arguments.kit, read_core.used, corners, [temperature], arguments.volts)
+    for line in junction.report(read_core, splits, sorted(set(arguments.volts))):
         print(line)
 
 

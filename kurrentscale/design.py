@@ -82,7 +82,7 @@ def xschem_netlist(kit, cell, root):
         environment = dict(os.environ, HOME=str(home))
         command = ["xschem", "--rcfile", str(kit.xschemrc(root)), "-n", "-s", "-q", "-x",
                    "--tcl", "set undo_type memory", "-o", folder, str(schematic)]
-        result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=300)
+        result = subprocess.run(command, capture_output=True, text=True, env=environment)
         output = Path(folder) / f"{cell}.spice"
         if result.returncode != 0 or not output.exists():
             raise DesignError(f"xschem failed on {schematic}: {result.stderr.strip() or result.stdout.strip()}")

@@ -13,11 +13,12 @@ temperature: an instance a state, each with a zero-volt ammeter from its
 ground pin to the swept node VG, and on SKY130 one from VNB to 0 V. Inputs
 at 1 sit at the corner's supply, inputs low on 'own' on VG, on 'other' on
 the second swept node VO, on 'true' at 0 V. VG sweeps from 0 V to the
-supply less 0.1 V in a fixed count of points, 5 mV apart below 0.1 V;
+supply less HEADROOM in a fixed count of points, 5 mV apart below 0.1 V;
 where a state has an 'other' input, VO sweeps the same range in
-OTHER_POINTS even steps.
-Each VG sweep runs up and then down, and the two must agree. ngspice writes
-one raw file of a plot a sweep, and spicelib's RawRead reads it.
+OTHER_POINTS even steps. Both sweeps are one DC sweep of a step count along a serpentine path, VG
+up at one VO and down at the next, and then the same path back; the two
+directions must agree. ngspice writes one raw file, and spicelib's RawRead
+reads it.
 
 The ground current is positive when it leaves the cell's ground pin into
 VG. The body current (SKY130's VNB) is positive when it leaves the cell
@@ -58,14 +59,20 @@ FINE_TOP = 0.1
 FINE_POINTS = 21
 COARSE_POINTS = 33
 OTHER_POINTS = 35
+# supply steps from 0 V before the first grid point
+RAMP_POINTS = 60
 # ngspice's default gmin of 1e-12 S exceeds the channel leakage of most states
 GMIN = 1e-18
 # default abstol (1 pA) accepts unconverged fA currents, up to 88% off on
-# sky130_fd_sc_hd__nand2_1; there 1e-19 agrees with 1e-21 within 0.02% and
-# stalls less. SG13G2's models stall below 1e-15 at gmin 1e-18 (nand2_1,
-# ss, 27 C), so its entries hold to about 1% or 1 fA (0.35 fA against 1e-16
-# on inv_1, tt, 27 C). A tighter reltol stalls or fails at ss and 0 C.
-ABSTOL = {"sky130": 1e-19, "sg13g2": 1e-15}
+# sky130_fd_sc_hd__nand2_1. At 1e-19 the SKY130 decks of o22ai_1 (sf,
+# 27 C), a21oi_1 (ss, 0 C) and others fall back to transient operating
+# points, while 1e-17 runs them and agrees with 1e-19 wherever both run
+# within 0.23 of 1% or 0.1 fA (inv_1, nand2_1, nor2_1 and a21oi_1 at tt
+# 27 C, ss 0 C and ff 85 C, every state). SG13G2's models stall below
+# 1e-15 at gmin 1e-18 (nand2_1, ss, 27 C), so its entries hold to about 1%
+# or 1 fA (0.35 fA against 1e-16 on inv_1, tt, 27 C). A tighter reltol
+# stalls or fails at ss and 0 C.
+ABSTOL = {"sky130": 1e-17, "sg13g2": 1e-15}
 # where Newton stalls, ngspice falls back to gmin and source stepping, which
 # end in a converged solution, and then to a transient operating point, which
 # left the same wrong point sweeping up and down (sg13g2_nand2_1, tt, 27 C,
@@ -80,7 +87,11 @@ AGREEMENT = {"sky130": (0.005, 1e-16), "sg13g2": (0.005, 2.5e-15)}
 FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 TEMPERATURES = (0, 27, 85)
 LEVELS = ("own", "other", "true")
-HEADROOM = 0.1
+# sweep top below the supply: with less than about 0.25 V across a cell
+# every device is off, and at ss and 0 C ngspice falls back to transient
+# operating points at most points above 1.3 V (sky130_fd_sc_hd__a21bo_1);
+# a virtual ground never sits there
+HEADROOM = 0.3
 # monotone cubic on an asinh scale, logarithmic above 10 fA and linear
 # below: the best of five schemes at the midpoints of a grid of twice the
 # density (nand2_1 and inv_1 on SKY130, nand2_1 on SG13G2)
@@ -278,6 +289,31 @@ def key(inputs, lows):
 
 # ---- Deck and run --------------------------------------------------------------
 
+def path(vdd, swept):
+    """Supply, VG and VO at each step: the supply ramp, then VG up and down
+    in turn with VO a column a pass, then the same path back."""
+    own_grid, other_grid = grids(vdd)
+    own, second = [], []
+    for column, volts in enumerate(other_grid if swept else other_grid[:1]):
+        rows = own_grid if column % 2 == 0 else own_grid[::-1]
+        own += list(rows)
+        second += [volts] * len(rows)
+    ramp = numpy.linspace(0.0, vdd, RAMP_POINTS + 1)[:-1]
+    supply_path = numpy.concatenate([ramp, numpy.full(2 * len(own), vdd)])
+    zeros = numpy.zeros(RAMP_POINTS)
+    return (supply_path, numpy.concatenate([zeros, own, own[::-1]]),
+            numpy.concatenate([zeros, second, second[::-1]]))
+
+
+def source(name, node, values):
+    """A behavioural source that follows v(x) through values."""
+    pairs = [f"{index},{volts:.15g}" for index, volts in enumerate(values)]
+    lines = [f"{name} {node} 0 V=pwl(v(x),"]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + ",".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")"))
+    return "\n".join(lines)
+
+
 def deck(kit_name, corner, temperature, states, gmin=GMIN):
     """The ngspice deck of every state of one cell, and its saved vectors."""
     names = {state[0] for state in states}
@@ -286,16 +322,10 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN):
     found = cell(kit_name, names.pop())
     kit_library = library(kit_name)
     vdd = supply(kit_name, corner)
-    span = vdd - HEADROOM
-    fine = FINE_TOP / (FINE_POINTS - 1)
-    coarse = (span - FINE_TOP) / (COARSE_POINTS - 1)
     lines = [f"* leakage of {found.name}, {kit_name} {corner} {vdd} V {temperature} C",
              *spice.header(kit_name, corner, temperature, {}),
              f".option gmin={gmin:g} abstol={ABSTOL[kit_name]:g} itl1={ITERATIONS} itl2={ITERATIONS}",
-             found.text,
-             f"Vsupply vdd 0 {vdd}",
-             "Vown vg 0 0",
-             "Vother vo 0 0"]
+             found.text]
     saved = ["v(vg)", "v(vo)"]
     node = {"own": "vg", "other": "vo", "true": "0"}
     for index, (_, inputs, lows) in enumerate(states, start=1):
@@ -321,21 +351,24 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN):
         if f"b{index}" in nodes:
             lines.append(f"Vbody{index} b{index} 0 0")
             saved.append(f"i(vbody{index})")
-    # one VG sweep up and one down a VO value: ngspice's two-source .dc
-    # stalls on sg13g2_inv_1 at gmin 1e-18
-    lines += [".save " + " ".join(saved), ".control", "set appendwrite"]
-    for volts in grids(vdd)[1] if any(other(state) for state in states) else [0.0]:
-        # half a step past each end, or rounding drops the last point
-        lines += [f"alter Vother = {volts:.15g}",
-                  f"dc Vown 0 {FINE_TOP + fine / 2:.12g} {fine:.15g}", "write leakage.raw",
-                  f"dc Vown {FINE_TOP + coarse:.15g} {span + coarse / 2:.12g} {coarse:.15g}", "write leakage.raw",
-                  f"dc Vown {span:.15g} {FINE_TOP + coarse / 2:.12g} {-coarse:.15g}", "write leakage.raw",
-                  f"dc Vown {FINE_TOP:.15g} {-fine / 2:.12g} {-fine:.15g}", "write leakage.raw"]
+    # one DC sweep of a step count X that ramps the supply from 0 V and
+    # then runs a serpentine path and back, so that no point starts cold: a
+    # cold operating point falls back to a transient one at VO 0.65 V
+    # (sky130_fd_sc_hd__o22ai_1, tt, 27 C) and at 0 V (same cell, sf,
+    # 27 C), and ngspice's two-source .dc stalls on sg13g2_inv_1
+    supply_path, own_path, other_path = path(vdd, any(other(state) for state in states))
+    lines += ["Vstep x 0 0",
+              source("Bsupply", "vdd", supply_path),
+              source("Bown", "vg", own_path),
+              source("Bother", "vo", other_path),
+              ".save " + " ".join(saved), ".control",
+              # half a step past the end, or rounding drops the last point
+              f"dc Vstep 0 {len(own_path) - 0.5:g} 1", "write leakage.raw"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(kit_name, corner, temperature, states, folder, gmin=GMIN, timeout=600):
+def run(kit_name, corner, temperature, states, folder, gmin=GMIN):
     """Runs one cell's deck in folder and returns its CellTable."""
     from spicelib import RawRead
     from spicelib.raw.raw_classes import SpiceReadException
@@ -349,12 +382,9 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN, timeout=600):
     raw = folder / "leakage.raw"
     raw.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "leakage.sp"], capture_output=True,
-                                text=True, cwd=folder, timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", "leakage.sp"], capture_output=True, text=True, cwd=folder)
     except FileNotFoundError:
         raise LeakageError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LeakageError(f"{folder}: ngspice ran past {timeout} s") from None
     output = result.stdout + result.stderr
     (folder / "leakage.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
@@ -365,18 +395,23 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN, timeout=600):
     vdd = supply(kit_name, corner)
     try:
         plots = RawRead(str(raw), verbose=False).plots
-        if len(plots) != 4 * (OTHER_POINTS if any(other(state) for state in states) else 1):
-            raise LeakageError(f"{raw}: {len(plots)} sweeps, not two up and two down a VO value")
-        up = collect([plot for index, plot in enumerate(plots) if index % 4 < 2], states, text, vdd, raw)
-        down = collect([plot for index, plot in enumerate(plots) if index % 4 >= 2], states, text, vdd, raw)
+        if len(plots) != 1:
+            raise LeakageError(f"{raw}: {len(plots)} plots, not one sweep out and back")
+        waves = {name: plots[0].get_trace(name).get_wave() for name in saved_names(states, text)}
+        half = (len(path(vdd, any(other(state) for state in states))[0]) - RAMP_POINTS) // 2
+        if len(waves["v(vg)"]) != RAMP_POINTS + 2 * half:
+            raise LeakageError(f"{raw}: {len(waves['v(vg)'])} sweep points, expected {RAMP_POINTS + 2 * half}")
+        up = collect({name: wave[RAMP_POINTS:RAMP_POINTS + half] for name, wave in waves.items()},
+                     states, vdd, raw)
+        down = collect({name: wave[RAMP_POINTS + half:] for name, wave in waves.items()}, states, vdd, raw)
     except (SpiceReadException, KeyError, IndexError, ValueError) as error:
         raise LeakageError(f"{raw}: unreadable raw file: {error}") from None
     table = CellTable(kit_name, corner, vdd, float(temperature), states[0][0], gmin, {}, None)
+    relative, floor = AGREEMENT[kit_name]
     for (_, inputs, lows), first, second in zip(states, up, down):
         for name, one, two in (("ground", first[0], second[0]), ("body", first[1], second[1])):
             if one is None:
                 continue
-            relative, floor = AGREEMENT[kit_name]
             allowance = numpy.maximum(relative * numpy.abs(one), floor)
             worst = numpy.unravel_index(numpy.argmax(numpy.abs(one - two) / allowance), one.shape)
             if abs(one[worst] - two[worst]) > allowance[worst]:
@@ -387,12 +422,19 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN, timeout=600):
     return table
 
 
-def collect(plots, states, text, vdd, raw):
-    """[(ground, body)] of each state on the grid, from one direction's plots."""
-    def wave(name):
-        return numpy.concatenate([plot.get_trace(name).get_wave() for plot in plots])
+def saved_names(states, text):
+    """The vectors that a deck saves."""
+    names = ["v(vg)", "v(vo)"]
+    for index, _ in enumerate(states, start=1):
+        names.append(f"i(vground{index})")
+        if f"Vbody{index} " in text:
+            names.append(f"i(vbody{index})")
+    return names
 
-    own, second = wave("v(vg)"), wave("v(vo)")
+
+def collect(waves, states, vdd, raw):
+    """[(ground, body)] of each state on the grid, from one direction's points."""
+    own, second = waves["v(vg)"], waves["v(vo)"]
     own_grid, other_grid = grids(vdd)
     swept = any(other(state) for state in states)
     shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
@@ -407,10 +449,10 @@ def collect(plots, states, text, vdd, raw):
     for index, state in enumerate(states, start=1):
         arrays = []
         for name in (f"i(vground{index})", f"i(vbody{index})"):
-            if name.startswith("i(vbody") and f"Vbody{index} " not in text:
+            if name not in waves:
                 arrays.append(None)
                 continue
-            values = wave(name)
+            values = waves[name]
             if other(state):
                 array = numpy.full(shape, numpy.nan)
                 array[rows, columns] = values

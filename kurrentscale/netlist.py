@@ -260,7 +260,7 @@ def liberty_groups(path):
     with tempfile.TemporaryDirectory() as folder:
         rules = Path(folder) / "rules"
         rules.write_text("".join(f"+{name}\n" for name in LIBERTY_KEEP))
-        result = subprocess.run([tool, str(rules), str(path)], capture_output=True, text=True, timeout=120)
+        result = subprocess.run([tool, str(rules), str(path)], capture_output=True, text=True)
     if result.returncode != 0:
         message = (result.stdout + result.stderr).strip().splitlines()
         raise NetlistError(f"{path}: yosys-filterlib failed: {' '.join(message[-3:])}")

@@ -46,15 +46,11 @@ def spiceinit(kit_name):
     return lines + ["set num_threads=1"]
 
 
-def run(deck, folder, kit_name=None, timeout=1800):
+def run(deck, folder, kit_name=None):
     """Runs deck (a path) in folder with one thread; returns the printed figures."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text("\n".join(spiceinit(kit_name)) + "\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice ran past {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise SpiceError(f"{deck}: ngspice failed\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}

@@ -7,8 +7,6 @@ The second simulation is the whole SKY130 0.3 uA reference core in one
 ngspice deck, every instance with its m, both virtual grounds on sources.
 """
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,9 +16,6 @@ from kurrentscale import characterise, cli, leakage
 ROOT = Path(__file__).resolve().parents[1]
 CORES = ROOT / "tests" / "cases" / "cores"
 
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("yosys-filterlib") is None
-                               or not os.environ.get("PDK_ROOT"),
-                               reason="needs ngspice, yosys-filterlib and PDK_ROOT")
 
 
 def core_files(kit, core):
@@ -37,7 +32,6 @@ def small_core(tmp_path_factory):
     return read_core, leakage.Tables(folder, "sky130"), tmp_path_factory.mktemp("decks")
 
 
-@needs_kit
 @pytest.mark.parametrize("volts, tolerance", [(0.0, 0.005), (0.6, 0.10)])
 def test_table_sum_matches_the_whole_core(small_core, volts, tolerance):
     # 0.6 V is on the table grid; there the whole core's logic levels sit a
@@ -53,7 +47,6 @@ def test_table_sum_matches_the_whole_core(small_core, volts, tolerance):
         assert summed["L"] < 0 and summed["R"] < 0
 
 
-@needs_kit
 def test_dropped_multiplier_is_caught(small_core, monkeypatch):
     read_core, _, folder = small_core
     original = characterise.core_deck
@@ -79,7 +72,6 @@ def test_missing_partition_stops_the_command(capsys, tmp_path):
     assert "absent.partition" in capsys.readouterr().err
 
 
-@needs_kit
 def test_unknown_corner_stops_the_command(capsys):
     assert cli.main(["characterise", *core_files("sky130", "ref3u"), "--kit", "sky130", "--corner", "slow"]) == 2
     assert "slow" in capsys.readouterr().err

@@ -2,7 +2,6 @@
 # test_design.py : design points, kits and netlist rendering
 # ------------------------------------------------------------------------------
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -83,7 +82,6 @@ def test_render_stops_on_unknown_name():
         design.render_netlist("XM1 D G S B nfet W=mystery L=1\n", {}, kits.kit("sky130", False))
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="needs xschem")
 @pytest.mark.parametrize("point", [SKY130, SG13G2])
 def test_tcma_netlist_structure(tmp_path, point):
     output = tmp_path / "tcma.spice"

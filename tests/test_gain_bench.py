@@ -9,7 +9,6 @@ of a branch compose; an error planted at the all-selected code alone does
 not, and must show up as the composition residual.
 """
 
-import shutil
 from pathlib import Path
 
 import jinja2
@@ -20,8 +19,6 @@ from kurrentscale import design, spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCHES = ("gain", "gain_sweep")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
 
 def run_bench(folder, bench, errors=None, loading=0.0, port="diode", code_errors=None, vdd=1.8, iin="1u"):
@@ -35,7 +32,7 @@ def run_bench(folder, bench, errors=None, loading=0.0, port="diode", code_errors
     # the sign-off command supplies parameters and cells; the test does the same
     text[1:1] = [f".param vdd={vdd} iin={iin}", stub]
     deck.write_text("\n".join(text) + "\n")
-    figures = spice.run(deck, folder, timeout=600)
+    figures = spice.run(deck, folder)
     if "gain_error_pct" not in figures:
         raise AssertionError(f"{bench} printed no gain_error_pct: {figures}")
     return figures, spice.gain_codes(folder / "gain_codes.txt")

@@ -8,8 +8,6 @@ point of the sign-off run of the first landing, and every code must agree
 within 0.05 percentage points.
 """
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,9 +16,6 @@ from kurrentscale import design, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "sky130" / "ref3u.toml"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("xschem") is None
-                                or not os.environ.get("PDK_ROOT"), reason="needs ngspice, xschem and PDK_ROOT")
 
 
 def test_composed_bench_agrees_with_full_sweep(tmp_path):

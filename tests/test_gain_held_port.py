@@ -10,7 +10,6 @@ SKY130 schematic at the typical corner, and the two must agree.
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -22,9 +21,6 @@ ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "sky130" / "ref3u.toml"
 CORNER, VDD, TEMPERATURE, CURRENT = "tt", 1.8, 27, "1u"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("xschem") is None
-                                or not os.environ.get("PDK_ROOT"), reason="needs ngspice, xschem and PDK_ROOT")
-
 
 def header():
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -34,7 +30,7 @@ def header():
 def ngspice(path):
     # one thread a run
     (path.parent / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent, timeout=900)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
 
 

@@ -10,17 +10,14 @@ share neither the deck nor the raw-file reading of the tables.
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
-from kurrentscale import kits, leakage, spice
+from kurrentscale import characterise, kits, leakage, spice
 
-TOOLS = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
-needs_tools = pytest.mark.skipif(not TOOLS, reason="needs ngspice and PDK_ROOT")
 
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -60,7 +57,7 @@ def operating_point(kit_name, netlist, folder, vectors):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "op.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], capture_output=True, text=True, cwd=folder, timeout=300)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], capture_output=True, text=True, cwd=folder)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and not re.search(r"^Error|Transient op", output, re.M), output[-2000:]
     printed = {}
@@ -71,7 +68,6 @@ def operating_point(kit_name, netlist, folder, vectors):
     return printed
 
 
-@needs_tools
 def test_dr3_inverter_turns_negative(folder):
     table = leakage.load(folder, "sky130", "tt", 27, INV).state(*HIGH[1:])
     assert table.current(0.0) > 0
@@ -79,7 +75,6 @@ def test_dr3_inverter_turns_negative(folder):
     assert table.body(0.75) > 0
 
 
-@needs_tools
 def test_dr4_cross_half_factor(folder, tmp_path):
     left, right = 0.55, 0.3
     table = leakage.load(folder, "sky130", "tt", 27, NAND)
@@ -99,12 +94,12 @@ def test_dr4_cross_half_factor(folder, tmp_path):
     assert cross == pytest.approx(printed["i(vcross)"], rel=0.02, abs=0)
 
 
-@needs_tools
 def test_sky130_entry_against_operating_point(folder, tmp_path):
     table = leakage.load(folder, "sky130", "tt", 27, INV).state(*HIGH[1:])
     own = leakage.grids(1.8)[0]
-    volts = own[numpy.abs(own - 0.75).argmin()]
-    assert volts == pytest.approx(0.75)
+    # the grid point nearest 0.75 V
+    volts = float(own[numpy.abs(own - 0.75).argmin()])
+    assert abs(volts - 0.75) < 0.025
     netlist = ["Vsupply vdd 0 1.8", f"Vground vg 0 {volts}",
                f"X1 vdd g b vdd vdd y {INV}", "Vpin g vg 0", "Vbody b 0 0"]
     printed = operating_point("sky130", netlist, tmp_path, ["i(vpin)", "i(vbody)"])
@@ -113,7 +108,6 @@ def test_sky130_entry_against_operating_point(folder, tmp_path):
     assert table.body(volts) == pytest.approx(printed["i(vbody)"], rel=0.01, abs=0)
 
 
-@needs_tools
 def test_sg13g2_entry_against_operating_point(folder, tmp_path):
     table = leakage.load(folder, "sg13g2", "tt", 27, SG_NAND).state(*SG_OTHER[1:])
     own, other = leakage.grids(1.2)[0][30], leakage.grids(1.2)[1][17]
@@ -139,7 +133,7 @@ def test_table_reads_back(tmp_path):
     synthetic(tmp_path)
     table = leakage.load(tmp_path, "sky130", "tt", 27, INV).state(*HIGH[1:])
     assert table.current(0.005) == pytest.approx(1e-12 - 1.01e-12 / 52, rel=1e-6, abs=0)
-    assert table.body(1.7) == pytest.approx(-1e-15, rel=1e-6, abs=0)
+    assert table.body(1.5) == pytest.approx(-1e-15, rel=1e-6, abs=0)
 
 
 def test_exponential_between_entries(tmp_path):
@@ -172,7 +166,7 @@ def test_missing_row_fails(tmp_path):
         leakage.load(tmp_path, "sky130", "tt", 27, INV)
 
 
-@pytest.mark.parametrize("volts", [-0.01, 1.71, float("nan")])
+@pytest.mark.parametrize("volts", [-0.0001, 1.5001, float("nan")])
 def test_voltage_outside_sweep_fails(tmp_path, volts):
     synthetic(tmp_path)
     table = leakage.load(tmp_path, "sky130", "tt", 27, INV).state(*HIGH[1:])
@@ -187,15 +181,58 @@ def test_unknown_kit_fails(tmp_path):
         leakage.Tables(tmp_path, "nokit")
 
 
-@needs_tools
 def test_sequential_cell_refused(tmp_path):
     state = ("sky130_fd_sc_hd__dfxtp_1", (("CLK", 0), ("D", 1)), (("CLK", "own"),))
     with pytest.raises(leakage.LeakageError, match="sequential"):
         leakage.characterise("sky130", [state], ["tt"], [27], tmp_path)
 
 
-@needs_tools
 def test_incomplete_state_refused(tmp_path):
     state = (NAND, (("A", 1),), ())
     with pytest.raises(leakage.LeakageError, match="exactly"):
         leakage.characterise("sky130", [state], ["tt"], [27], tmp_path)
+
+
+def test_path_visits_every_point_once_each_way():
+    supply, own, second = leakage.path(1.8, True)
+    ramp = leakage.RAMP_POINTS
+    assert supply[0] == 0 and (numpy.diff(supply[:ramp + 1]) > 0).all() and (supply[ramp:] == 1.8).all()
+    assert not own[:ramp].any() and not second[:ramp].any()
+    own_grid, other_grid = leakage.grids(1.8)
+    half = (len(own) - ramp) // 2
+    expected = {(a, b) for a in range(len(own_grid)) for b in range(len(other_grid))}
+    for start in (ramp, ramp + half):
+        rows = leakage.nearest(own[start:start + half], own_grid, "path")
+        columns = leakage.nearest(second[start:start + half], other_grid, "path")
+        assert len(rows) == len(expected) and set(zip(rows, columns)) == expected
+    # one grid step at a time, one source at a time
+    rows = leakage.nearest(own[ramp:], own_grid, "path")
+    columns = leakage.nearest(second[ramp:], other_grid, "path")
+    steps = numpy.abs(numpy.diff(rows)) + numpy.abs(numpy.diff(columns))
+    assert steps.max() == 1
+
+
+def test_o22ai_at_sf_runs(tmp_path):
+    # its first point fell back to a transient operating point when each
+    # sweep started cold (sky130_fd_sc_hd__o22ai_1, sf, 27 C)
+    base = Path(__file__).parent / "cases" / "cores" / "sky130" / "ref3u"
+    core = characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", "sky130")
+    states = [state for state in core.used if state[0] == "sky130_fd_sc_hd__o22ai_1"]
+    assert len(states) == 7
+    table = leakage.run("sky130", "sf", 27, states, tmp_path)
+    assert len(table.states) == 7
+
+
+def test_transient_operating_point_refused(tmp_path, monkeypatch):
+    real = subprocess.run
+
+    def planted(*arguments, **keywords):
+        # deliberate test bug: the run reports a transient operating point
+        result = real(*arguments, **keywords)
+        if arguments[0][0] == "ngspice":
+            result.stdout = "Note: Transient op started\nNote: Transient op finished successfully\n" + result.stdout
+        return result
+
+    monkeypatch.setattr(leakage.subprocess, "run", planted)
+    with pytest.raises(leakage.LeakageError, match="transient operating point"):
+        leakage.run("sky130", "tt", 27, [HIGH], tmp_path)

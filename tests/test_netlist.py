@@ -9,7 +9,6 @@ generated and how.
 
 import itertools
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -23,12 +22,6 @@ from kurrentscale.netlist import NetlistError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 
-PDK_ROOT = os.environ.get("PDK_ROOT")
-LIBERTY_FOUND = bool(PDK_ROOT) and all((Path(PDK_ROOT) / path).exists() for path in netlist.LIBERTY.values())
-needs_liberty = pytest.mark.skipif(not LIBERTY_FOUND or shutil.which("yosys-filterlib") is None,
-                                   reason="needs PDK_ROOT with both typical Liberty files, and yosys-filterlib")
-needs_yosys = pytest.mark.skipif(not LIBERTY_FOUND or shutil.which("yosys") is None,
-                                 reason="needs PDK_ROOT with both typical Liberty files, and yosys")
 
 KIT_OF = {"sky130_small": "sky130", "sg13g2_small": "sg13g2", "sg13g2_loop": "sg13g2"}
 
@@ -102,7 +95,6 @@ def test_unknown_function_syntax_stops(text):
 
 # ---- Liberty cells -------------------------------------------------------------
 
-@needs_liberty
 def test_liberty_cells_of_both_kits():
     sky130 = netlist.liberty_path(kits.kit("sky130", check_installed=False))
     sg13g2 = netlist.liberty_path(kits.kit("sg13g2", check_installed=False))
@@ -118,7 +110,6 @@ def test_liberty_cells_of_both_kits():
     assert netlist.liberty_cell(sg13g2, "sg13g2_dllrq_1").storage.kind == "latch"
 
 
-@needs_liberty
 def test_three_state_cell_stops():
     sg13g2 = netlist.liberty_path(kits.kit("sg13g2", check_installed=False))
     with pytest.raises(NetlistError, match="sg13g2_ebufn_2.*three-state"):
@@ -127,7 +118,6 @@ def test_three_state_cell_stops():
 
 # ---- Reading and evaluating both kits' cases -------------------------------------
 
-@needs_liberty
 def test_multi_bit_ports_in_both_bit_orders():
     core = core_of("sky130_small")
     # a is [2:0], b is [0:1], c is [4:4]
@@ -142,7 +132,6 @@ def test_multi_bit_ports_in_both_bit_orders():
     assert states["bits_swapped"]["u_aoi"].inputs["B1"] == 1  # c
 
 
-@needs_liberty
 def test_left_inverter_drives_right_nand_from_the_other_half():
     state = states_of("sky130_small")["inverter_low"]
     assert (state["u_inv"].half, state["u_nand"].half) == ("L", "R")
@@ -155,7 +144,6 @@ def test_left_inverter_drives_right_nand_from_the_other_half():
     assert state["u_final"].lows["B"] == "own"
 
 
-@needs_liberty
 def test_constant_bit_and_tie_cell_read_true_ground():
     for label, state in states_of("sky130_small").items():
         assert state["u_and"].inputs["B"] == 0 and state["u_and"].lows["B"] == "true", label
@@ -165,7 +153,6 @@ def test_constant_bit_and_tie_cell_read_true_ground():
         assert state["u_tie"].inputs == {} and state["u_tie"].half == "L", label
 
 
-@needs_liberty
 def test_flip_flop_output_takes_the_stored_value():
     states = states_of("sky130_small")
     assert states["inverter_low"]["u_and"].inputs["A"] == 1
@@ -174,12 +161,10 @@ def test_flip_flop_output_takes_the_stored_value():
     assert states["inverter_low"]["u_flop"].inputs == {"CLK": 0, "D": 1}
 
 
-@needs_liberty
 def test_default_label_is_the_line_number():
     assert list(states_of("sky130_small")) == ["inverter_low", "bits_swapped", "4"]
 
 
-@needs_liberty
 def test_sg13g2_flip_flop_latch_and_ties():
     states = states_of("sg13g2_small")
     run, reset, transparent = states["run"], states["reset"], states["transparent"]
@@ -197,7 +182,6 @@ def test_sg13g2_flip_flop_latch_and_ties():
     assert run["u_nand"].inputs == {"A": 0, "B": 1} and run["u_nand"].lows["A"] == "other"
 
 
-@needs_liberty
 def test_header_order_does_not_matter(tmp_path):
     lines = (CASES / "sg13g2_small.vectors").read_text().splitlines()[1:]
     header = lines[0].split()
@@ -209,7 +193,6 @@ def test_header_order_does_not_matter(tmp_path):
     assert states_of("sg13g2_small", vectors=path) == states_of("sg13g2_small")
 
 
-@needs_liberty
 def test_instance_order_in_the_netlist_does_not_matter(tmp_path):
     def reverse(module):
         module["cells"] = dict(reversed(list(module["cells"].items())))
@@ -224,7 +207,6 @@ def test_instance_order_in_the_netlist_does_not_matter(tmp_path):
             == states_of("sky130_small"))
 
 
-@needs_liberty
 def test_first_matching_rule_wins(tmp_path):
     core = core_of("sky130_small")
     first = written(tmp_path, "first.partition", "R u_inv\nL u_*\n")
@@ -234,7 +216,6 @@ def test_first_matching_rule_wins(tmp_path):
     assert set(netlist.load_partition(first, core).values()) == {"L", "R"}
 
 
-@needs_liberty
 def test_top_module_is_picked_in_either_order(tmp_path):
     design = json.loads((CASES / "sky130_small.json").read_text())
     top = design["modules"]["sky130_small"]
@@ -245,7 +226,6 @@ def test_top_module_is_picked_in_either_order(tmp_path):
         assert netlist.load_core(path, "sky130").module == "sky130_small"
 
 
-@needs_liberty
 def test_several_modules_without_top_stop(tmp_path):
     def untop(module):
         del module["attributes"]["top"]
@@ -257,7 +237,6 @@ def test_several_modules_without_top_stop(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_leakage_states_are_distinct_triples():
     core = core_of("sky130_small")
     halves = netlist.load_partition(CASES / "sky130_small.partition", core)
@@ -275,21 +254,18 @@ def test_leakage_states_are_distinct_triples():
 
 # ---- Refused inputs --------------------------------------------------------------
 
-@needs_liberty
 def test_unparsable_netlist_stops(tmp_path):
     path = written(tmp_path, "core.json", '{\n  "modules": {\n    "top": ,\n')
     with pytest.raises(NetlistError, match=names(path, "line 3")):
         netlist.load_core(path, "sky130")
 
 
-@needs_liberty
 def test_unparsable_partition_line_stops(tmp_path):
     path = written(tmp_path, "core.partition", "# halves\nL u_inv\nX u_*\n")
     with pytest.raises(NetlistError, match=names(path, "line 3")):
         netlist.load_partition(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_unparsable_vector_line_stops(tmp_path):
     text = (CASES / "sky130_small.vectors").read_text().replace("01101110", "01x01110")
     path = written(tmp_path, "core.vectors", text)
@@ -297,7 +273,6 @@ def test_unparsable_vector_line_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_wrong_bit_count_in_a_vector_stops(tmp_path):
     text = (CASES / "sky130_small.vectors").read_text().replace("01101110", "0110111")
     path = written(tmp_path, "core.vectors", text)
@@ -305,7 +280,6 @@ def test_wrong_bit_count_in_a_vector_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_wrong_bit_count_on_a_pin_stops(tmp_path):
     def widen(module):
         module["cells"]["u_nand"]["connections"]["A"] = [5, 6]
@@ -314,7 +288,6 @@ def test_wrong_bit_count_on_a_pin_stops(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_unknown_cell_stops(tmp_path):
     def rename(module):
         module["cells"]["u_nor"]["type"] = "sky130_fd_sc_hd__nosuch_1"
@@ -323,7 +296,6 @@ def test_unknown_cell_stops(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_instance_with_no_half_stops(tmp_path):
     path = written(tmp_path, "core.partition", "L u_inv\nR u_n*\nL u_tie\n")
     with pytest.raises(NetlistError, match=names(path, "no rule matches instance u_and")):
@@ -341,7 +313,6 @@ def test_instance_with_no_half_stops(tmp_path):
         netlist.evaluate(core, halves, vectors)
 
 
-@needs_liberty
 def test_combinational_loop_stops_in_either_order(tmp_path):
     with pytest.raises(NetlistError, match=names(CASES / "sg13g2_loop.json", "loop through instance u_lower")):
         core_of("sg13g2_loop")
@@ -353,7 +324,6 @@ def test_combinational_loop_stops_in_either_order(tmp_path):
         core_of("sg13g2_loop", path)
 
 
-@needs_liberty
 def test_duplicate_header_signal_stops(tmp_path):
     text = (CASES / "sky130_small.vectors").read_text().replace("a[2]", "a[1]")
     path = written(tmp_path, "core.vectors", text)
@@ -361,7 +331,6 @@ def test_duplicate_header_signal_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_missing_header_signal_stops(tmp_path):
     lines = (CASES / "sky130_small.vectors").read_text().splitlines()
     lines[0] = lines[0].replace(" u_flop", "")
@@ -371,7 +340,6 @@ def test_missing_header_signal_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_whole_port_in_the_header_stops(tmp_path):
     path = written(tmp_path, "core.vectors", "a b[0] b[1] c clk u_flop\n000000\n")
     with pytest.raises(NetlistError, match=names(path, "line 1: a is neither.*3 bits wide")):
@@ -385,7 +353,6 @@ def test_unknown_kit_stops():
     assert isinstance(caught.value, kits.KitError)
 
 
-@needs_liberty
 def test_unknown_pin_stops(tmp_path):
     def add_pin(module):
         module["cells"]["u_inv"]["connections"]["B"] = [2]
@@ -394,7 +361,6 @@ def test_unknown_pin_stops(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_undriven_and_doubly_driven_nets_stop(tmp_path):
     def float_pin(module):
         module["cells"]["u_nand"]["connections"]["B"] = [99]
@@ -409,7 +375,6 @@ def test_undriven_and_doubly_driven_nets_stop(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_undefined_constant_stops(tmp_path):
     def undefined(module):
         module["cells"]["u_and"]["connections"]["B"] = ["x"]
@@ -418,7 +383,6 @@ def test_undefined_constant_stops(tmp_path):
         core_of("sky130_small", path)
 
 
-@needs_liberty
 def test_unflattened_netlist_stops(tmp_path):
     design = json.loads((CASES / "sky130_small.json").read_text())
     design["modules"]["sky130_small"]["cells"]["u_inv"]["type"] = "half_adder"
@@ -428,7 +392,6 @@ def test_unflattened_netlist_stops(tmp_path):
         netlist.load_core(path, "sky130")
 
 
-@needs_liberty
 @pytest.mark.parametrize("old, new, message", [
     # reset_n low while u_flop stores 1
     ("0000110 reset", "0000111 reset", "line 4: ff u_flop stores 1, but its inputs force IQ=0"),
@@ -445,7 +408,6 @@ def test_forced_storage_against_the_stored_value_stops(tmp_path, old, new, messa
         netlist.evaluate(core, halves, vectors)
 
 
-@needs_liberty
 def test_duplicate_label_stops(tmp_path):
     text = (CASES / "sky130_small.vectors").read_text().replace("bits_swapped", "inverter_low")
     path = written(tmp_path, "core.vectors", text)
@@ -453,7 +415,6 @@ def test_duplicate_label_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
-@needs_liberty
 def test_missing_files_stop(tmp_path):
     with pytest.raises(NetlistError, match="no such netlist"):
         netlist.load_core(tmp_path / "absent.json", "sky130")
@@ -469,7 +430,6 @@ def test_missing_files_stop(tmp_path):
 REFERENCE_CORES = [(kit, core) for kit in ("sky130", "sg13g2") for core in ("ref0p3u", "ref3u", "ref30u")]
 
 
-@needs_liberty
 @pytest.mark.parametrize("kit, core", REFERENCE_CORES)
 def test_reference_core_has_crossing_nets(kit, core):
     folder = ROOT / "tests" / "cases" / "cores" / kit
@@ -489,12 +449,10 @@ def test_reference_core_has_crossing_nets(kit, core):
 
 # ---- Generated inputs ------------------------------------------------------------
 
-@needs_yosys
 def test_committed_json_matches_its_verilog(tmp_path):
     for name in ("generate.tcl", "sky130_small.v", "sg13g2_small.v"):
         shutil.copy(CASES / name, tmp_path / name)
-    result = subprocess.run(["yosys", "-q", "-c", str(tmp_path / "generate.tcl")], capture_output=True,
-                            text=True, timeout=120)
+    result = subprocess.run(["yosys", "-q", "-c", str(tmp_path / "generate.tcl")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     for case in ("sky130_small", "sg13g2_small"):
         fresh = json.loads((tmp_path / f"{case}.json").read_text())["modules"]
@@ -514,7 +472,6 @@ def with_multiplier(tmp_path, value):
     return written(tmp_path, "core.json", json.dumps(design)), first
 
 
-@needs_liberty
 @pytest.mark.parametrize("value, expected", [("00000000000000000000000000001100", 12), ("12", 12), (7, 7)])
 def test_multiplier_attribute_is_read(tmp_path, value, expected):
     path, first = with_multiplier(tmp_path, value)
@@ -523,7 +480,6 @@ def test_multiplier_attribute_is_read(tmp_path, value, expected):
     assert {instance.multiplier for name, instance in loaded.instances.items() if name != first} == {1}
 
 
-@needs_liberty
 @pytest.mark.parametrize("value", ["0", "twelve", -3])
 def test_bad_multiplier_stops(tmp_path, value):
     path, first = with_multiplier(tmp_path, value)

@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------------------
+# junction.py : channel supply against junction sink
+# ------------------------------------------------------------------------------
+"""Splits a SKY130 cell state's ground current into channel and junction parts.
+
+The current that a cell sends into its virtual ground (leakage.py) is the
+current that its channels supply, less the current that the n+ diffusions
+on the ground pin draw into the substrate ("Design review of the
+architecture", DR12). This step reads the second part from the junction
+currents of the kit's BSIM4 instances (ibd and ibs) whose drain or source
+sits on the ground pin, and gives the first as their sum:
+
+    ground = channel - sink
+
+Both halves' grounds sit on the swept node VG, so an input low on the
+other half's ground is at VG as well. SG13G2 is refused: its cells tie the
+nMOS body to VSS (DR5), so there is no junction on the ground pin to split.
+"""
+
+import dataclasses
+import math
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy
+
+from . import characterise, kits, leakage, netlist, spice
+
+STEP = 0.005
+# inner BSIM4 instance of each kit device, below its subcircuit instance
+JUNCTION_DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "msky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__special_nfet_01v8": "xsky130_fd_pr__nfet_01v8.msky130_fd_pr__nfet_01v8",
+}
+# devices without a junction on the ground pin
+NO_JUNCTION = {"sky130_fd_pr__res_generic_po"}
+
+
+class JunctionError(leakage.LeakageError):
+    """A split that cannot be made."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Terminal:
+    device: str      # instance name inside the cell
+    path: str        # BSIM4 instance below it
+    side: str        # "d" or "s"
+
+
+@dataclasses.dataclass(frozen=True)
+class Split:
+    """Ground, sink and channel current of one state at one node voltage, A."""
+    ground: float
+    sink: float
+
+    @property
+    def channel(self):
+        return self.ground + self.sink
+
+    @property
+    def ratio(self):
+        """Channel supply over junction sink; infinite without a sink."""
+        return self.channel / self.sink if self.sink > 0 else math.inf
+
+
+def terminals(kit_name, name):
+    """The drains and sources of a cell's devices that sit on its ground pin."""
+    if kit_name != "sky130":
+        kits.kit(kit_name, check_installed=False)
+        raise JunctionError(f"kit {kit_name}: its cells tie the nMOS body to the ground pin, so there is no "
+                            "junction current to split")
+    found = leakage.cell(kit_name, name)
+    ground = leakage.library(kit_name).ground
+    header = found.text.split("\n", 1)[0].split()
+    if header[:2] != [".subckt", name]:
+        raise JunctionError(f"kit {kit_name}: {name} is built from other subcircuits, which the split "
+                            "does not follow")
+    result = []
+    for line in found.text.splitlines()[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith(".") or words[0][:1].lower() != "x":
+            continue
+        model = words[-1]
+        nodes = words[1:-1]
+        if ground not in nodes:
+            continue
+        if model in NO_JUNCTION:
+            continue
+        if model not in JUNCTION_DEVICES or len(nodes) != 4:
+            raise JunctionError(f"kit {kit_name}: {name} has {model} on {ground}, which the split does not know")
+        for side, node in (("d", nodes[0]), ("s", nodes[2])):
+            if node == ground:
+                result.append(Terminal(words[0].lower(), JUNCTION_DEVICES[model], side))
+    if not result:
+        raise JunctionError(f"kit {kit_name}: {name} has no nMOS terminal on {ground}")
+    return result
+
+
+def vector(index, terminal):
+    return f"@m.x{index}.{terminal.device}.{terminal.path}[ib{terminal.side}]"
+
+
+def deck(kit_name, corner, temperature, states, top):
+    """One DC sweep of VG from 0 V to top in STEP steps, saving the junction currents."""
+    names = {state[0] for state in states}
+    if len(names) != 1:
+        raise JunctionError(f"one deck holds one cell, not {sorted(names)}")
+    name = names.pop()
+    found = leakage.cell(kit_name, name)
+    ends = terminals(kit_name, name)
+    kit_library = leakage.library(kit_name)
+    vdd = leakage.supply(kit_name, corner)
+    if not 0 < top <= vdd - leakage.HEADROOM + leakage.SLACK:
+        raise JunctionError(f"{top} V is outside 0 to {vdd - leakage.HEADROOM:g} V")
+    lines = [f"* channel and junction split of {name}, {kit_name} {corner} {vdd} V {temperature} C",
+             *spice.header(kit_name, corner, temperature, {}),
+             f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
+             f"itl2={leakage.ITERATIONS}",
+             found.text,
+             f"Vsupply vdd 0 {vdd}",
+             "Vown vg 0 0"]
+    saved = ["v(vg)"]
+    for index, state in enumerate(states, start=1):
+        leakage.check(kit_name, state, found)
+        values = dict(state[1])
+        low = {"own": "vg", "other": "vg", "true": "0"}
+        levels = dict(state[2])
+        nodes = []
+        for pin in found.pins:
+            if pin == kit_library.ground:
+                nodes.append(f"g{index}")
+            elif pin == kit_library.body:
+                nodes.append("0")
+            elif pin in kit_library.supplies:
+                nodes.append("vdd")
+            elif pin in values:
+                nodes.append("vdd" if values[pin] else low[levels[pin]])
+            else:
+                nodes.append(f"n{index}_{pin}")
+        lines += [f"X{index} {' '.join(nodes)} {name}", f"Vground{index} g{index} vg 0"]
+        saved.append(f"i(vground{index})")
+        saved += [vector(index, terminal) for terminal in ends]
+    lines += [".save " + " ".join(saved), ".control",
+              # half a step past the end, or rounding drops the last point
+              f"dc Vown 0 {top + STEP / 2:.12g} {STEP:g}", "write split.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def run(kit_name, corner, temperature, states, volts, folder=None):
+    """{state: {volts: Split}} of one cell's states."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    states = sorted(set(states))
+    volts = sorted({float(value) for value in volts})
+    if not volts:
+        raise JunctionError("no node voltages")
+    for value in volts:
+        if abs(value / STEP - round(value / STEP)) > 1e-6 or value < 0:
+            raise JunctionError(f"{value} V is not a step of {STEP * 1000:g} mV at or above 0 V")
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(folder or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        text, saved = deck(kit_name, corner, temperature, states, max(max(volts), STEP))
+        (folder / "split.sp").write_text(text)
+        (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
+        raw = folder / "split.raw"
+        raw.unlink(missing_ok=True)
+        try:
+            result = subprocess.run(["ngspice", "-b", "split.sp"], capture_output=True, text=True, cwd=folder)
+        except FileNotFoundError:
+            raise JunctionError("ngspice is not installed") from None
+        output = result.stdout + result.stderr
+        if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
+            raise JunctionError(f"{folder}: ngspice failed\n{output[-2000:]}")
+        if leakage.FALLBACK.search(output):
+            raise JunctionError(f"{folder}: ngspice fell back to a transient operating point")
+        try:
+            plot = RawRead(str(raw), verbose=False).plots[0]
+            # ngspice writes a device current as i(@...)
+            waves = {name: numpy.asarray(plot.get_trace(f"i({name})" if name.startswith("@") else name)
+                                         .get_wave(), float) for name in saved}
+        except (SpiceReadException, KeyError, IndexError, ValueError) as error:
+            raise JunctionError(f"{raw}: unreadable raw file: {error}") from None
+    ends = terminals(kit_name, states[0][0])
+    # ngspice writes zeros for a device that does not exist
+    for name in saved:
+        if name.startswith("@") and not numpy.any(waves[name]):
+            raise JunctionError(f"{raw}: {name} is zero at every point, so the device is not in the deck")
+    rows = leakage.nearest(volts, waves["v(vg)"], raw)
+    found = {}
+    for index, state in enumerate(states, start=1):
+        ground = waves[f"i(vground{index})"]
+        # ib is the current from the body into the terminal
+        sink = -sum(waves[vector(index, terminal)] for terminal in ends)
+        found[state] = {value: Split(float(ground[row]), float(sink[row])) for value, row in zip(volts, rows)}
+    return found
+
+
+def split_core(kit_name, states, corners, temperatures, volts, progress=print):
+    """{(corner, temperature): {state: {volts: Split}}} for every state of a core."""
+    by_cell = {}
+    for state in states:
+        by_cell.setdefault(state[0], set()).add(state)
+    jobs = [(corner, temperature, name) for corner in corners for temperature in temperatures
+            for name in sorted(by_cell)]
+    result = {}
+    for count, (corner, temperature, name) in enumerate(jobs, start=1):
+        found = run(kit_name, corner, temperature, by_cell[name], volts)
+        result.setdefault((corner, temperature), {}).update(found)
+        progress(f"ngspice run {count} of {len(jobs)}: {kit_name} {corner} {temperature} C {name}")
+    return result
+
+
+def format_current(value):
+    return f"{value:.3e}"
+
+
+def report(read_core, splits, volts):
+    """Lines of the split per state, and per vector and half, at each node voltage."""
+    lines = []
+    for (corner, temperature), states in sorted(splits.items()):
+        lines.append(f"# {read_core.kit} {corner} {temperature} C: per cell state, A")
+        lines.append("cell inputs lows volts ground sink channel ratio")
+        for state in sorted(states):
+            for value in volts:
+                part = states[state][value]
+                columns = leakage.key(state[1], state[2])
+                lines.append(f"{state[0]} {columns[0].replace(' ', ',')} {columns[1].replace(' ', ',')} "
+                             f"{value:g} {format_current(part.ground)} {format_current(part.sink)} "
+                             f"{format_current(part.channel)} {part.ratio:.3g}")
+        lines.append(f"# {read_core.kit} {corner} {temperature} C: per vector and half, m factors counted, A")
+        lines.append("vector half volts ground sink channel ratio")
+        for vector_state in read_core.states:
+            for half in netlist.HALVES:
+                for value in volts:
+                    ground = sink = 0.0
+                    for name, instance_state in vector_state.instances.items():
+                        if instance_state.half != half:
+                            continue
+                        part = states[characterise.state_of(instance_state)][value]
+                        multiplier = read_core.core.instances[name].multiplier
+                        ground += multiplier * part.ground
+                        sink += multiplier * part.sink
+                    total = Split(ground, sink)
+                    lines.append(f"{vector_state.label} {half} {value:g} {format_current(total.ground)} "
+                                 f"{format_current(total.sink)} {format_current(total.channel)} "
+                                 f"{total.ratio:.3g}")
+    return lines
