@@ -19,8 +19,6 @@ nMOS body to VSS (DR5), so there is no junction on the ground pin to split.
 
 import dataclasses
 import math
-import re
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -110,7 +108,6 @@ def deck(kit_name, corner, temperature, states, top):
     name = names.pop()
     found = leakage.cell(kit_name, name)
     ends = terminals(kit_name, name)
-    kit_library = leakage.library(kit_name)
     vdd = leakage.supply(kit_name, corner)
     if not 0 < top <= vdd - leakage.HEADROOM + leakage.SLACK:
         raise JunctionError(f"{top} V is outside 0 to {vdd - leakage.HEADROOM:g} V")
@@ -124,21 +121,8 @@ def deck(kit_name, corner, temperature, states, top):
     saved = ["v(vg)"]
     for index, state in enumerate(states, start=1):
         leakage.check(kit_name, state, found)
-        values = dict(state[1])
-        low = {"own": "vg", "other": "vg", "true": "0"}
-        levels = dict(state[2])
-        nodes = []
-        for pin in found.pins:
-            if pin == kit_library.ground:
-                nodes.append(f"g{index}")
-            elif pin == kit_library.body:
-                nodes.append("0")
-            elif pin in kit_library.supplies:
-                nodes.append("vdd")
-            elif pin in values:
-                nodes.append("vdd" if values[pin] else low[levels[pin]])
-            else:
-                nodes.append(f"n{index}_{pin}")
+        nodes = leakage.instance_nodes(kit_name, found, index, state, {"own": "vg", "other": "vg", "true": "0"},
+                                       "0")
         lines += [f"X{index} {' '.join(nodes)} {name}", f"Vground{index} g{index} vg 0"]
         saved.append(f"i(vground{index})")
         saved += [vector(index, terminal) for terminal in ends]
@@ -161,22 +145,11 @@ def run(kit_name, corner, temperature, states, volts, folder=None):
         if abs(value / STEP - round(value / STEP)) > 1e-6 or value < 0:
             raise JunctionError(f"{value} V is not a step of {STEP * 1000:g} mV at or above 0 V")
     with tempfile.TemporaryDirectory() as scratch:
-        folder = Path(folder or scratch)
-        folder.mkdir(parents=True, exist_ok=True)
         text, saved = deck(kit_name, corner, temperature, states, max(max(volts), STEP))
-        (folder / "split.sp").write_text(text)
-        (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
-        raw = folder / "split.raw"
-        raw.unlink(missing_ok=True)
         try:
-            result = subprocess.run(["ngspice", "-b", "split.sp"], capture_output=True, text=True, cwd=folder)
-        except FileNotFoundError:
-            raise JunctionError("ngspice is not installed") from None
-        output = result.stdout + result.stderr
-        if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
-            raise JunctionError(f"{folder}: ngspice failed\n{output[-2000:]}")
-        if leakage.FALLBACK.search(output):
-            raise JunctionError(f"{folder}: ngspice fell back to a transient operating point")
+            raw = leakage.run_deck(Path(folder or scratch), "split", text, kit_name)
+        except leakage.LeakageError as error:
+            raise JunctionError(str(error)) from None
         try:
             plot = RawRead(str(raw), verbose=False).plots[0]
             # ngspice writes a device current as i(@...)

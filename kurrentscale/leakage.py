@@ -314,6 +314,52 @@ def source(name, node, values):
     return "\n".join(lines)
 
 
+def instance_nodes(kit_name, found, index, state, low_nodes, body_node):
+    """The nodes of state's instance: ground on g{index}, inputs at 1 on
+    vdd, inputs at 0 on low_nodes of their level, outputs left open."""
+    kit_library = library(kit_name)
+    values, levels = dict(state[1]), dict(state[2])
+    nodes = []
+    for pin in found.pins:
+        if pin == kit_library.ground:
+            nodes.append(f"g{index}")
+        elif pin == kit_library.body:
+            nodes.append(body_node)
+        elif pin in kit_library.supplies:
+            nodes.append("vdd")
+        elif pin in values:
+            nodes.append("vdd" if values[pin] else low_nodes[levels[pin]])
+        else:
+            nodes.append(f"n{index}_{pin}")
+    return nodes
+
+
+def run_deck(folder, name, text, kit_name):
+    """Runs deck text as folder/name.sp with one thread; returns the raw file.
+
+    Fails on an ngspice error, a missing raw file and a transient operating
+    point.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True, cwd=folder)
+    except FileNotFoundError:
+        raise LeakageError("ngspice is not installed") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
+        raise LeakageError(f"{folder}: ngspice failed\n{output[-2000:]}")
+    if FALLBACK.search(output):
+        raise LeakageError(f"{folder}: ngspice fell back to a transient operating point, which can leave a "
+                           "wrong point")
+    return raw
+
+
 def deck(kit_name, corner, temperature, states, gmin=GMIN):
     """The ngspice deck of every state of one cell, and its saved vectors."""
     names = {state[0] for state in states}
@@ -330,19 +376,7 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN):
     node = {"own": "vg", "other": "vo", "true": "0"}
     for index, (_, inputs, lows) in enumerate(states, start=1):
         check(kit_name, (found.name, inputs, lows), found)
-        values, levels = dict(inputs), dict(lows)
-        nodes = []
-        for pin in found.pins:
-            if pin == kit_library.ground:
-                nodes.append(f"g{index}")
-            elif pin == kit_library.body:
-                nodes.append(f"b{index}")
-            elif pin in kit_library.supplies:
-                nodes.append("vdd")
-            elif pin in values:
-                nodes.append("vdd" if values[pin] else node[levels[pin]])
-            else:
-                nodes.append(f"n{index}_{pin}")
+        nodes = instance_nodes(kit_name, found, index, (found.name, inputs, lows), node, f"b{index}")
         if f"g{index}" not in nodes:
             raise LeakageError(f"kit {kit_name}: {found.name} has no {kit_library.ground} pin")
         lines.append(f"X{index} {' '.join(nodes)} {found.name}")
@@ -374,24 +408,8 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN):
     from spicelib.raw.raw_classes import SpiceReadException
 
     states = sorted(set(states))
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text = deck(kit_name, corner, temperature, states, gmin)
-    (folder / "leakage.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(spice.spiceinit(kit_name)) + "\n")
-    raw = folder / "leakage.raw"
-    raw.unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", "leakage.sp"], capture_output=True, text=True, cwd=folder)
-    except FileNotFoundError:
-        raise LeakageError("ngspice is not installed") from None
-    output = result.stdout + result.stderr
-    (folder / "leakage.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
-        raise LeakageError(f"{folder}: ngspice failed\n{output[-2000:]}")
-    if FALLBACK.search(output):
-        raise LeakageError(f"{folder}: ngspice fell back to a transient operating point, which can leave a "
-                           "wrong point")
+    raw = run_deck(folder, "leakage", text, kit_name)
     vdd = supply(kit_name, corner)
     try:
         plots = RawRead(str(raw), verbose=False).plots

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kurrentscale import characterise, junction, kits, leakage, spice
+from kurrentscale import characterise, cli, junction, kits, leakage, spice
 
 INV = "sky130_fd_sc_hd__inv_1"
 LOW = (INV, (("A", 0),), (("A", "own"),))
@@ -118,3 +118,12 @@ def test_report_sums_each_half():
     assert sink == pytest.approx(count * 3e-15, rel=1e-3)
     assert channel == pytest.approx(count * 4e-15, rel=1e-3)
     assert ratio == pytest.approx(4 / 3, rel=1e-2)
+
+
+@pytest.mark.parametrize("kit_name, message", [("nokit", "nokit"), ("sg13g2", "tie the nMOS body")])
+def test_command_refuses_kit(kit_name, message, capsys):
+    folder = CORES / ("sg13g2" if kit_name == "sg13g2" else "sky130")
+    code = cli.main(["junctions", str(folder / "ref0p3u.json"), "--partition", str(folder / "ref0p3u.partition"),
+                     "--vectors", str(folder / "ref0p3u.vectors"), "--kit", kit_name, "--corner", "tt"])
+    assert code == 2
+    assert message in capsys.readouterr().err
