@@ -105,7 +105,7 @@ at a time) the 30 binding runs took 62 to 127 s each.
 =====================
 
 The table below gives the wall times of whole runs. The rows of commits
-1bc6757 and ea663ce ran on clean clones with a copy of the shared folder
+1bc6757, ea663ce and cb8fbad ran on clean clones with a copy of the shared folder
 beside them, two at a time: continuous integration on cores 2 to 7 and the
 README's test command on cores 0 and 1.
 
@@ -116,6 +116,19 @@ README's test command on cores 0 and 1.
    * - Command
      - Cores
      - Wall time
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit cb8fbad, with the junction split and the swept-path leakage
+       decks)
+     - 6
+     - 614 s (10 minutes), exit 0; pytest 146 s (171 tests), SKY130 spec
+       111 s and faults 92 s, SG13G2 spec 251 s; mirror studies shared cores
+       2 to 7 for part of it
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit cb8fbad)
+     - 2
+     - 1440 s (24 minutes), exit 0; pytest 150 s, SKY130 spec 302 s and
+       faults 302 s, SG13G2 spec 672 s, with the run above and the studies
+       on the other cores
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit ea663ce, with the characterise step)
      - 6

@@ -140,13 +140,17 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
      - Steering is in the tcma schematic on both kits: every deselected
        branch keeps its gates on X and Y and its current is steered to VDD,
        so no unit is cut by grounding its gates. On SG13G2 this is not
-       enough. At ff, 85 C and 100 nA the SG13G2 design point puts X near
-       80 mV, so an off switch's source sits only about 40 mV above GND and
-       its gate-source voltage is too small to stop its leakage, and the
-       units of L = 1 um leak about as much as a unit's share of 100 nA.
+       enough. At ff, 85 C and 100 nA the first SG13G2 design point put X
+       near 80 mV, so an off switch's gate-source voltage was too small to
+       stop its leakage. The committed point uses short units, whose
+       sg13_lv_nmos threshold is the highest, longer switches and a VREF of
+       0.8 V; it meets the gain row at 20 of 30 schematic points, but an on
+       and an off switch still differ by too little at ff, 85 C and 100 nA
+       (tcma datasheet, section 8.4).
      - Run, and missed. The gain bench on the SG13G2 schematic at ff, 85 C
-       and 100 nA gives the errors at the codes 1/31 and 1/1 that the tcma
-       datasheet records in its section on SG13G2; the case is listed as
+       and 100 nA gives 537.6% at the code 1/31 and 50% at 1/1 (tcma
+       datasheet, section 8.2, candidate narrow_unit_mid_switch); the case
+       is listed as
        misses:sg13g2_steering_ff_85c. The full test, on an extracted SG13G2
        netlist, is not covered yet.
    * - DR7

@@ -81,10 +81,10 @@ The table below lists them in um.
      - SG13G2
    * - mirror unit, top and bottom, W / L
      - 8 / 1
-     - 8 / 1
+     - 4 / 0.13
    * - steering switch, one a unit, W / L
      - 16 / 0.5 (nfet_01v8_lvt)
-     - 16 / 0.13 (sg13_lv_nmos)
+     - 32 / 0.5 (sg13_lv_nmos)
    * - driver transmission gate and pull-down, nMOS W / L
      - 0.42 / 1
      - 0.42 / 1
@@ -96,13 +96,14 @@ The table below lists them in um.
      - 0.42 / 0.5 and 0.84 / 0.5
    * - VREF, and the gain bench's bias-port voltage
      - 1.0 V
-     - 0.5 V
+     - 0.8 V
 
 Every pMOS with its source at VDD (the select inverters) has L = 0.5 um, above
 the 0.25 um that "Design review of the architecture", DR10, asks for on
 SKY130. The cell has 328 devices: 124 mirror devices, 124 switches and 80
-driver devices. SG13G2 has no low-threshold core device, so its switches are
-sg13_lv_nmos of the shortest length.
+driver devices. SG13G2 has no low-threshold core device. Its sg13_lv_nmos
+has its highest threshold at the shortest length (section 8), so the SG13G2
+units are short and the switches four times longer.
 
 4. Steering study
 =================
@@ -352,55 +353,283 @@ devices, 124 switches, 80 driver devices and 8 dummies.
 8. SG13G2
 =========
 
-The SG13G2 tcma has its schematic and no layout yet, so its rows are
-measured on the schematic. "Design review of the architecture", DR6, asks for
-the gain bench at ff, 85 C and 100 nA at the codes 1/31 and 1/1. The run
-``signoff sim signoff/bics_sg13g2.toml gain --schematic --corner ff --at temp=85 --at iin=100n``
-printed the figures in the table below for the committed SG13G2 design point
-(the nominal run; the command also drew 40 mismatch samples, whose worst
-was 10551%). The held port let the input current depart from iin by up to
-3.13% here, against at most 0.37% on SKY130, because the port current of
-these leaky units moves with the bias-side codes; at errors of this size
-that does not matter, but the held-port method must be checked again when a
-working SG13G2 mirror exists.
+8.1 Threshold against length
+----------------------------
 
-.. list-table:: SG13G2 gain error at ff, 85 C and 100 nA, schematic
+sg13_lv_nmos has a strong reverse short-channel effect: at a fixed W / L
+its threshold falls as the channel gets longer. The runs ``python3
+doc/studies/sg13g2_threshold.py CORNER TEMP 3.2n 1u 10u`` gave the
+gate-source voltages of a diode-connected device of W / L = 8 in the table
+below, in V.
+
+.. list-table:: Diode voltage of sg13_lv_nmos at W / L = 8
    :header-rows: 1
-   :widths: 50 50
+   :widths: 28 12 12 12 12 12 12
 
-   * - Figure
-     - Value
-   * - gain error at gain 1/31
-     - 10151.5%
-   * - gain error at gain 1/1
-     - 207.3%
-   * - worst over all 961 codes
-     - 10151.5%
-   * - input current's worst departure from iin while the port is held
-     - 3.13%
+   * - Corner, temperature, current
+     - L 0.13
+     - L 0.25
+     - L 0.5
+     - L 1
+     - L 2
+     - L 8
+   * - ff, 85 C, 3.2 nA
+     - 0.086
+     - 0.018
+     - 0.004
+     - 0.001
+     - 0.001
+     - 0.000
+   * - tt, 27 C, 1 uA
+     - 0.419
+     - 0.307
+     - 0.239
+     - 0.193
+     - 0.156
+     - 0.096
+   * - ss, 0 C, 10 uA
+     - 0.616
+     - 0.482
+     - 0.403
+     - 0.350
+     - 0.306
+     - 0.237
 
-Both miss the 5% row by far, and the case is listed as
-misses:sg13g2_steering_ff_85c. At this point X sits near 80 mV and node Y
-near 30 mV: sg13_lv_nmos at ff and 85 C carries a unit's share of 100 nA
-(3.2 nA over 8 um) at almost zero gate-source voltage. An off switch then has
-its source only about 40 mV above GND, so its negative gate-source voltage is
-far too small, and the 16 um wide off select switches leak more into BIAS than
-the 3.2 nA that gain 1/31 should sink; units of L = 1 um also leak more than
-short ones on this kit. The whole configuration run
-``signoff run signoff/bics_sg13g2.toml`` gave errors from 37% to 10152% over
-its 30 points, and the mismatch stretch row 43% to 57%.
+The first SG13G2 design point used units of 8 / 1 um and switches of
+16 / 0.13 um, the shortest length in the belief that it had the lowest
+threshold. It has the opposite: a switch of 0.13 um needs more gate-source
+voltage than a unit of 1 um at the same current, so a unit's top device is
+left with almost no drain-source voltage. An operating point of that point
+at tt, 27 C, 1 uA and gain 1/1 put node Y at 0.194 V and the bias unit's
+drain at 0.200 V.
 
-The study script doc/studies/sg13g2_sizes.py, with ideal drivers, found no
-size that holds both ends of the current range. The runs
-``python3 doc/studies/sg13g2_sizes.py 0.5 0.13 2 ff 1.32 85 100n`` and
-``python3 doc/studies/sg13g2_sizes.py 0.5 0.13 2 ss 1.08 0 10u`` gave a worst
-of 14.3% (gain 1/1) at ff, 85 C and 100 nA for units of 0.5 um by 0.13 um with
-2 um switches, but 460% at ss, 0 C and 10 uA, where the port of such small
-units rises to 4 V, far above the supply. Steering keeps every
-unit conducting, as DR6 asks, but a working SG13G2 mirror needs either a
-device of higher threshold for the units and switches or a negative
-gate-source voltage for the off switches; that belongs to the SG13G2 work of
-"kurrentscale architecture", section 10, step 6.
+8.2 Mirror study
+----------------
+
+The study script doc/studies/sg13g2_mirror.py runs the composed gain bench,
+all 961 codes, on the committed xschem schematic with a candidate's unit
+and switch sizes and VREF, at the three stress points of the SG13G2 work.
+The table below gives the worst error over the 961 codes at each point
+and the input current's largest departure from iin while the port is held
+over the three points, from the runs ``python3
+doc/studies/sg13g2_mirror.py CANDIDATE``. Sizes are W / L in um.
+
+.. list-table:: SG13G2 mirror candidates, worst gain error over 961 codes
+   :header-rows: 1
+   :widths: 22 11 11 8 13 12 12 11
+
+   * - Candidate
+     - Unit
+     - Switch
+     - VREF
+     - ff, 1.32 V, 85 C, 100 nA
+     - ss, 1.08 V, 0 C, 10 uA
+     - tt, 1.2 V, 27 C, 1 uA
+     - Input departure
+   * - first_point
+     - 8 / 1
+     - 16 / 0.13
+     - 0.5 V
+     - 10152%
+     - 63.0%
+     - 55.7%
+     - 26.4%
+   * - wide_unit
+     - 40 / 1
+     - 40 / 0.13
+     - 0.5 V
+     - 78890%
+     - 60.1%
+     - 102%
+     - 25.4%
+   * - narrow_unit
+     - 1 / 4
+     - 2 / 0.5
+     - 0.5 V
+     - 453%
+     - 322%
+     - 15.7%
+     - 77.0%
+   * - long_switch
+     - 8 / 1
+     - 4 / 1
+     - 0.5 V
+     - 10740%
+     - 30.8%
+     - 28.7%
+     - 14.5%
+   * - high_vref
+     - 8 / 1
+     - 16 / 0.13
+     - 0.8 V
+     - 13250%
+     - 24.9%
+     - 25.2%
+     - 12.4%
+   * - wide_unit_high_vref
+     - 40 / 1
+     - 40 / 0.13
+     - 0.8 V
+     - 101800%
+     - 24.4%
+     - 170%
+     - 12.2%
+   * - short_unit_long_switch
+     - 8 / 0.13
+     - 32 / 2
+     - 0.5 V
+     - 1149%
+     - 61.5%
+     - 9.51%
+     - 26.2%
+   * - short_narrow_unit
+     - 2 / 0.13
+     - 32 / 2
+     - 0.5 V
+     - 163%
+     - 800%
+     - 37.8%
+     - 94.3%
+   * - short_wide_unit
+     - 16 / 0.13
+     - 64 / 2
+     - 0.5 V
+     - 3394%
+     - 38.1%
+     - 5.22%
+     - 16.6%
+   * - short_unit_high_vref
+     - 8 / 0.13
+     - 32 / 2
+     - 0.8 V
+     - 1302%
+     - 2.01%
+     - 2.27%
+     - 3.84%
+   * - short_unit_mid_switch
+     - 8 / 0.13
+     - 32 / 0.5
+     - 0.8 V
+     - 1335%
+     - 2.90%
+     - 3.17%
+     - 3.38%
+   * - narrow_unit_mid_switch
+     - 4 / 0.13
+     - 32 / 0.5
+     - 0.8 V
+     - 538%
+     - 3.05%
+     - 3.55%
+     - 3.36%
+   * - narrow_unit_vref_0p7
+     - 4 / 0.13
+     - 32 / 0.5
+     - 0.7 V
+     - 506%
+     - 12.5%
+     - 4.82%
+     - 5.45%
+   * - narrow_unit_vref_0p6
+     - 4 / 0.13
+     - 32 / 0.5
+     - 0.6 V
+     - 478%
+     - 32.3%
+     - 7.22%
+     - 13.9%
+
+Short units with longer switches and a VREF of 0.8 V meet the row at the
+two cold and typical points, and narrow_unit_mid_switch, the best at
+ff and 85 C among those, is the committed design point. Below 0.8 V the
+bias port leaves the bias units too little drain-source voltage at ss,
+0 C and 10 uA. None of the candidates meets the row at ff, 85 C and
+100 nA.
+
+8.3 Sign-off of the committed point
+-----------------------------------
+
+The run ``signoff run signoff/bics_sg13g2.toml`` with the committed point
+measured the gain_error row on the schematic at its 30 points. 20 of them
+meet the 5% row, from 2.66% (ss, 0 C, 100 nA) upwards. The table below
+gives the 10 that miss.
+
+.. list-table:: SG13G2 gain error points above 5%, schematic
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Temperature
+     - iin
+     - Gain error
+   * - ff
+     - 85 C
+     - 100 nA
+     - 537.6%
+   * - fs
+     - 85 C
+     - 100 nA
+     - 225.7%
+   * - tt
+     - 85 C
+     - 100 nA
+     - 75.8%
+   * - ff
+     - 0 C
+     - 100 nA
+     - 23.1%
+   * - ff
+     - 85 C
+     - 1 uA
+     - 11.3%
+   * - sf
+     - 85 C
+     - 100 nA
+     - 10.7%
+   * - fs
+     - 0 C
+     - 100 nA
+     - 9.32%
+   * - fs
+     - 85 C
+     - 1 uA
+     - 6.97%
+   * - ss
+     - 85 C
+     - 100 nA
+     - 6.06%
+   * - tt
+     - 85 C
+     - 1 uA
+     - 5.19%
+
+Every miss is at 100 nA or at 85 C, where a unit carries the least current
+against the leakage of its off switches. The mismatch stretch row gave 11%
+to 60% over its 40 samples at tt and 1 uA. The row stays on the pending
+list with these figures (misses:sg13g2_steering_ff_85c), and the SG13G2
+half-width fault waits for the row to pass.
+
+8.4 Why ff and 85 C miss
+------------------------
+
+An off switch has its gate at GND and its source on its unit's drain, while
+the on switch of the same size has its gate on X and carries the unit's
+current. In weak inversion their currents differ by about exp(X / (n kT/q)),
+with n kT/q near 40 mV at 85 C. At gain 1/31 and 100 nA each of the 31
+injection units carries 3.2 nA, and the 30 off port switches of the bias
+side must leak less than 5% of the one selected unit's 3.2 nA, about 5 pA
+each, so the on-to-off ratio must exceed about 600 and X must reach about
+0.26 V. The diode voltages of section 8.1 give X near 2 x 0.086 V at ff,
+85 C and 3.2 nA for the shortest units of W / L = 8, and a narrower unit
+raises X by only n kT/q ln of the width ratio, while at ss, 0 C and 10 uA
+the same narrower unit needs two gate-source voltages above 0.6 V each at a
+supply of 1.08 V. The sizes and VREF of one Wilson form therefore cannot
+hold both ends of the range; the candidates not yet tried are pMOS or
+transmission-gate port switches, a stacked off switch, and another Wilson
+form with one gate-source voltage less. The VREF of 0.8 V is also above the
+0.78 V top of the leakage tables at ss (misses:leakage_sweep_top) and leaves
+the tested half 0.28 V of supply at ss; both come back when the sizing tool
+chooses VREF.
 
 9. Hazards and open points
 ==========================
