@@ -115,9 +115,7 @@ def deck(kit_name, corner, temperature, states, top):
              *spice.header(kit_name, corner, temperature, {}),
              f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
              f"itl2={leakage.ITERATIONS}",
-             found.text,
-             f"Vsupply vdd 0 {vdd}",
-             "Vown vg 0 0"]
+             found.text]
     saved = ["v(vg)"]
     for index, state in enumerate(states, start=1):
         leakage.check(kit_name, state, found)
@@ -126,9 +124,16 @@ def deck(kit_name, corner, temperature, states, top):
         lines += [f"X{index} {' '.join(nodes)} {name}", f"Vground{index} g{index} vg 0"]
         saved.append(f"i(vground{index})")
         saved += [vector(index, terminal) for terminal in ends]
-    lines += [".save " + " ".join(saved), ".control",
+    # the supply ramps up from 0 V first, as in the leakage decks, so that
+    # no point starts cold
+    own = numpy.arange(round(top / STEP) + 1) * STEP
+    supply_path = numpy.concatenate([numpy.linspace(0.0, vdd, leakage.RAMP_POINTS + 1)[:-1],
+                                     numpy.full(len(own), vdd)])
+    own_path = numpy.concatenate([numpy.zeros(leakage.RAMP_POINTS), own])
+    lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply_path), leakage.source("Bown", "vg", own_path),
+              ".save " + " ".join(saved), ".control",
               # half a step past the end, or rounding drops the last point
-              f"dc Vown 0 {top + STEP / 2:.12g} {STEP:g}", "write split.raw", ".endc", ".end"]
+              f"dc Vstep 0 {len(own_path) - 0.5:g} 1", "write split.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
 
@@ -154,7 +159,7 @@ def run(kit_name, corner, temperature, states, volts, folder=None):
             plot = RawRead(str(raw), verbose=False).plots[0]
             # ngspice writes a device current as i(@...)
             waves = {name: numpy.asarray(plot.get_trace(f"i({name})" if name.startswith("@") else name)
-                                         .get_wave(), float) for name in saved}
+                                         .get_wave(), float)[leakage.RAMP_POINTS:] for name in saved}
         except (SpiceReadException, KeyError, IndexError, ValueError) as error:
             raise JunctionError(f"{raw}: unreadable raw file: {error}") from None
     ends = terminals(kit_name, states[0][0])

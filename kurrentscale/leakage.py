@@ -15,10 +15,10 @@ at 1 sit at the corner's supply, inputs low on 'own' on VG, on 'other' on
 the second swept node VO, on 'true' at 0 V. VG sweeps from 0 V to the
 supply less HEADROOM in a fixed count of points, 5 mV apart below 0.1 V;
 where a state has an 'other' input, VO sweeps the same range in
-OTHER_POINTS even steps. Both sweeps are one DC sweep of a step count along a serpentine path, VG
-up at one VO and down at the next, and then the same path back; the two
-directions must agree. ngspice writes one raw file, and spicelib's RawRead
-reads it.
+OTHER_POINTS even steps. The deck is one DC sweep of a step count: the
+supply ramps up from 0 V, then VG runs up at one VO and down at the next,
+and then the whole path is run back; the two directions must agree.
+ngspice writes one raw file, and spicelib's RawRead reads it.
 
 The ground current is positive when it leaves the cell's ground pin into
 VG. The body current (SKY130's VNB) is positive when it leaves the cell

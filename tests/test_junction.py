@@ -127,3 +127,4 @@ def test_command_refuses_kit(kit_name, message, capsys):
                      "--vectors", str(folder / "ref0p3u.vectors"), "--kit", kit_name, "--corner", "tt"])
     assert code == 2
     assert message in capsys.readouterr().err
+
