@@ -105,7 +105,7 @@ at a time) the 30 binding runs took 62 to 127 s each.
 =====================
 
 The table below gives the wall times of whole runs. The rows of commits
-1bc6757, ea663ce and cb8fbad ran on clean clones with a copy of the shared folder
+1bc6757, ea663ce, cb8fbad and d0a4cad ran on clean clones with a copy of the shared folder
 beside them, two at a time: continuous integration on cores 2 to 7 and the
 README's test command on cores 0 and 1.
 
@@ -116,6 +116,17 @@ README's test command on cores 0 and 1.
    * - Command
      - Cores
      - Wall time
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit d0a4cad, with the new SG13G2 design point)
+     - 6
+     - 630 s (11 minutes), exit 0; pytest 135 s (173 tests), SKY130 spec
+       105 s and faults 90 s, SG13G2 spec 288 s
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit d0a4cad)
+     - 2
+     - 1540 s (26 minutes), exit 0; pytest 140 s, SKY130 spec 299 s and
+       faults 260 s, SG13G2 spec 828 s, with the run above on the other
+       cores for its first 11 minutes
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit cb8fbad, with the junction split and the swept-path leakage
        decks)
@@ -162,7 +173,7 @@ README's test command on cores 0 and 1.
        SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
        in all were estimated
 
-``make check`` on 2 cores now ends in 20 to 24 minutes, within the 60 minutes of
+``make check`` on 2 cores now ends in 20 to 26 minutes, within the 60 minutes of
 "kurrentscale architecture", section 8, so the pending row
 misses:ci_two_cores is removed.
 
