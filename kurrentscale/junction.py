@@ -127,8 +127,7 @@ def deck(kit_name, corner, temperature, states, top):
     # the supply ramps up from 0 V first, as in the leakage decks, so that
     # no point starts cold
     own = numpy.arange(round(top / STEP) + 1) * STEP
-    supply_path = numpy.concatenate([numpy.linspace(0.0, vdd, leakage.RAMP_POINTS + 1)[:-1],
-                                     numpy.full(len(own), vdd)])
+    supply_path = numpy.concatenate([leakage.ramp(vdd), numpy.full(len(own), vdd)])
     own_path = numpy.concatenate([numpy.zeros(leakage.RAMP_POINTS), own])
     lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply_path), leakage.source("Bown", "vg", own_path),
               ".save " + " ".join(saved), ".control",

@@ -298,11 +298,15 @@ def path(vdd, swept):
         rows = own_grid if column % 2 == 0 else own_grid[::-1]
         own += list(rows)
         second += [volts] * len(rows)
-    ramp = numpy.linspace(0.0, vdd, RAMP_POINTS + 1)[:-1]
-    supply_path = numpy.concatenate([ramp, numpy.full(2 * len(own), vdd)])
+    supply_path = numpy.concatenate([ramp(vdd), numpy.full(2 * len(own), vdd)])
     zeros = numpy.zeros(RAMP_POINTS)
     return (supply_path, numpy.concatenate([zeros, own, own[::-1]]),
             numpy.concatenate([zeros, second, second[::-1]]))
+
+
+def ramp(vdd):
+    """The supply's RAMP_POINTS steps from 0 V up to below vdd."""
+    return numpy.linspace(0.0, vdd, RAMP_POINTS + 1)[:-1]
 
 
 def source(name, node, values):

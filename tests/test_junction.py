@@ -4,7 +4,6 @@
 import math
 import re
 import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -46,9 +45,9 @@ def test_channel_against_device_current(inverter, tmp_path):
     assert part.channel == pytest.approx(expected, rel=0.02)
 
 
-def test_sink_is_the_ground_side_junction(inverter):
+def test_sink_is_the_ground_side_junction(inverter, tmp_path):
     # VNB collects both nMOS junctions, the ground side and Y at the supply
-    table = leakage.run("sky130", "ss", 0, [LOW], Path(tempfile.mkdtemp()))
+    table = leakage.run("sky130", "ss", 0, [LOW], tmp_path)
     body = table.state(LOW[1], LOW[2]).body(0.3)
     assert 0.45 < inverter[0.3].sink / body < 0.55
 
