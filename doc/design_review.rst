@@ -151,8 +151,12 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        and 100 nA gives 537.6% at the code 1/31 and 50% at 1/1 (tcma
        datasheet, section 8.2, candidate narrow_unit_mid_switch); the case
        is listed as
-       misses:sg13g2_steering_ff_85c. The full test, on an extracted SG13G2
-       netlist, is not covered yet.
+       misses:sg13g2_steering_ff_85c. A separated Wilson with pMOS port
+       switches, whose deselected branches float, meets the row at all 30
+       points on its SPICE netlist, worst 4.36% at ff, 85 C and 100 nA
+       (tcma datasheet, sections 8.6 and 8.7); it is not in the schematic
+       yet. The full test, on an extracted SG13G2 netlist, is not covered
+       yet.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the

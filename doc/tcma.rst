@@ -623,13 +623,221 @@ each, so the on-to-off ratio must exceed about 600 and X must reach about
 85 C and 3.2 nA for the shortest units of W / L = 8, and a narrower unit
 raises X by only n kT/q ln of the width ratio, while at ss, 0 C and 10 uA
 the same narrower unit needs two gate-source voltages above 0.6 V each at a
-supply of 1.08 V. The sizes and VREF of one Wilson form therefore cannot
-hold both ends of the range; the candidates not yet tried are pMOS or
-transmission-gate port switches, a stacked off switch, and another Wilson
-form with one gate-source voltage less. The VREF of 0.8 V is also above the
-0.78 V top of the leakage tables at ss (misses:leakage_sweep_top) and leaves
-the tested half 0.28 V of supply at ss; both come back when the sizing tool
-chooses VREF.
+supply of 1.08 V. The sizes and VREF of this Wilson form therefore cannot
+hold both ends of the range, and section 8.5 changes the topology. The VREF
+of 0.8 V is also above the 0.78 V top of the leakage tables at ss
+(misses:leakage_sweep_top) and leaves the tested half 0.28 V of supply at
+ss; both come back when the sizing tool chooses VREF.
+
+8.5 Devices at ff and 85 C
+--------------------------
+
+The run ``python3 doc/studies/sg13g2_device_leakage.py`` biased single
+devices as the tcma devices sit at the stress points. Its figures explain
+why the committed topology cannot be sized out of the miss, and they set
+the rules for the candidates of section 8.6.
+
+At ff and 85 C sg13_lv_nmos has almost no threshold left. A unit of
+4 / 0.13 um carries 31 nA at a gate-source voltage of 50 mV, ten times the
+3.2 nA that it carries at 100 nA and 31 injection units. The weakest device
+of the kit barely helps: 0.15 / 0.13 um carries 1.55 nA at 50 mV and
+0.3 / 0.13 um 1.53 nA, because the narrow-width effect cancels the smaller
+width, and a long device is stronger still (0.15 / 2 um carries 15.7 nA).
+Every node of an nMOS stack fed with 3.2 nA therefore sits within about
+0.1 V of the one below it, a few kT/q, and no device of the stack can be
+held in saturation there. The mirror is then only accurate if the
+injection and bias units see the same terminal voltages.
+
+An nMOS switch that is off with its gate at GND is not off at these
+points. In the committed topology the dump switch of a selected
+injection unit (32 / 0.5 um) has its source on the unit's drain at
+0.16 V and leaks 12.9 nA from VDD into it, four times the unit's own
+current. An off bias port switch of the same size with the port at 0.8 V
+also loses 98 pA through its gate by tunnelling.
+
+Gate tunnelling matters at the injection port as well. Every device with
+its gate on X draws gate current from INJ, and a deselected unit's channel
+sits near GND. A cascode of 4 / 1 um at ff, 0 C and X = 0.57 V draws
+125 pA, so 60 of them take 7.5% of a 100 nA input; one of 1 / 0.5 um draws
+17 pA.
+
+The pMOS switch has the opposite problem. Its well junctions leak into
+the port at 85 C: an off bias switch of 2 / 0.13 um at sf and 85 C, with
+the port at 0.8 V and its well on VDD, sends 5.4 pA into the port through
+its source junction and gate overlap; with its well on the port, the
+reverse-biased drain junction draws 9.6 pA from the port. A well on VDD
+leaks less, and a narrower switch less again.
+
+8.6 Topology study
+------------------
+
+The study script doc/studies/sg13g2_topology.py writes each candidate as a
+SPICE subcircuit with the ports of tcma and runs the composed gain bench,
+all 961 codes, at the three stress points of section 8.2, at the supplies
+of the specification's corners. Most candidates share one topology, the
+separated Wilson:
+
+* A fixed output stack closes the Wilson loop: four tops with their gates
+  on X and their drains on VDD, each over a diode on Y of the unit's size.
+* The injection and bias units are identical copies: a bottom with its
+  gate on Y, a top and a cascode with their gates on X.
+* Each branch reaches its port through a pMOS switch whose gate is the
+  inverted select, a logic level on VDD. A deselected branch floats, so no
+  unit has a dump path to VDD and the switch-gate drivers on INJ go away.
+* A weak output-stack top lifts X by its extra gate-source voltage, which
+  gives the injection units' stack room at ff, 85 C and 100 nA.
+
+The candidates differ in sizes and in where the switch wells sit. Two
+further candidates test the other forms that the mirror study named. The
+first, transmission_gates, adds an nMOS half to every switch. The second,
+stacked_off_switch, is the committed schematic with each steering switch
+split into two devices in series. The table below gives the worst error
+over the 961 codes at each point and the input current's largest
+departure from iin over the three points, from the runs ``python3
+doc/studies/sg13g2_topology.py CANDIDATE``. The script lists each
+candidate's sizes.
+
+.. list-table:: SG13G2 topology candidates, worst gain error over 961 codes
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Candidate
+     - ff, 1.32 V, 85 C, 100 nA
+     - ss, 1.08 V, 0 C, 10 uA
+     - tt, 1.2 V, 27 C, 1 uA
+     - Input departure
+   * - separated_vdd_wells
+     - 957.6%
+     - 2.28%
+     - 4.64%
+     - 0.090%
+   * - separated_port_wells
+     - 137%
+     - 2.23%
+     - 4.58%
+     - 0.139%
+   * - port_wells_cascode
+     - 64.2%
+     - 0.311%
+     - 0.676%
+     - 0.477%
+   * - bias_well_vdd_cascode
+     - 28.2%
+     - 0.606%
+     - 1.17%
+     - 0.922%
+   * - small_cascode_level_shift
+     - 11.5%
+     - 3.44%
+     - 1.50%
+     - 0.117%
+   * - narrow_unit_level_shift
+     - 4.36%
+     - 2.93%
+     - 1.08%
+     - 0.122%
+   * - transmission_gates
+     - 418%
+     - 2.94%
+     - 1.06%
+     - 0.110%
+   * - stacked_off_switch
+     - 520.8%
+     - 1.62%
+     - 1.53%
+     - 4.63%
+
+The steps between the rows follow section 8.5. With the wells on VDD the
+injection switch, whose source sits at X, loses its drive to the body
+effect and starves the injection units; a well on INJ restores it. Without
+cascodes the bias units' drains sit at the port while the injection units'
+drains sit at X, and at 85 C the drain-induced barrier lowering of the
+short units tells them apart. Large cascodes draw gate current from X, and
+a well on the bias port draws junction leakage from it. The
+narrower units of narrow_unit_level_shift lift X at ff, 85 C, 100 nA and
+31/31 units from 0.095 V (small_cascode_level_shift) to 0.130 V, in the
+runs ``python3 doc/studies/sg13g2_topology.py CANDIDATE --port``, which
+keeps the injection cascode out of deep triode. The nMOS half of a transmission gate is an
+off nMOS switch with its source near GND and leaks as section 8.5 says,
+and stacking two off nMOS switches barely helps (520.8% against the
+committed point's 537.6%), since the lower device of the stack keeps its
+source on the unit's drain and its gate at GND.
+
+8.7 The separated Wilson on all 30 points
+-----------------------------------------
+
+The candidate narrow_unit_level_shift has units of 2 / 0.13 um, output-stack
+tops of 0.5 / 0.13 um, cascodes of 1 / 0.5 um on the injection side and
+1 / 0.25 um on the bias side, injection switches of 2 / 0.13 um in a well
+on INJ and bias switches of 1 / 0.13 um in a well on VDD, with VREF at
+0.8 V. The run ``python3 doc/studies/sg13g2_topology.py
+narrow_unit_level_shift --all`` solved all 30 points of the gain_error row
+on its SPICE netlist, and all 30 meet the 5% limit. The table below gives
+the worst error over the 961 codes, in percent.
+
+.. list-table:: gain_error_pct of narrow_unit_level_shift, SG13G2 netlist
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 0 C, 100 nA
+     - 0 C, 1 uA
+     - 0 C, 10 uA
+     - 85 C, 100 nA
+     - 85 C, 1 uA
+     - 85 C, 10 uA
+   * - tt
+     - 1.57
+     - 1.12
+     - 1.60
+     - 2.16
+     - 0.91
+     - 1.16
+   * - ss
+     - 1.30
+     - 1.10
+     - 2.93
+     - 1.89
+     - 1.10
+     - 2.73
+   * - ff
+     - 1.73
+     - 1.16
+     - 1.24
+     - 4.36
+     - 0.75
+     - 0.64
+   * - sf
+     - 1.43
+     - 1.10
+     - 1.82
+     - 2.65
+     - 1.02
+     - 1.55
+   * - fs
+     - 1.66
+     - 1.14
+     - 1.51
+     - 1.09
+     - 0.82
+     - 0.95
+
+The worst point is ff, 85 C and 100 nA at the code 31/31, 0.64 points
+under the limit, and the input current stayed within 0.39% of iin at
+every point. The same topology on SKY130, candidate sky130_separated (units
+and output-stack tops of 8 / 1 um, cascodes of 8 / 0.5 um, injection
+switches of 2 / 0.15 um and bias switches of 8 / 0.15 um, wells as on
+SG13G2, VREF 1.0 V), gave at most 3.14% over its 30 points in the run
+``python3 doc/studies/sg13g2_topology.py sky130_separated --all``. Its
+worst points are sf, 0 C, 10 uA at 3.14% and ss, 0 C, 10 uA at 1.28%,
+both at a single bias unit whose switch sits in a well on VDD; the other
+28 points stay under 0.07%.
+
+This is a result on the study's SPICE netlists, not on the committed
+schematic. The separated Wilson is not yet in xschem/tcma_sch.py, the
+design points still carry the committed topology, and the SKY130 layout
+must follow the schematic before either kit can be signed off with it. Its
+hazards are listed in section 9.
 
 9. Hazards and open points
 ==========================
@@ -649,6 +857,22 @@ the specification for the whole sensor. The schematic leaves out junction
 leakage, and the idle bench of the whole sensor, which is the sign-off
 measurement of that row, is not built yet.
 
-The schematic netlist carries no diffusion areas, so its simulations leave out
-the junction leakage of the mirror. The extracted netlist carries them, and
-the sign-off rows are judged on it.
+The SKY130 schematic netlist carries no diffusion areas, so its simulations
+leave out the junction leakage of the mirror. The extracted netlist carries
+them, and the sign-off rows are judged on it. The SG13G2 device models
+compute diffusion areas from the width when none are given, so the SG13G2
+schematic does carry junction leakage (section 8.5).
+
+The separated Wilson of section 8.7 has hazards of its own, none of them
+simulated yet:
+
+* The injection switches share an n-well on INJ. Its junction to the
+  substrate leaks from INJ, and no schematic or study netlist models it.
+* At ss, 0 C and 10 uA with one injection unit and one bias unit, X sits
+  at 1.310 V, above the 1.08 V supply (``python3
+  doc/studies/sg13g2_topology.py narrow_unit_level_shift --port``), and an
+  off injection switch then has its source 0.23 V above its gate. A virtual ground cannot rise
+  above VDD, so the sensor itself never reaches that point.
+* Its margin at ff, 85 C and 100 nA is 0.64 points on the SPICE netlist,
+  before the junction and well leakage of a layout.
+* The mismatch stretch row was not run on it.
