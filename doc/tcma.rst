@@ -824,7 +824,13 @@ the worst error over the 961 codes, in percent.
 
 The worst point is ff, 85 C and 100 nA at the code 31/31, 0.64 points
 under the limit, and the input current stayed within 0.39% of iin at
-every point. The same topology on SKY130, candidate sky130_separated (units
+every point. The separated Wilson shares no diode among the bias units, so
+the composition of section 5.1 was checked against the full sweep at that
+point with ``python3 doc/studies/gain_compare.py NETLIST ff 1.32 85 100n
+--point designs/sg13g2/ref3u.toml`` on the candidate's netlist (tcma.spice
+in the study's run folder). The full sweep gave 4.338% against the
+composed 4.357%, which carries a residual of 0.020 points, and no code
+differed by more than 0.031 points, at 6 injection and 31 bias units. The same topology on SKY130, candidate sky130_separated (units
 and output-stack tops of 8 / 1 um, cascodes of 8 / 0.5 um, injection
 switches of 2 / 0.15 um and bias switches of 8 / 0.15 um, wells as on
 SG13G2, VREF 1.0 V), gave at most 3.14% over its 30 points in the run
