@@ -137,26 +137,20 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        the deselected units add more current than the wanted output, a gain
        error of 150% or more.
      - serious
-     - Steering is in the tcma schematic on both kits: every deselected
-       branch keeps its gates on X and Y and its current is steered to VDD,
-       so no unit is cut by grounding its gates. On SG13G2 this is not
-       enough. At ff, 85 C and 100 nA the first SG13G2 design point put X
-       near 80 mV, so an off switch's gate-source voltage was too small to
-       stop its leakage. The committed point uses short units, whose
-       sg13_lv_nmos threshold is the highest, longer switches and a VREF of
-       0.8 V; it meets the gain row at 20 of 30 schematic points, but an on
-       and an off switch still differ by too little at ff, 85 C and 100 nA
-       (tcma datasheet, section 8.4).
-     - Run, and missed. The gain bench on the SG13G2 schematic at ff, 85 C
-       and 100 nA gives 537.6% at the code 1/31 and 50% at 1/1 (tcma
-       datasheet, section 8.2, candidate narrow_unit_mid_switch); the case
-       is listed as
-       misses:sg13g2_steering_ff_85c. A separated Wilson with pMOS port
-       switches, whose deselected branches float, meets the row at all 30
-       points on its SPICE netlist, worst 4.36% at ff, 85 C and 100 nA
-       (tcma datasheet, sections 8.6 and 8.7); it is not in the schematic
-       yet. The full test, on an extracted SG13G2 netlist, is not covered
-       yet.
+     - Steering is in the tcma schematic on both kits, and no unit is cut
+       by grounding its gates. The first SG13G2 topology steered every
+       deselected unit's current to VDD through nMOS switches with their
+       gates on X; at ff, 85 C and 100 nA those switches could not be turned
+       off (tcma datasheet, sections 8.4 and 8.5). The tcma is now a
+       separated Wilson: a fixed output stack closes the loop, the injection
+       and bias units are identical cascoded copies, and each branch reaches
+       its port through a pMOS switch driven by a logic level, so a
+       deselected branch floats and an off switch has its gate at VDD.
+     - Run, and met on the schematic. The gain bench on the committed SG13G2
+       schematic meets the gain row at all 30 points, worst 4.357% at ff,
+       85 C and 100 nA (tcma datasheet, section 8.8), against 537.6% for
+       the earlier topology. The full test, on an extracted SG13G2 netlist,
+       is not covered yet, since SG13G2 has no layout.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the
@@ -253,14 +247,16 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        follower also starves the unit of headroom, against the 5% gain_error
        row.
      - serious
-     - Every steering switch is an nfet_01v8_lvt, driven by drivers supplied
-       from the injection port X, and the switch that conducts has its gate
-       at X whether the unit is selected or deselected. A unit's drain then
-       sits at X less the switch's gate-source voltage in either state, and
-       the low threshold of the switch keeps the unit's top device in
-       saturation.
+     - The first tcma steered with nfet_01v8_lvt switches whose conducting
+       gate sat on X in either state, so a unit's drain sat at X less one
+       switch gate-source voltage whether it was selected or not. The
+       separated Wilson that replaced it (tcma datasheet, section 1) has no
+       dump path at all: the bias units are copies of the injection units,
+       a deselected branch floats, and a cascode with its gate on X holds
+       each selected unit's drain at the same voltage on both sides.
      - Covered by the gain bench over all 961 codes, which the gain_error
-       row of the sign-off judges.
+       row of the sign-off judges; met at all 30 points on the extracted
+       SKY130 netlist, worst 1.40% (tcma datasheet, section 7).
 
 3. Cases of the second review
 =============================
@@ -392,16 +388,16 @@ fix and its state at this stage.
        drain sits at VDD takes more of its current: -21% for one unit and
        -6.4% for the 16-unit branch at tt and 27 C.
      - serious
-     - The case holds for the plan's first text but not for the built tcma,
-       whose low-threshold steering switches have their conducting gate on
-       X and cascode every unit, so a unit's drain sits at X less one switch
-       gate-source voltage in either state (DR13). Architecture section 2.3
-       now describes this scheme.
-     - Covered on SKY130. The gain bench solves one unit and the 16-unit
-       branch with 31 injection units at every point of every run, and the
-       gain_error row was met at all 30 points on the extracted netlist. On
-       SG13G2 the case is the subject of the SG13G2 mirror study, which is
-       not done yet (``misses:sg13g2_steering_ff_85c``).
+     - The case holds for the plan's first text but not for the built tcma.
+       Its first form cascoded every unit with low-threshold steering
+       switches whose conducting gate sat on X (DR13); the separated Wilson
+       that replaced it steers nothing to VDD, since its bias units draw
+       nothing from node Y and a deselected branch floats.
+     - Covered on both kits. The gain bench solves one unit and the 16-unit
+       branch with 31 injection units at every point of every run; the
+       gain_error row was met at all 30 points on the extracted SKY130
+       netlist and on the SG13G2 schematic (tcma datasheet, sections 7 and
+       8.8).
    * - R2
      - The wait before FAIL is read was taken from the tested node alone,
        with the mirror already biased. In a two-node model of a 3 uA SKY130

@@ -9,32 +9,33 @@ tcma, tunable current mirror amplifier
 1. Function
 ===========
 
-The tcma is the improved (four-transistor) Wilson current mirror of the
-sensor, as planned in "kurrentscale architecture", section 2.3. It takes the
-background current of one half of the core at its injection port INJ (node X)
-and sinks a multiple of it at its bias port BIAS, which biases the virtual
-ground of the other half. Five injection-side branches of 1, 2, 4, 8 and 16
-units and five bias-side branches of the same counts give 31 x 31 = 961
-codes, with a gain of the selected bias units over the selected injection
-units, from 1/31 to 31.
+The tcma is the tunable Wilson current mirror of the sensor, as planned in
+"kurrentscale architecture", section 2.3, in the separated form that the
+SG13G2 topology study chose (section 8.6). It takes the background current of
+one half of the core at its injection port INJ (node X) and sinks a multiple
+of it at its bias port BIAS, which biases the virtual ground of the other
+half. Five injection-side branches of 1, 2, 4, 8 and 16 units and five
+bias-side branches of the same counts give 31 x 31 = 961 codes, with a gain
+of the selected bias units over the selected injection units, from 1/31 to
+31.
 
-Each unit is a stacked pair of nfet_01v8 of equal width. On the injection
-side the top device has its gate on X and its drain on the branch's drain
-node, and the bottom device has its gate on node Y. On the bias side the top
-device has its gate on X and its source on Y, and the bottom device is a
-diode on Y. Every unit carries current in every code, so node Y's diode width
-never changes and no unit sits at zero gate-source voltage across a port.
+A fixed output stack closes the Wilson loop. It holds four tops with their
+gates on X and their drains on VDD, each over a diode-connected bottom on
+node Y of a unit's size. The injection and bias units are identical copies:
+a bottom with its gate on Y, a top and a cascode with their gates on X. All
+units of one branch share the cascode's drain and the top's drain, so each
+branch is one path from its port to GND.
 
-Each branch has two steering switches, nfet_01v8_lvt, from its drain node to
-its port (selected) or to VDD (deselected). The switch that conducts has its
-gate on X, driven through a transmission gate from INJ, and the other switch
-has its gate pulled to GND. A unit's drain therefore sits at X less one
-switch gate-source voltage whether its branch is selected or not, which is
-the point of this scheme (section 4). The switch that is off at a port has a
-negative gate-source voltage, since its source sits above GND.
+Each branch reaches its port through one pMOS switch a unit, whose gate is
+the inverted select. A selected branch conducts; a deselected branch floats
+and carries only leakage, so no unit has a dump path to VDD. The injection
+switches sit in an n-well on INJ, so that a switch whose source is at X keeps
+its drive without the body effect, and the bias switches in an n-well on
+VDD, where their junctions leak least into the port (section 8.5). An off
+switch has its gate at VDD, well above its source.
 
-The select inputs are logic levels on VDD. Each input drives a select
-inverter on VDD and the transmission gates of its branch.
+The select inputs are logic levels on VDD. Each input drives one select
+inverter on VDD, whose output is the gate of its branch's switches.
 
 2. Pins
 =======
@@ -53,7 +54,7 @@ The cell has the pins below, in the order of its subcircuit.
      - GND is the substrate and the true ground
    * - INJ
      - analog
-     - injection port X; it also supplies the switch-gate drivers
+     - injection port X; it is also the well of the injection switches
    * - BIAS
      - analog
      - bias port; the mirror sinks the amplified current here
@@ -68,9 +69,10 @@ The cell has the pins below, in the order of its subcircuit.
 ====================
 
 The sizes are the starting values of the design point of the 3 uA reference
-instance of each kit, which were set from exploratory simulations before the
-sizing tool exists.
-The table below lists them in um.
+instance of each kit. The SG13G2 sizes come from the topology study
+(candidate narrow_unit_level_shift) and the SKY130 ones from the same study's
+SKY130 candidate, with wider switches that the layout's tracks and the
+bias-port headroom ask for. The table below lists them in um.
 
 .. list-table:: Sizes of the design points
    :header-rows: 1
@@ -79,18 +81,24 @@ The table below lists them in um.
    * - Device
      - SKY130
      - SG13G2
-   * - mirror unit, top and bottom, W / L
+   * - unit, bottom and top, W / L
      - 8 / 1
-     - 4 / 0.13
-   * - steering switch, one a unit, W / L
-     - 16 / 0.5 (nfet_01v8_lvt)
-     - 32 / 0.5 (sg13_lv_nmos)
-   * - driver transmission gate and pull-down, nMOS W / L
-     - 0.42 / 1
-     - 0.42 / 1
-   * - driver transmission gate, pMOS W / L
-     - 0.42 / 0.5
-     - 0.42 / 0.5
+     - 2 / 0.13
+   * - output-stack top, W / L (bottom as a unit)
+     - 8 / 1
+     - 0.5 / 0.13
+   * - cascode, injection side, W / L
+     - 8 / 0.5
+     - 1 / 0.5
+   * - cascode, bias side, W / L
+     - 8 / 0.5
+     - 1 / 0.25
+   * - injection switch, pMOS in the INJ well, W / L
+     - 4 / 0.15
+     - 2 / 0.13
+   * - bias switch, pMOS in the VDD well, W / L
+     - 12 / 0.15
+     - 1 / 0.13
    * - select inverter, nMOS and pMOS W / L
      - 0.42 / 0.5 and 0.84 / 0.5
      - 0.42 / 0.5 and 0.84 / 0.5
@@ -98,15 +106,24 @@ The table below lists them in um.
      - 1.0 V
      - 0.8 V
 
-Every pMOS with its source at VDD (the select inverters) has L = 0.5 um, above
-the 0.25 um that "Design review of the architecture", DR10, asks for on
-SKY130. The cell has 328 devices: 124 mirror devices, 124 switches and 80
-driver devices. SG13G2 has no low-threshold core device. Its sg13_lv_nmos
-has its highest threshold at the shortest length (section 8), so the SG13G2
-units are short and the switches four times longer.
+Every pMOS with its source at VDD (the select inverters) has L = 0.5 um,
+above the 0.25 um that "Design review of the architecture", DR10, asks for
+on SKY130. The cell has 276 devices: 186 unit devices (cascode, top and
+bottom), 62 switches, 8 output-stack devices and 20 inverter devices.
+sg13_lv_nmos has its highest threshold at the shortest length (section 8),
+so the SG13G2 units and output-stack tops are short, and its output-stack
+top is a quarter of a unit's width, which lifts X by its extra gate-source
+voltage at ff, 85 C and 100 nA. The layout draws the output stacks and the
+cascodes in the unit's width, so the SKY130 point keeps them equal.
 
 4. Steering study
 =================
+
+This section records the study behind the tcma's earlier topology, in which
+every bias unit was a Wilson output stack and deselected units dumped their
+current to VDD through nMOS switches with their gates on X. The separated
+form of section 1 replaced it (section 8.6); the figures below were not
+rerun on it.
 
 The plan's first steering switches were a transmission gate to the port and a
 switch to VDD. With them a deselected bias-side unit has its drain near VDD
@@ -159,12 +176,14 @@ alone, the 8 and 16 branches together, and all 31 units. Every other code is
 composed from the branch steps over the none state, as a current-steering
 converter is tested.
 
-The branches are not independent. Selected bias units share node Y with the
-others, so each selected branch loses a small share of its current for every
-other selected unit; on the SKY130 schematic at ss, 85 C and 100 nA the share
-is about 6.3e-5 a unit, which leaves a plain sum 0.14 points high at the
-all-selected code. The bench fits that share for each injection count on the
-8 and 16 pair and composes with it. It also solves the all-selected code
+The branches need not be independent. In the earlier topology of section 4
+the bias units were Wilson output stacks sharing node Y, so each selected
+branch lost a small share of its current for every other selected unit; on
+that SKY130 schematic at ss, 85 C and 100 nA the share was about 6.3e-5 a
+unit, which left a plain sum 0.14 points high at the all-selected code. In
+the separated form the bias units draw nothing from Y, and any remaining
+share comes from the port's wiring and the supply. The bench fits the share
+for each injection count on the 8 and 16 pair and composes with it. It also solves the all-selected code
 directly, and the largest difference between the composed and the solved
 gain there over the 31 injection counts is printed as gain_residual_pct and
 added to gain_error_pct, so that the printed worst carries a guard band for
@@ -196,12 +215,13 @@ The full bench (benches/gain_sweep.sp.j2, rendered by
 each injection count the current source sets the port in an operating point,
 and a DC sweep then steps all 31 bias codes in Gray order with the port held.
 The test tests/test_gain_compare.py runs both benches on the SKY130 schematic
-at ss, 1.62 V, 85 C and 100 nA, the worst point of the last sign-off run, and
-fails if any of the 961 codes differs by more than 0.05 points. The same
-comparison was run on the netlist that Magic extracts from the layout, at two
-more points, with ``python3 doc/studies/gain_compare.py NETLIST CORNER VDD
-TEMP IIN`` (doc/studies/gain_compare.py) on the extracted netlist that
-``signoff run signoff/bics_sky130.toml`` of commit 1bc6757 left
+at ss, 1.62 V, 85 C and 100 nA, the worst point of the earlier topology's
+sign-off run, and fails if any of the 961 codes differs by more than 0.05
+points. The same comparison was run with ``python3
+doc/studies/gain_compare.py NETLIST CORNER VDD TEMP IIN``
+(doc/studies/gain_compare.py) on the schematic netlist (build/sky130/spice/
+tcma.spice) and, at two more points, on the netlist that Magic extracted
+from the layout in the sign-off run of section 7
 (build/signoff/bics_sky130/netlists/tcma.spice, NETLIST in the table). The
 table below gives the results.
 
@@ -217,30 +237,30 @@ table below gives the results.
      - Largest code difference
    * - schematic, ss, 1.62 V, 85 C, 100 nA
      - ``gain_compare.py build/sky130/spice/tcma.spice ss 1.62 85 100n``
-     - 0.384239%
-     - 0.382541%
-     - 0.00168
-     - 0.0084 at 3 injection and 2 bias units
+     - 0.045653%
+     - 0.038697%
+     - 0.00673
+     - 0.0067 at 24 injection and 31 bias units
    * - extracted, tt, 1.8 V, 27 C, 1 uA
      - ``gain_compare.py NETLIST tt 1.8 27 1u``
-     - 0.398193%
-     - 0.397190%
-     - 0.00099
-     - 0.0038 at 17 injection and 2 bias units
+     - 0.025092%
+     - 0.015536%
+     - 0.00884
+     - 0.0064 at 31 injection and 27 bias units
    * - extracted, ss, 1.62 V, 0 C, 10 uA
      - ``gain_compare.py NETLIST ss 1.62 0 10u``
-     - 0.557566%
-     - 0.556919%
-     - 0.00065
-     - 0.00067 at 1 injection and 31 bias units
+     - 0.098794%
+     - 0.090769%
+     - 0.00802
+     - 0.0084 at 31 injection and 31 bias units
 
 Every code agrees within 0.01 points, against the 0.05 points that the test
-allows. The largest differences fall on codes that both benches solve
-directly (2 bias units), so they are not composition errors: they come from
-the port search's 0.02% tolerance and from Newton convergence, which ngspice
-stops at a relative change of 1e-3 and which the two benches approach from
-different previous solutions. The composed figure read above the full
-sweep's at all three points, by the residual and by those differences.
+allows, and the composed figure read above the full sweep's at all three
+points, by about the residual. On the earlier topology the same comparison
+also agreed within 0.01 points at every code; there the largest differences
+fell on codes that both benches solve directly, from the port search's 0.02%
+tolerance and from Newton convergence, which ngspice stops at a relative
+change of 1e-3.
 
 The test test_gain_held_port.py compares the held port with the current
 source alone, one operating point a code, on the SKY130 schematic at tt,
@@ -254,27 +274,38 @@ and the run times of both benches are in the run-time budget document.
 =========
 
 The SKY130 layout is drawn by kurrentscale/layout/tcma.py on the project's own
-primitives. The mirror array holds the 62 units, injection and bias units
-alternating in eight rows that dummy gates on GND close at both ends, inside a
-closed p+ guard ring with a p+ strip across its middle. Two rows of
-low-threshold switches follow, one a side, and two rows of five drivers. The
-guard-ring check (kurrentscale/layout/ring_check.py) fails when the ring is
-missing or open or leaves a mirror gate outside it.
+primitives, in five blocks from bottom to top.
+
+* The ten select inverters sit in one row, in pairs that share their rail
+  column, with each output on its own metal 2 track below the row, a p+ tap
+  under the tracks and an n+ tap over the p row.
+* The bias switch row lies in an n-well on VDD and the injection switch row
+  in an n-well on INJ, each with its n+ well tap below the fingers. A row
+  holds the 31 fingers of its side, each branch between the port and the
+  branch's drain, with one poly bar a branch above.
+* Two rows of cascodes follow, one a side, one diffusion island a branch,
+  with their gates on one poly bar of INJ and a p+ tap below each row.
+* The mirror array holds the 62 units and the four output stacks, units of
+  the two sides alternating in four rows that dummy gates close at both ends,
+  inside a closed p+ guard ring with a p+ strip across its middle.
+
+Horizontal nets run on metal 2 tracks across the array's width and vertical
+trunks on metal 3. The guard-ring check (kurrentscale/layout/ring_check.py)
+fails when the ring is missing or open or leaves a mirror gate outside it.
 
 7. Sign-off results
 ===================
 
 The SKY130 configuration was run whole with
-``signoff run signoff/bics_sky130.toml`` (signoff 1.6c) on the committed
-design point, on the netlist that Magic extracts from the layout, within
-``bash .ci/run`` on a clean clone of commit 1bc6757 on 6 cores of a machine of
-8; the sign-off run took about 3.5 minutes and ended SIGNOFF OPEN, open only
-on rows of the pending list. DRC (the kit's KLayout deck and Magic's full
-rules), LVS (328 devices and 14 ports) and extraction passed, and both planted
-faults were caught: the half-width branch by the gain_error row and the
-removed ring by the ring check.
+``signoff run signoff/bics_sky130.toml -j 6`` (signoff 1.6c) on the committed
+design point, on the netlist that Magic extracts from the layout, on 6 cores
+of a machine of 8. It ended SIGNOFF OPEN, open only on rows of the pending
+list. DRC (the kit's KLayout deck and Magic's full rules), LVS (276 devices
+and 14 ports) and extraction passed, and both planted faults were caught:
+the half-width branch by the gain_error row and the removed ring by the ring
+check.
 
-The gain_error row passed at all 30 points, with a worst of 2.19% against the
+The gain_error row passed at all 30 points, with a worst of 1.40% against the
 5% limit of the specification. The table below gives the worst error over the
 961 codes at each point, in percent, from that run.
 
@@ -290,65 +321,70 @@ The gain_error row passed at all 30 points, with a worst of 2.19% against the
      - 85 C, 1 uA
      - 85 C, 10 uA
    * - tt
-     - 0.38
+     - 0.016
+     - 0.019
+     - 0.027
      - 0.40
-     - 0.58
-     - 2.15
-     - 0.41
-     - 0.71
+     - 0.053
+     - 0.020
    * - ss
-     - 0.34
-     - 0.35
-     - 0.55
-     - 2.19
-     - 0.36
-     - 0.69
-   * - ff
-     - 0.42
-     - 0.44
-     - 0.59
-     - 2.10
-     - 0.44
-     - 0.71
-   * - sf
-     - 0.36
-     - 0.37
-     - 0.51
-     - 2.12
+     - 0.013
+     - 0.020
+     - 0.086
      - 0.39
-     - 0.63
-   * - fs
+     - 0.050
+     - 0.024
+   * - ff
+     - 0.020
+     - 0.018
+     - 0.024
+     - 0.40
+     - 0.057
+     - 0.018
+   * - sf
+     - 0.021
+     - 0.015
+     - 1.40
      - 0.41
-     - 0.43
-     - 0.66
-     - 2.13
-     - 0.44
-     - 0.81
+     - 0.059
+     - 0.017
+   * - fs
+     - 0.018
+     - 0.023
+     - 0.028
+     - 0.39
+     - 0.048
+     - 0.038
 
-The error is largest at 85 C and 100 nA, where junction leakage of the drawn
-diffusions, which the schematic leaves out, is a larger share of a unit's
-current (100 nA over 31 injection units is 3.2 nA). The input current stayed
-within 0.37% of iin while the port was held, at every point. The composition
-residual added to each figure was at most 0.0017 points at the 30 binding
-points and at most 0.020 points over the 40 mismatch samples, where unequal
-units follow the fitted loading share less closely; no run fell back to the
-current source.
+The worst point, sf, 0 C and 10 uA, is the code 1/1, where one bias unit
+carries 10 uA through its switch, whose body on VDD sits 0.8 V above its
+source. The topology study's SKY130 candidate, with bias switches of
+8 / 0.15 um, gave 3.14% on its SPICE netlist at that point (section 8.7);
+the committed 12 / 0.15 um switches were chosen for it. At 85 C and 100 nA
+the figures near 0.4% are higher than the study's figures of 0.05% or less
+on the SPICE netlist, which leaves out the junction leakage of the drawn
+diffusions. The input current stayed within 0.020% of
+iin while the port was held, at every point, the composition residual was
+at most 0.00004 points, and no run fell back to the current source.
 
 The stretch row gain_error_mismatch, 40 mismatch samples at tt and 1 uA, was
-missed: its 40 values run from 2.31% to 10.45% (median 5.73%), and 24 of them
+missed: its 40 values run from 2.25% to 11.66% (median 5.51%), and 23 of them
 exceed 5%. The worst codes are those with one selected unit on one side
-(errors at gains 1/31 and 1/1 reach 7.96% and 8.35%), where a single unit's
+(errors at gains 1/31 and 1/1 reach 9.33% and 9.59%), where a single unit's
 mismatch is not averaged. With units of 8 um by 1 um in weak inversion, the
 threshold mismatch of one unit alone is several percent of its current.
-Scaling the measured spread with the inverse square root of gate area, the
-worst of 40 samples would need about four times the unit area to fall under
-5%, an estimate that was not simulated and which the 10000 um2 area row of the specification leaves no room for
-once the comparator, switches and footers are added. The row gates nothing;
-the miss is listed as misses:sky130_gain_mismatch.
+The earlier topology gave 2.31% to 10.45% on the same row, so the separated
+form leaves this row where it was. Scaling the measured spread with the
+inverse square root of gate area, the worst of 40 samples would need about
+four times the unit area to fall under 5%, an estimate that was not
+simulated and which the 10000 um2 area row of the specification leaves no
+room for once the comparator, switches and footers are added. The row gates
+nothing; the miss is listed as misses:sky130_gain_mismatch.
 
-The layout is 49.06 um by 88.40 um (4337 um2), with 1168 fF of extracted
-wiring capacitance. The extracted netlist holds 336 transistors: 124 mirror
-devices, 124 switches, 80 driver devices and 8 dummies.
+The layout is 51.55 um by 99.49 um (5129 um2), with 1127 fF of extracted
+wiring capacitance. The extracted netlist holds 284 transistors: 186 unit
+devices, 62 switches, 8 output-stack devices, 20 inverter devices and 8
+dummies.
 
 8. SG13G2
 =========
@@ -407,8 +443,9 @@ drain at 0.200 V.
 ----------------
 
 The study script doc/studies/sg13g2_mirror.py runs the composed gain bench,
-all 961 codes, on the committed xschem schematic with a candidate's unit
-and switch sizes and VREF, at the three stress points of the SG13G2 work.
+all 961 codes, on the earlier topology (written by
+doc/studies/sg13g2_topology.py) with a candidate's unit and switch sizes and
+VREF, at the three stress points of the SG13G2 work.
 The table below gives the worst error over the 961 codes at each point
 and the input current's largest departure from iin while the port is held
 over the three points, from the runs ``python3
@@ -541,16 +578,17 @@ doc/studies/sg13g2_mirror.py CANDIDATE``. Sizes are W / L in um.
 
 Short units with longer switches and a VREF of 0.8 V meet the row at the
 two cold and typical points, and narrow_unit_mid_switch, the best at
-ff and 85 C among those, is the committed design point. Below 0.8 V the
+ff and 85 C among those, was the design point of the earlier topology
+until the topology study of section 8.6. Below 0.8 V the
 bias port leaves the bias units too little drain-source voltage at ss,
 0 C and 10 uA. None of the candidates meets the row at ff, 85 C and
 100 nA.
 
-8.3 Sign-off of the committed point
------------------------------------
+8.3 Sign-off of the earlier point
+---------------------------------
 
-The run ``signoff run signoff/bics_sg13g2.toml`` with the committed point
-measured the gain_error row on the schematic at its 30 points. 20 of them
+The run ``signoff run signoff/bics_sg13g2.toml`` with the point
+narrow_unit_mid_switch, in the earlier topology, measured the gain_error row on the schematic at its 30 points. 20 of them
 meet the 5% row, from 2.66% (ss, 0 C, 100 nA) upwards. The table below
 gives the 10 that miss.
 
@@ -605,14 +643,12 @@ gives the 10 that miss.
 
 Every miss is at 100 nA or at 85 C, where a unit carries the least current
 against the leakage of its off switches. The mismatch stretch row gave 11%
-to 60% over its 40 samples at tt and 1 uA. The row stays on the pending
-list with these figures (misses:sg13g2_steering_ff_85c), and the SG13G2
-half-width fault waits for the row to pass.
+to 60% over its 40 samples at tt and 1 uA.
 
 8.4 Why ff and 85 C miss
 ------------------------
 
-An off switch has its gate at GND and its source on its unit's drain, while
+This section explains the misses of the earlier topology. An off switch has its gate at GND and its source on its unit's drain, while
 the on switch of the same size has its gate on X and carries the unit's
 current. In weak inversion their currents differ by about exp(X / (n kT/q)),
 with n kT/q near 40 mV at 85 C. At gain 1/31 and 100 nA each of the 31
@@ -634,7 +670,7 @@ ss; both come back when the sizing tool chooses VREF.
 
 The run ``python3 doc/studies/sg13g2_device_leakage.py`` biased single
 devices as the tcma devices sit at the stress points. Its figures explain
-why the committed topology cannot be sized out of the miss, and they set
+why the earlier topology cannot be sized out of the miss, and they set
 the rules for the candidates of section 8.6.
 
 At ff and 85 C sg13_lv_nmos has almost no threshold left. A unit of
@@ -649,7 +685,7 @@ held in saturation there. The mirror is then only accurate if the
 injection and bias units see the same terminal voltages.
 
 An nMOS switch that is off with its gate at GND is not off at these
-points. In the committed topology the dump switch of a selected
+points. In the earlier topology the dump switch of a selected
 injection unit (32 / 0.5 um) has its source on the unit's drain at
 0.16 V and leaks 12.9 nA from VDD into it, four times the unit's own
 current. An off bias port switch of the same size with the port at 0.8 V
@@ -690,8 +726,10 @@ separated Wilson:
 The candidates differ in sizes and in where the switch wells sit. Two
 further candidates test the other forms that the mirror study named. The
 first, transmission_gates, adds an nMOS half to every switch. The second,
-stacked_off_switch, is the committed schematic with each steering switch
-split into two devices in series. The table below gives the worst error
+stacked_off_switch, is the earlier topology at its last design point
+(candidate earlier_topology, which gives the 537.6% of section 8.3 at ff,
+85 C and 100 nA) with each steering switch split into two devices in
+series. The table below gives the worst error
 over the 961 codes at each point and the input current's largest
 departure from iin over the three points, from the runs ``python3
 doc/studies/sg13g2_topology.py CANDIDATE``. The script lists each
@@ -760,7 +798,7 @@ runs ``python3 doc/studies/sg13g2_topology.py CANDIDATE --port``, which
 keeps the injection cascode out of deep triode. The nMOS half of a transmission gate is an
 off nMOS switch with its source near GND and leaks as section 8.5 says,
 and stacking two off nMOS switches barely helps (520.8% against the
-committed point's 537.6%), since the lower device of the stack keeps its
+earlier point's 537.6%), since the lower device of the stack keeps its
 source on the unit's drain and its gate at GND.
 
 8.7 The separated Wilson on all 30 points
@@ -839,29 +877,50 @@ worst points are sf, 0 C, 10 uA at 3.14% and ss, 0 C, 10 uA at 1.28%,
 both at a single bias unit whose switch sits in a well on VDD; the other
 28 points stay under 0.07%.
 
-This is a result on the study's SPICE netlists, not on the committed
-schematic. The separated Wilson is not yet in xschem/tcma_sch.py, the
-design points still carry the committed topology, and the SKY130 layout
-must follow the schematic before either kit can be signed off with it. Its
-hazards are listed in section 9.
+The separated Wilson is now the tcma schematic on both kits
+(xschem/tcma_sch.py), with these sizes in the SG13G2 design point and the
+SKY130 sizes of section 3, and the SKY130 layout follows it (sections 6 and
+7). Its hazards are listed in section 9.
+
+8.8 Sign-off of the committed point
+-----------------------------------
+
+The run ``signoff run signoff/bics_sg13g2.toml -j 6`` (signoff 1.6c) on the
+committed SG13G2 point measured the gain_error row on the schematic netlist
+at its 30 points, and all 30 meet the 5% limit, as in section 8.7: the
+worst is 4.357% at ff, 85 C and 100 nA, and the next are 2.92% at ss, 0 C,
+10 uA and 2.70% at ss, 85 C, 10 uA. The input current stayed within 0.39%
+of iin while the port was held, the composition residual was at most 0.090
+points, and no run fell back to the current source. The row stays open
+only because SG13G2 has no layout yet, so it is met on the schematic alone
+(bics_sg13g2:spec:gain_error on the pending list).
+
+The SG13G2 half-width fault, the bias branch of 16 units at half width in a
+patched copy of the design point (tests/faults/half_width_branch_sg13g2.patch),
+was caught by the gain_error row in the same run.
+
+The stretch row gain_error_mismatch was missed by far: its 40 samples at tt
+and 1 uA run from 18.9% to 89.2% (median 32.1%), all above 5%, with errors
+at gains 1/31 and 1/1 up to 52.7% and 89.2%. A unit of 2 / 0.13 um has a
+gate area of 0.26 um2, 31 times less than a SKY130 unit, and a single
+selected unit's threshold mismatch in weak inversion is not averaged. The
+row gates nothing; the miss is listed as misses:sg13g2_gain_mismatch, and
+the unit area is the lever that the sizing tool will have to weigh against
+the headroom of section 8.4.
 
 9. Hazards and open points
 ==========================
 
-The switch-gate drivers draw their supply from INJ. Their static draw from
-INJ is the leakage of the off pull-downs, which adds to the input current and
-is part of the measured gain error; the pull-downs are long (L = 1 um) for
-this reason.
-
 In normal mode both virtual grounds sit near GND, so X is near GND and every
-switch gate is near GND; the dump switches then see VDD across them, and
-their leakage reaches GND only through the off mirror units below them. The
-run ``python3 doc/studies/tcma_idle.py`` (schematic, ff, 1.98 V, 85 C, both
-ports grounded) gave a supply current of 14.8 nA with the select inputs all
-low and 14.8 nA with them all high, against the 1 uA normal_current row of
-the specification for the whole sensor. The schematic leaves out junction
-leakage, and the idle bench of the whole sensor, which is the sign-off
-measurement of that row, is not built yet.
+unit is off; a selected branch's switch conducts between a grounded port and
+an idle unit, and a deselected one is off. The run ``python3
+doc/studies/tcma_idle.py`` (SKY130 schematic, ff, 1.98 V, 85 C, both ports
+grounded) gave a supply current of 0.30 nA with the select inputs all low
+and 0.073 nA with them all high, against the 1 uA normal_current row of the
+specification for the whole sensor; the earlier topology drew 14.8 nA
+there through its dump switches. The schematic leaves out junction leakage,
+and the idle bench of the whole sensor, which is the sign-off measurement of
+that row, is not built yet.
 
 The SKY130 schematic netlist carries no diffusion areas, so its simulations
 leave out the junction leakage of the mirror. The extracted netlist carries
@@ -869,11 +928,11 @@ them, and the sign-off rows are judged on it. The SG13G2 device models
 compute diffusion areas from the width when none are given, so the SG13G2
 schematic does carry junction leakage (section 8.5).
 
-The separated Wilson of section 8.7 has hazards of its own, none of them
-simulated yet:
+The separated Wilson has hazards of its own, none of them simulated yet:
 
 * The injection switches share an n-well on INJ. Its junction to the
-  substrate leaks from INJ, and no schematic or study netlist models it.
+  substrate leaks from INJ; no schematic models it, and on SKY130 the
+  extracted netlist carries no well diode either.
 * At ss, 0 C and 10 uA with one injection unit and one bias unit, X sits
   at 1.310 V, above the 1.08 V supply (``python3
   doc/studies/sg13g2_topology.py narrow_unit_level_shift --port``), and an

@@ -19,8 +19,8 @@ import jinja2
 from . import kits
 
 BRANCHES = 5
-TCMA_KEYS = ("unit_w", "unit_l", "switch_w", "switch_l", "drive_nw", "drive_nl", "drive_pw", "drive_pl",
-             "select_nw", "select_nl", "select_pw", "select_pl")
+TCMA_KEYS = ("unit_w", "unit_l", "stack_w", "stack_l", "cascode_iw", "cascode_il", "cascode_bw", "cascode_bl",
+             "switch_iw", "switch_il", "switch_bw", "switch_bl", "select_nw", "select_nl", "select_pw", "select_pl")
 
 
 class DesignError(ValueError):

@@ -43,8 +43,8 @@ def test_garbled_point_stops(tmp_path):
 
 
 def test_missing_size_stops(tmp_path):
-    text = re.sub(r"^switch_w = .*$", "", SKY130.read_text(), flags=re.M)
-    with pytest.raises(design.DesignError, match="switch_w"):
+    text = re.sub(r"^switch_bw = .*$", "", SKY130.read_text(), flags=re.M)
+    with pytest.raises(design.DesignError, match="switch_bw"):
         design.load_point(written(tmp_path, text))
 
 
@@ -87,17 +87,26 @@ def test_tcma_netlist_structure(tmp_path, point):
     output = tmp_path / "tcma.spice"
     design.netlist("tcma", point, ROOT, output)
     lines = [line.split() for line in output.read_text().splitlines() if line.startswith("X")]
-    assert len(lines) == 124 + 124 + 80
+    # 62 units of cascode, top and bottom, 62 switches, 4 output stacks, 10 inverters
+    assert len(lines) == 3 * 62 + 62 + 2 * 4 + 2 * 10
     # ports
     assert "VDD GND INJ BIAS SELI0 SELI1 SELI2 SELI3 SELI4 SELB0 SELB1 SELB2 SELB3 SELB4" in output.read_text()
-    # units a branch: 1, 2, 4, 8 and 16, on both sides
+    kit = kits.kit(design.load_point(point)["kit"], False)
+    # units a branch: 1, 2, 4, 8 and 16, on both sides, gates of tops and cascodes on X
     for side in "IB":
         for branch in range(5):
-            tops = [words for words in lines if re.fullmatch(rf"XT{side}{branch}(\[\d+\])?", words[0])]
-            assert len(tops) == 2 ** branch
-            assert all(words[2] == "INJ" for words in tops)
-    # bias bottoms are diodes on Y
-    assert all(words[1:4] == ["Y", "Y", "GND"] for words in lines if words[0].startswith("XBB"))
+            for kind in "TCB":
+                devices = [words for words in lines if re.fullmatch(rf"X{kind}{side}{branch}(\[\d+\])?", words[0])]
+                assert len(devices) == 2 ** branch
+                assert all(words[2] == ("Y" if kind == "B" else "INJ") for words in devices)
+            switches = [words for words in lines if re.fullmatch(rf"XS{side}{branch}(\[\d+\])?", words[0])]
+            # pMOS to the port, gate on the inverted select, well on INJ or VDD
+            port, well = ("INJ", "INJ") if side == "I" else ("BIAS", "VDD")
+            assert {tuple(words[1:6]) for words in switches} == {
+                (f"D{side}{branch}", f"SELN{side}{branch}", port, well, kit.pmos)}
+    # output stack: tops from VDD to Y with gates on X, bottoms diodes on Y
+    assert [words[1:5] for words in lines if words[0].startswith("XTW")] == [["VDD", "INJ", "Y", "GND"]] * 4
+    assert [words[1:4] for words in lines if words[0].startswith("XBW")] == [["Y", "Y", "GND"]] * 4
     # no size name survives rendering
     assert not re.search(r"\b[WwLl]=[A-Za-z_]", output.read_text())
 

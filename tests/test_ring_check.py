@@ -47,7 +47,7 @@ def test_ring_present_passes(drawing, tmp_path):
     result = subprocess.run([sys.executable, "-m", "kurrentscale.layout.ring_check", gds, "tcma"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
-    assert "124 mirror gates" in result.stdout
+    assert "132 mirror gates" in result.stdout
 
 
 # ---- Ring removed --------------------------------------------------------------

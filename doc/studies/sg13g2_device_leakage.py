@@ -22,8 +22,8 @@ from kurrentscale import spice  # noqa: E402
 
 # name: corner, temperature, device, W, L (um), drain, gate, source, body (V)
 CASES = {
-    "committed_injection_dump_off": ("ff", 85, "n", 32, 0.5, 1.32, 0.0, 0.16, 0.0),
-    "committed_bias_port_off": ("ff", 85, "n", 32, 0.5, 0.8, 0.0, 0.8, 0.0),
+    "earlier_injection_dump_off": ("ff", 85, "n", 32, 0.5, 1.32, 0.0, 0.16, 0.0),
+    "earlier_bias_port_off": ("ff", 85, "n", 32, 0.5, 0.8, 0.0, 0.8, 0.0),
     "unit_at_50_mV": ("ff", 85, "n", 4, 0.13, 1.2, 0.05, 0.0, 0.0),
     "narrowest_at_50_mV": ("ff", 85, "n", 0.15, 0.13, 1.2, 0.05, 0.0, 0.0),
     "narrow_at_50_mV": ("ff", 85, "n", 0.3, 0.13, 1.2, 0.05, 0.0, 0.0),

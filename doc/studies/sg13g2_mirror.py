@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 """Runs the composed gain bench on SG13G2 tcma candidates at three stress points.
 
-Each candidate is the committed design point with its own unit and switch
-sizes and VREF; its netlist comes from the committed xschem schematic. The bench
-solves all 961 codes.
+Each candidate is the earlier tcma topology (doc/studies/sg13g2_topology.py,
+earlier()) with its own unit and switch sizes and VREF; the committed design
+point supplies the kit. The bench solves all 961 codes.
 
 Usage: python3 doc/studies/sg13g2_mirror.py CANDIDATE [FOLDER]
 Prints, for each stress point, the worst gain error over the 961 codes, the
@@ -16,18 +16,20 @@ from iin while the port is held.
 import concurrent.futures
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kurrentscale import design, spice  # noqa: E402
+from kurrentscale import spice  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sg13g2_topology  # noqa: E402
 
 POINT = ROOT / "designs" / "sg13g2" / "ref3u.toml"
 STRESS = [("ff", 1.32, 85, "100n"), ("ss", 1.08, 0, "10u"), ("tt", 1.2, 27, "1u")]
 # name: unit W and L, switch W and L (um), VREF (V); the first point is the
-# design point of commit 11e4fb5, narrow_unit_mid_switch the one after it
+# design point of commit 11e4fb5, narrow_unit_mid_switch that of commit d0a4cad
 CANDIDATES = {
     "first_point": (8.0, 1.0, 16.0, 0.13, 0.5),
     "wide_unit": (40.0, 1.0, 40.0, 0.13, 0.5),
@@ -49,15 +51,10 @@ FIGURES = ("gain_error_pct", "gain_error_1_31_pct", "gain_error_1_1_pct", "input
 
 
 def write_point(candidate, path):
-    """The committed point with the candidate's sizes and VREF, as TOML."""
-    unit_w, unit_l, switch_w, switch_l, vref = candidate
-    point = tomllib.loads(POINT.read_text())
-    point["tcma"].update(unit_w=unit_w, unit_l=unit_l, switch_w=switch_w, switch_l=switch_l)
-    point["sense"]["vref"] = vref
-    lines = [f'kit = "{point["kit"]}"', "", "[tcma]"]
-    for key, value in point["tcma"].items():
-        lines.append(f"{key} = {list(value) if isinstance(value, list) else value!r}")
-    lines += ["", "[sense]", f"vref = {point['sense']['vref']!r}"]
+    """The committed point with the candidate's VREF, as TOML."""
+    vref = candidate[4]
+    text = POINT.read_text()
+    lines = [f"vref = {vref!r}" if line.startswith("vref =") else line for line in text.splitlines()]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -74,8 +71,9 @@ def main(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     point = folder / "point.toml"
     write_point(CANDIDATES[name], point)
+    unit_w, unit_l, switch_w, switch_l, _ = CANDIDATES[name]
     netlist = folder / "tcma.spice"
-    design.netlist("tcma", point, ROOT, netlist)
+    netlist.write_text(sg13g2_topology.earlier({"unit": (unit_w, unit_l), "switch": (switch_w, switch_l)}))
     # one ngspice thread a point
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(STRESS)) as pool:
         runs = {stress: pool.submit(run_point, point, netlist, *stress, folder / "_".join(map(str, stress)))

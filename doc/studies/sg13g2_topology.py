@@ -3,19 +3,22 @@
 # ------------------------------------------------------------------------------
 """Runs the composed gain bench on tcma topology candidates, SG13G2 first.
 
-The committed xschem schematic steers each unit with nMOS switches whose
-gates sit on X; the candidates here change the topology, so each is written
-as a SPICE subcircuit with the same ports by this script, except
-stacked_off_switch, which is the committed schematic with every steering
-switch split into two in series.
+Each candidate is written as a SPICE subcircuit with the ports of tcma by
+this script. Most share the separated Wilson, which became the tcma
+schematic: a fixed output stack, a top with its gate on X over a diode on Y
+with its drain on VDD, closes the Wilson loop; the injection and bias units
+are identical cascoded copies, a bottom with its gate on Y, a top and an
+optional cascode with their gates on X; and each branch reaches its port
+through one pMOS switch whose gate is a logic level. A deselected branch
+floats, so no unit needs a dump path to VDD, and an off pMOS switch sees its
+gate at VDD.
 
-Most candidates share one form, the separated Wilson. A fixed output stack,
-a top with its gate on X over a diode on Y with its drain on VDD, closes the
-Wilson loop. The injection and bias units are then identical cascoded
-copies, a bottom with its gate on Y, a top and an optional cascode with
-their gates on X, and each branch reaches its port through one pMOS switch
-whose gate is a logic level. A deselected branch floats, so no unit needs a
-dump path to VDD, and an off pMOS switch sees its gate at VDD.
+The earlier topology is written here too (earlier()): every bias unit a
+Wilson output stack on Y, each unit steered by nMOS switches, one to its
+port and one to VDD, whose conducting gate is driven to X through a
+transmission gate from INJ. Its candidates are earlier_topology, the
+SG13G2 design point of commit d0a4cad, and stacked_off_switch, the same
+with every steering switch split into two in series.
 
 Usage:
   python3 doc/studies/sg13g2_topology.py CANDIDATE [FOLDER]
@@ -33,7 +36,6 @@ from iin while the port is held.
 """
 
 import concurrent.futures
-import re
 import subprocess
 import sys
 import tempfile
@@ -78,8 +80,10 @@ CANDIDATES = {
     "transmission_gates": {"well_i": "port", "unit": (2.0, 0.13), "stack_top": (0.5, 0.13),
                            "cascode_i": (1.0, 0.5), "cascode_b": (1.0, 0.25),
                            "switch_b": (1.0, 0.13), "gate_switch": True},
-    # the committed schematic with each steering switch split in two
-    "stacked_off_switch": None,
+    # the earlier topology at the design point of commit d0a4cad, then with
+    # each steering switch split in two
+    "earlier_topology": {"form": "earlier"},
+    "stacked_off_switch": {"form": "earlier", "stacked": True},
     # the same topology on SKY130, wells and cascodes as on SG13G2
     "sky130_separated": {"kit": "sky130", "well_i": "port", "unit": (8.0, 1.0), "stack_top": (8.0, 1.0),
                          "cascode_i": (8.0, 0.5), "cascode_b": (8.0, 0.5),
@@ -131,35 +135,53 @@ def separated(candidate):
     return "\n".join([f".subckt tcma {' '.join(PORTS)}"] + net.lines + [".ends"]) + "\n"
 
 
-SWITCH = re.compile(r"^(X[SD][IB]\d+(?:\[\d+\])?) (\S+) (\S+) (\S+) (.*)$")
+# earlier topology, sizes of the SG13G2 design point of commit d0a4cad, W / L in um
+EARLIER = {"unit": (4.0, 0.13), "switch": (32.0, 0.5), "drive_n": (0.42, 1.0), "drive_p": (0.42, 0.5),
+           "select_n": (0.42, 0.5), "select_p": (0.84, 0.5), "stacked": False}
 
 
-def stacked(text):
-    """The committed netlist with every steering switch split into two in series."""
-    lines = []
-    for line in text.splitlines():
-        match = SWITCH.match(line)
-        if not match:
-            lines.append(line)
-            continue
-        name, drain, gate, source, rest = match.groups()
-        middle = "N" + re.sub(r"\W", "_", name)
-        lines.append(f"{name}A {drain} {gate} {middle} {rest}")
-        lines.append(f"{name}B {middle} {gate} {source} {rest}")
-    return "\n".join(lines) + "\n"
+def earlier(candidate):
+    """The earlier topology's subcircuit, as text."""
+    sizes = dict(EARLIER, **{key: value for key, value in candidate.items() if key != "form"})
+    net = Netlist(candidate.get("kit", "sg13g2"))
+    nmos, pmos = net.kit.nmos, net.kit.pmos
+
+    def switch(name, drain, gate, source):
+        if sizes["stacked"]:
+            net.device(f"{name}A", drain, gate, f"N{name}", "GND", nmos, sizes["switch"])
+            net.device(f"{name}B", f"N{name}", gate, source, "GND", nmos, sizes["switch"])
+        else:
+            net.device(name, drain, gate, source, "GND", nmos, sizes["switch"])
+    for side, port in (("I", "INJ"), ("B", "BIAS")):
+        for k in range(BRANCHES):
+            drain = f"D{side}{k}"
+            for unit in range(2 ** k):
+                middle = f"M{side}{k}_{unit}" if side == "I" else "Y"
+                bottom_drain = middle
+                net.device(f"XT{side}{k}_{unit}", drain, "INJ", middle, "GND", nmos, sizes["unit"])
+                net.device(f"XB{side}{k}_{unit}", bottom_drain, "Y", "GND", "GND", nmos, sizes["unit"])
+                switch(f"XS{side}{k}_{unit}", port, f"GS{side}{k}", drain)
+                switch(f"XD{side}{k}_{unit}", "VDD", f"GD{side}{k}", drain)
+            selected, inverse = f"SEL{side}{k}", f"SELN{side}{k}"
+            net.device(f"XPN{side}{k}", inverse, selected, "VDD", "VDD", pmos, sizes["select_p"])
+            net.device(f"XNN{side}{k}", inverse, selected, "GND", "GND", nmos, sizes["select_n"])
+            # switch gates: transmission gate from INJ, pull-down to GND
+            for gate, on, off in ((f"GS{side}{k}", selected, inverse), (f"GD{side}{k}", inverse, selected)):
+                net.device(f"XNT{gate}", "INJ", on, gate, "GND", nmos, sizes["drive_n"])
+                net.device(f"XPT{gate}", "INJ", off, gate, "VDD", pmos, sizes["drive_p"])
+                net.device(f"XNP{gate}", gate, off, "GND", "GND", nmos, sizes["drive_n"])
+    return "\n".join([f".subckt tcma {' '.join(PORTS)}"] + net.lines + [".ends"]) + "\n"
 
 
-def write_netlist(name, folder):
-    kit_name = (CANDIDATES[name] or {}).get("kit", "sg13g2")
+def write_netlist(name, folder, candidate=None):
+    """The candidate's netlist in folder, and the design point its bench reads VREF from."""
+    candidate = CANDIDATES[name] if candidate is None else candidate
+    kit_name = candidate.get("kit", "sg13g2")
     point = ROOT / "designs" / kit_name / "ref3u.toml"
+    form = earlier if candidate.get("form") == "earlier" else separated
     netlist = folder / "tcma.spice"
-    if CANDIDATES[name] is None:
-        committed = folder / "committed.spice"
-        design.netlist("tcma", point, ROOT, committed)
-        netlist.write_text(stacked(committed.read_text()))
-    else:
-        netlist.write_text(f"* tcma candidate {name}, written by doc/studies/sg13g2_topology.py\n"
-                           + separated(CANDIDATES[name]))
+    netlist.write_text(f"* tcma candidate {name}, written by doc/studies/sg13g2_topology.py\n"
+                       + form(candidate))
     return point, netlist
 
 
@@ -198,7 +220,7 @@ def main(arguments):
     folder = Path(arguments[1]) if len(arguments) == 2 else Path(tempfile.mkdtemp(prefix="sg13g2_topology_"))
     folder.mkdir(parents=True, exist_ok=True)
     point, netlist = write_netlist(name, folder)
-    kit_name = (CANDIDATES[name] or {}).get("kit", "sg13g2")
+    kit_name = CANDIDATES[name].get("kit", "sg13g2")
     if port:
         for stress in PORT_POINTS:
             corner, temperature, iin, injection, bias = stress

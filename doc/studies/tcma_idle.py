@@ -35,7 +35,7 @@ def main(arguments):
             # one thread a run
             (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
             (Path(folder) / "idle.sp").write_text("\n".join(lines) + "\n")
-            result = subprocess.run(["ngspice", "-b", "idle.sp"], capture_output=True, text=True, cwd=folder, timeout=600)
+            result = subprocess.run(["ngspice", "-b", "idle.sp"], capture_output=True, text=True, cwd=folder)
         found = [line for line in result.stdout.splitlines() if line.startswith("supply_current = ")]
         if not found:
             sys.exit(f"tcma_idle: ngspice printed no current\n{result.stdout[-2000:]}")

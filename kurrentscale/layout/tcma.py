@@ -3,24 +3,22 @@
 # ------------------------------------------------------------------------------
 """Layout generator of the tunable current mirror tcma.
 
-The cell has three blocks stacked from top to bottom. The mirror array holds
-the 62 stacked units, each device drawn as one finger of the full unit
-width. Units of one kind pair up on a shared drain, injection and bias pairs
+The cell has five blocks stacked from bottom to top. The select inverters sit
+in one row with their output tracks below it. Two pMOS switch rows follow,
+the bias row in an n-well on VDD and the injection row in an n-well on INJ,
+each branch drawn as fingers of the switch width between the port and the
+branch's drain. Two cascode rows hold the cascodes of each side, one
+diffusion island a branch. At the top, the mirror array holds the 62 units
+and the four output stacks. Each device is one finger of the full unit width;
+pieces of one kind pair up on a shared drain, injection and bias pairs
 alternate in four rows closed by dummy gates, and the array sits inside a
-closed p+ guard ring with a p+ strip across its middle. The switch block
-holds one low-threshold row per side, each branch drawn as fingers of the
-switch width that alternate between dump and select. The driver block holds
-two rows of five drivers, side I below and side B above, sharing one n+ tap.
-Each driver is a select inverter and, for each switch gate, a transmission
-gate from INJ with a pull-down to GND.
+closed p+ guard ring with a p+ strip across its middle.
 
 Horizontal nets run on metal 2 tracks and vertical trunks on metal 3.
 Usage: python3 -m kurrentscale.layout.tcma DESIGN.toml OUT.gds
 """
 
-import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design, kits
@@ -28,7 +26,8 @@ from . import primitives
 from . import tech_sky130
 
 BRANCHES = design.BRANCHES
-SLOTS = 8
+SLOTS = 9
+STACKS = 4
 PORTS = ["VDD", "GND", "INJ", "BIAS"] + [f"SEL{side}{branch}" for side in "IB" for branch in range(BRANCHES)]
 # text that marks each mirror gate for the guard-ring check
 MIRROR_TEXT = "mirror_gate"
@@ -59,6 +58,10 @@ class Routes:
         self.tracks = []       # (net, x0, x1, y)
         self.landings = []     # (net, y, x0, x1): metal 1 under a trunk
         self.trunks = {}       # net: x
+        self.bounds = None     # x range that every routed row's tracks cover
+
+    def span(self, left, right):
+        self.bounds = (left, right)
 
     def track(self, net, x0, x1, y):
         technology = self.drawing.technology
@@ -121,10 +124,11 @@ def mirror_rows():
     """Pieces per row, bottom row first, with a p+ strip after row one.
 
     A pair is two units of one kind that share their drain, with gates Y,
-    INJ, INJ, Y from left to right. A single is a unit whose drain faces the
-    left dummy, with gates INJ and Y. An empty piece is plain GND diffusion of
-    a single's width that keeps its row continuous between the end dummies.
-    Each row spans the width of SLOTS pairs.
+    INJ, INJ, Y from left to right. A stack is two output stacks sharing
+    their VDD drain, with the same gates. A single is a unit whose drain
+    faces the left dummy, with gates INJ and Y. An empty piece is plain GND
+    diffusion of a single's width that keeps its row continuous between the
+    end dummies. Each row spans the width of SLOTS pairs.
     """
     def alternate(branch):
         units = []
@@ -139,9 +143,11 @@ def mirror_rows():
     low = [("pair", unit) for unit in
            [("I", 3), ("I", 2), ("B", 3), ("I", 1), ("B", 3), ("B", 2), ("I", 3)]]
     four = alternate(4)
-    return [[("single", ("I", 0))] + low + [("empty", None)],
-            [("single", ("B", 0))] + swapped(low) + [("empty", None)],
-            four[:SLOTS], four[SLOTS:]]
+    stack = ("stack", ("S", 0))
+    empty = ("empty", None)
+    return [[("single", ("I", 0))] + low + [stack, empty],
+            [("single", ("B", 0))] + swapped(low) + [stack, empty],
+            four[:8] + [empty, empty], four[8:] + [empty, empty]]
 
 
 def row_sequence(row, index):
@@ -153,11 +159,15 @@ def row_sequence(row, index):
         if kind == "empty":
             places += [(None, None, "GND")] * 2
             continue
+        if kind == "stack":
+            # bottom diode on Y, top from Y to VDD, mirrored
+            places += [("Y", unit, "Y"), ("INJ", unit, "VDD"), ("INJ", unit, "Y"), ("Y", unit, "GND")]
+            continue
         side, branch = unit
-        drain = f"D{side}{branch}"
+        drain = f"C{side}{branch}"
 
         def middle(half):
-            return "Y" if side == "B" else f"MI{index}_{place}_{half}"
+            return f"M{index}_{place}_{half}"
         if kind == "single":
             if place != 0:
                 raise LayoutError("a single mirror unit must open its row")
@@ -189,6 +199,8 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
 
     def finger(unit):
         side, branch = unit
+        if side == "S":
+            return sizes["unit_w"]
         factor = sizes["branch_i" if side == "I" else "branch_b"][branch]
         return sizes["unit_w"] * factor
 
@@ -256,9 +268,9 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
             primitives.diffusion_column(drawing, column_x, bottom, bottom + column_height)
         # metal 2 tracks over the row
         nets = ["GND"]
-        if any(unit and unit[0] == "B" for kind, unit in row):
-            nets.append("Y")
-        nets += sorted({f"D{unit[0]}{unit[1]}" for kind, unit in row if unit})
+        if any(kind == "stack" for kind, unit in row):
+            nets += ["Y", "VDD"]
+        nets += sorted({f"C{unit[0]}{unit[1]}" for kind, unit in row if kind in ("pair", "single")})
         low_edge = bottom + technology.LICON_DIFF_ENCLOSURE_END - technology.LI_LICON_ENCLOSURE_END + 0.16
         high_edge = bottom + min(place_heights) - technology.LICON_DIFF_ENCLOSURE_END + \
             technology.LI_LICON_ENCLOSURE_END - 0.16
@@ -271,6 +283,7 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
             else:
                 # reaches past the end columns' vias
                 routes.track(net, left - 0.1, right + 0.1, level)
+                routes.span(left, right)
         for column_x, net, column_height in columns:
             if net in levels:
                 routes.drop(column_x, levels[net])
@@ -338,400 +351,334 @@ def mirror_width(technology, sizes):
     return span + 2 * (technology.DIFF_SPACE + technology.TAP_STRIP)
 
 
-# ---- Switch rows ---------------------------------------------------------------
-def switch_sequence(side):
-    """Gate nets and source or drain nets of one switch row, left to right."""
-    out = "INJ" if side == "I" else "BIAS"
-    gates = [f"GS{side}0", f"GD{side}0"]
-    columns = [out, f"D{side}0", "VDD"]
-    branch_of = [0, 0]
-    for branch in range(1, BRANCHES):
-        for _ in range(2 ** (branch - 1)):
-            gates += [f"GD{side}{branch}", f"GS{side}{branch}", f"GS{side}{branch}", f"GD{side}{branch}"]
-            columns += [f"D{side}{branch}", out, f"D{side}{branch}", "VDD"]
-            branch_of += [branch] * 4
-    return gates, columns, branch_of
-
-
-def switch_width(technology, sizes):
-    gates, _, _ = switch_sequence("I")
-    return primitives.strip_pitch(technology, [sizes["switch_l"]] * len(gates))
-
-
-SWITCH_GAP = 2.5
-
-
-def draw_switch_row(drawing, routes, sizes, side, x, y):
-    """One switch row with its diffusion bottom at y; select bars on top."""
-    technology = drawing.technology
-    gates, columns, branch_of = switch_sequence(side)
-    length, width = sizes["switch_l"], sizes["switch_w"]
-    strip = primitives.mos_strip(drawing, "n", x, y, width, [length] * len(gates), low_vt=True)
-    top, bottom = y + width, y
-    bar_offset = technology.POLY_ENDCAP + technology.POLY_SPACE
-    # gates reach the select bar above or the dump bar below
-    for (gate_left, gate_right), net in zip(strip.gates, gates):
-        if net.startswith("GS"):
-            drawing.rect("poly", gate_left, top, gate_right, top + bar_offset + technology.POLY_BAR)
-        else:
-            drawing.rect("poly", gate_left, bottom - bar_offset - technology.POLY_BAR, gate_right, bottom)
-    # metal 2 over the diffusion
-    nets = ["INJ" if side == "I" else "BIAS", "VDD"] + [f"D{side}{branch}" for branch in range(BRANCHES)]
-    low_edge = bottom + 0.3
-    high_edge = top - 0.3
-    places = dict(zip(nets, spread(low_edge, high_edge, len(nets), technology.MET2_PITCH)))
-    for net, track_y in places.items():
-        routes.track(net, strip.x0 - 0.2, strip.x1 + 0.2, track_y)
-    for column_x, net in zip(strip.columns, columns):
-        routes.drop(column_x, places[net])
-    # bars and gap tracks
-    for kind, sign in (("GS", 1), ("GD", -1)):
-        edge = top if sign > 0 else bottom
-        bar_low = edge + bar_offset if sign > 0 else edge - bar_offset - technology.POLY_BAR
-        centre = bar_low + technology.POLY_BAR / 2
-        track_levels = [edge + sign * (0.4 + index * technology.MET2_PITCH) for index in range(BRANCHES)]
-        for branch in range(BRANCHES):
-            net = f"{kind}{side}{branch}"
-            spans = [span for span, name in zip(strip.gates, gates) if name == net]
-            drawing.rect("poly", spans[0][0], bar_low, spans[-1][1], bar_low + technology.POLY_BAR)
-            contact = spans[len(spans) // 2]
-            contact_x = (contact[0] + contact[1]) / 2
-            primitives.poly_contact(drawing, contact_x, centre)
-            primitives.via_stack(drawing, contact_x, centre, "li", "met1")
-            track_y = track_levels[branch]
-            low, high = sorted((centre, track_y))
-            half = technology.MET1_STRIP / 2
-            drawing.rect("met1", contact_x - half, low - 0.16, contact_x + half, high + 0.16)
-            routes.drop(contact_x, track_y)
-            routes.track(net, strip.x0 - 0.2, strip.x1 + 0.2, track_y)
-    return strip
-
-
-# ---- Driver rows ---------------------------------------------------------------
-# One driver per branch: the select inverter, a gap for the SEL pin, and a strip
-# of four gates that drives both switch gates from INJ. The strip's columns:
-#   n row   INJ [SELN] GD [SEL] GND [SELN] GS [SEL] INJ
-#   p row              GD [SEL] INJ [SELN] GS
-# Its n-only gates are the transmission-gate n devices; each gate shared by both
-# rows is a pull-down below and a transmission-gate p device above.
-
-
 def snap(technology, value):
     return round(value / technology.GRID) * technology.GRID
 
 
-@dataclass
-class DriverPlan:
-    """Driver geometry in cell-local um: x from the cell's left edge, y from
-    the top of the n row towards the p row."""
-    select_length: float
-    drive_length: float
-    inverter_gate: float       # left edge of the inverter gate slot
-    inverter_rail: float       # GND and VDD column of the inverter
-    inverter_end: float
-    pin: float
-    strip: float               # left end of the gate strip
-    strip_gates: list          # left edge of each strip gate slot
-    strip_columns: list        # INJ, GD, GND or INJ, GS, INJ
-    strip_end: float
-    gap: float                 # from the n row top to the p row bottom
-    low: float                 # SEL contacts and wire
-    high: float                # SELN contacts and wire
-    injection_n: float         # metal 2 levels
-    injection_p: float
-    dump_level: float
-    select_level: float
-    n_depth: float
-    p_height: float
-    substrate_tap: tuple       # (low, high) of the p+ tap below the n row
-    well_tap: tuple            # (low, high) of the n+ tap above the p row
-    pitch: float
-
-
-def driver_plan(technology, sizes):
-    """Positions shared by every driver cell, checked against the rules."""
-    select_length = max(sizes["select_nl"], sizes["select_pl"])
-    drive_length = max(sizes["drive_nl"], sizes["drive_pl"])
-    pad = technology.LICON + 2 * technology.LICON_POLY_ENCLOSURE
-    # inverter gate contact beside the SELN li column
-    shortest_select = 2 * (technology.LI_SPACE + technology.LI_WIDTH - technology.LICON_GATE_SPACE
-                           - technology.LICON / 2)
-    if min(sizes["select_nl"], sizes["select_pl"]) < shortest_select - 1e-9:
-        raise LayoutError(f"select gate length under {shortest_select:.2f} um")
-    if min(sizes["drive_nl"], sizes["drive_pl"]) < pad - 1e-9:
-        raise LayoutError(f"drive gate length under the {pad:.2f} um poly contact")
-    end = technology.SOURCE_DRAIN_END
-    inner = technology.SOURCE_DRAIN_INNER
-    end_column = end - technology.LICON_GATE_SPACE - technology.LICON / 2
-    side_column = technology.LICON_GATE_SPACE + technology.LICON / 2
-    inverter_gate = end
-    inverter_rail = inverter_gate + select_length + side_column
-    inverter_end = inverter_gate + select_length + end
-    # the SEL pin's metal 1 sits between two contact columns
-    room = 2 * technology.MET1_STRIP + 2 * technology.MET1_SPACE - 2 * end_column
-    strip = inverter_end + max(technology.DIFF_SPACE, room)
-    strip_gates = [strip + end + index * (drive_length + inner) for index in range(4)]
-    strip_columns = [strip + end_column] + [left - inner / 2 for left in strip_gates[1:]] + \
-        [strip_gates[-1] + drive_length + side_column]
-    strip_end = strip_gates[-1] + drive_length + end
-    pin = snap(technology, (inverter_rail + strip_columns[0]) / 2)
-    # gap: SEL wire low, SELN wire high, each one li space from the other's pads
-    overhang = technology.LI_LICON_ENCLOSURE_END - technology.LICON_DIFF_ENCLOSURE_END
-    wire_clearance = overhang + technology.LI_SPACE + technology.LI_WIDTH / 2
-    low = max(technology.LICON / 2 + technology.POLY_LICON_DIFF_SPACE, wire_clearance)
-    top = max(technology.LICON / 2 + technology.POLY_LICON_PDIFF_SPACE, wire_clearance)
-    gap = low + technology.POLY_CONTACT_LI / 2 + technology.LI_SPACE + technology.LI_WIDTH / 2 + top
-    injection_n = -snap(technology, sizes["drive_nw"] / 2)
-    p_middle = snap(technology, sizes["drive_pw"] / 2)
-    # four metal 2 levels from the n row's middle to the p row's middle
-    gap = max(gap, 3 * technology.MET2_PITCH + injection_n - p_middle)
-    gap = math.ceil(gap / technology.GRID - 1e-9) * technology.GRID
-    injection_p = gap + p_middle
-    n_depth = max(sizes["select_nw"], sizes["drive_nw"])
-    p_height = max(sizes["select_pw"], sizes["drive_pw"])
-    well_low = gap + p_height + technology.DIFF_SPACE
-    # p+ tap a diffusion space and 0.05 um below the n row, as the earlier driver row had it
-    substrate_high = -n_depth - technology.DIFF_SPACE - 0.05
-    return DriverPlan(
-        select_length=select_length, drive_length=drive_length, inverter_gate=inverter_gate,
-        inverter_rail=inverter_rail, inverter_end=inverter_end, pin=pin, strip=strip,
-        strip_gates=strip_gates, strip_columns=strip_columns, strip_end=strip_end, gap=gap,
-        low=low, high=gap - top, injection_n=injection_n, injection_p=injection_p,
-        dump_level=injection_n + technology.MET2_PITCH, select_level=injection_p - technology.MET2_PITCH,
-        n_depth=n_depth, p_height=p_height,
-        substrate_tap=(substrate_high - technology.TAP_STRIP, substrate_high),
-        well_tap=(well_low, well_low + technology.TAP_STRIP), pitch=strip_end + technology.DIFF_SPACE)
-
-
-def driver_width(technology, sizes):
-    return BRANCHES * driver_plan(technology, sizes).pitch - technology.DIFF_SPACE
-
-
-class RowView:
-    """Drawing proxy of one driver row: y = origin + direction * local y."""
-
-    def __init__(self, drawing, origin, direction):
-        self.drawing = drawing
-        self.technology = drawing.technology
-        self.origin = origin
-        self.direction = direction
-
-    def y(self, value):
-        return self.origin + self.direction * value
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.drawing.rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def centred(self, layer, x, y, width, height):
-        self.drawing.centred(layer, x, self.y(y), width, height)
-
-    def text(self, layer, x, y, value):
-        self.drawing.text(layer, x, self.y(y), value)
-
-
-def driver_gate(view, plan, left, slot, n_length, p_length, n_width, p_width):
-    """Gate poly across both rows: each row's length centred in the slot."""
-    technology = view.technology
-    n_left = snap(technology, left + (slot - n_length) / 2)
-    p_left = snap(technology, left + (slot - p_length) / 2)
-    middle = plan.gap / 2
-    view.rect("poly", n_left, -n_width - technology.POLY_ENDCAP, n_left + n_length, middle)
-    view.rect("poly", p_left, middle, p_left + p_length, plan.gap + p_width + technology.POLY_ENDCAP)
-    narrow_left, narrow_length = min((n_left, n_length), (p_left, p_length), key=lambda item: item[1])
-    view.rect("poly", narrow_left, 0, narrow_left + narrow_length, plan.gap)
-
-
-def draw_driver(view, plan, sizes, x):
-    """One driver cell with its left edge at x; returns its connection points."""
-    technology = view.technology
-    gap, low, high = plan.gap, plan.low, plan.high
-    select_n, select_p = sizes["select_nw"], sizes["select_pw"]
-    drive_n, drive_p = sizes["drive_nw"], sizes["drive_pw"]
-    end_column = technology.SOURCE_DRAIN_END - technology.LICON_GATE_SPACE - technology.LICON / 2
-    inverter_drain = x + end_column
-    inverter_rail = x + plan.inverter_rail
-    columns = [x + column for column in plan.strip_columns]
-    gates = [x + left for left in plan.strip_gates]
-    slot = plan.drive_length
-    # diffusion
-    view.rect("diff", x, -select_n, x + plan.inverter_end, 0)
-    view.rect("diff", x, gap, x + plan.inverter_end, gap + select_p)
-    view.rect("diff", x + plan.strip, -drive_n, x + plan.strip_end, 0)
-    view.rect("diff", columns[1] - end_column, gap, columns[3] + end_column, gap + drive_p)
-    # inverter
-    driver_gate(view, plan, x + plan.inverter_gate, plan.select_length, sizes["select_nl"], sizes["select_pl"],
-                select_n, select_p)
-    for column_x in (inverter_drain, inverter_rail):
-        primitives.diffusion_column(view, column_x, -select_n, 0)
-        primitives.diffusion_column(view, column_x, gap, gap + select_p)
-    half = technology.LI_WIDTH / 2
-    view.rect("li", inverter_drain - half, -select_n / 2, inverter_drain + half, gap + select_p / 2)
-    # strip: pull-downs and p devices on the middle gates
-    for index, left in enumerate(gates):
-        if index in (1, 2):
-            driver_gate(view, plan, left, slot, sizes["drive_nl"], sizes["drive_pl"], drive_n, drive_p)
-        else:
-            n_left = snap(technology, left + (slot - sizes["drive_nl"]) / 2)
-            top = (high if index == 0 else low) + technology.POLY_BAR / 2
-            view.rect("poly", n_left, -drive_n - technology.POLY_ENDCAP, n_left + sizes["drive_nl"], top)
-    for column_x in columns:
-        primitives.diffusion_column(view, column_x, -drive_n, 0)
-    for column_x in columns[1:4]:
-        primitives.diffusion_column(view, column_x, gap, gap + drive_p)
-    # gate contacts: SEL low, SELN high
-    centres = [snap(technology, left + slot / 2) for left in gates]
-    inverter_centre = snap(technology, x + plan.inverter_gate + plan.select_length / 2)
-    select_contacts = [inverter_centre, centres[1], centres[3]]
-    inverse_contacts = [centres[0], centres[2]]
-    for contact_x in select_contacts:
-        primitives.poly_contact(view, contact_x, low)
-    for contact_x in inverse_contacts:
-        primitives.poly_contact(view, contact_x, high)
-    view.rect("li", inverter_centre - half, low - half, centres[3] + half, low + half)
-    view.rect("li", inverter_drain - half, high - half, centres[2] + half, high + half)
-    pin_x = x + plan.pin
-    primitives.via_stack(view, pin_x, low, "li", "met1")
-    # switch-gate outputs cross the gap on metal 1
-    strip_width = technology.MET1_STRIP / 2
-    for column_x in (columns[1], columns[3]):
-        view.rect("met1", column_x - strip_width, -drive_n / 2, column_x + strip_width, gap + drive_p / 2)
-    return {"select_pin": (pin_x, low), "columns": {"GD": columns[1], "GS": columns[3]},
-            "levels": {"GD": plan.dump_level, "GS": plan.select_level},
-            "ground": (inverter_rail, columns[2]), "supply": inverter_rail,
-            "injection_n": (columns[0], columns[4]), "injection_p": (columns[2],)}
-
-
-def draw_driver_row(drawing, routes, sizes, plan, view, side, x0, x1):
-    """Five drivers of one side from x0 to x1, with implants, p+ tap and INJ."""
+# ---- Rows beside the mirror ----------------------------------------------------
+def row_tracks(drawing, routes, nets, bottom, top):
+    """Metal 2 levels of nets over a diffusion from bottom to top, across the span."""
     technology = drawing.technology
-    cells = []
-    for branch in range(BRANCHES):
-        cell = draw_driver(view, plan, sizes, x0 + branch * plan.pitch)
-        cells.append((side, branch, view, cell))
+    levels = dict(zip(nets, spread(bottom + 0.3, top - 0.3, len(nets), technology.MET2_PITCH)))
+    left, right = routes.bounds
+    for net, level in levels.items():
+        routes.track(net, left - 0.1, right + 0.1, level)
+    return levels
+
+
+def gate_bar(drawing, gates, bottom, contacts):
+    """A poly bar from the first gate to the last one, with poly contacts."""
+    technology = drawing.technology
+    drawing.rect("poly", gates[0][0], bottom, gates[-1][1], bottom + technology.POLY_BAR)
+    centre = bottom + technology.POLY_BAR / 2
+    for contact_x in contacts:
+        primitives.poly_contact(drawing, contact_x, centre)
+    return centre
+
+
+def cascode_islands():
+    """Branch order of the cascode islands, and each island's column nets."""
+    order = [1, 2, 3, 4, 0]
+    islands = []
+    for branch in order:
+        fingers = 2 ** branch
+        columns = ["C"] + ["D" if index % 2 == 0 else "C" for index in range(fingers)]
+        islands.append((branch, fingers, columns))
+    return islands
+
+
+def cascode_width(technology, sizes):
+    length = max(sizes["cascode_il"], sizes["cascode_bl"])
+    widths = [primitives.strip_pitch(technology, [length] * fingers) for _, fingers, _ in cascode_islands()]
+    return sum(widths) + (len(widths) - 1) * technology.DIFF_SPACE
+
+
+def draw_cascode_row(drawing, routes, sizes, side, x, y):
+    """Cascodes of one side, one island a branch, gates on a bar of INJ above."""
+    technology = drawing.technology
+    key = "i" if side == "I" else "b"
+    length, width = sizes[f"cascode_{key}l"], sizes[f"cascode_{key}w"]
+    if abs(width - sizes["unit_w"]) > 1e-9:
+        raise LayoutError("the layout draws cascodes in the unit's width")
+    top = y + width
+    gates, drops = [], []
+    position = x
+    for branch, fingers, columns in cascode_islands():
+        strip = primitives.mos_strip(drawing, "n", position, y, width, [length] * fingers, implant=False)
+        gates += strip.gates
+        drops += [(column_x, f"{net}{side}{branch}") for column_x, net in zip(strip.columns, columns)]
+        position = strip.x1 + technology.DIFF_SPACE
+    x1 = position - technology.DIFF_SPACE
     grow = technology.IMPLANT_ENCLOSURE
-    view.rect("nsdm", x0 - grow, -plan.n_depth - grow, x1 + grow, grow)
-    view.rect("psdm", x0 - grow, plan.gap - grow, x1 + grow, plan.gap + plan.p_height + grow)
-    # one nitride cut over both contact levels; squares would break npc.2
+    drawing.rect("nsdm", x - grow, y - grow, x1 + grow, top + grow)
+    bar_bottom = top + technology.POLY_ENDCAP + technology.POLY_SPACE
+    for gate_left, gate_right in gates:
+        drawing.rect("poly", gate_left, top, gate_right, bar_bottom)
+    contacts = [(left + right) / 2 for left, right in gates]
+    centre = gate_bar(drawing, gates, bar_bottom, contacts)
     npc = technology.LICON / 2 + technology.NPC_LICON_ENCLOSURE
-    view.rect("npc", x0, plan.low - npc, x1, plan.high + npc)
-    tap_low, tap_high = plan.substrate_tap
-    primitives.tap_strip(view, "p", x0, tap_low, x1, tap_high)
-    routes.land("GND", view.y((tap_low + tap_high) / 2), x0, x1)
+    drawing.rect("npc", contacts[0] - npc, centre - npc, contacts[-1] + npc, centre + npc)
+    for contact_x in contacts:
+        primitives.via_stack(drawing, contact_x, centre, "li", "met2")
+    left, right = routes.bounds
+    routes.track("INJ", left - 0.1, right + 0.1, centre)
+    nets = [f"{kind}{side}{branch}" for kind in "CD" for branch in range(BRANCHES)]
+    levels = row_tracks(drawing, routes, nets, y, top)
+    for column_x, net in drops:
+        routes.drop(column_x, levels[net])
+    return (x, x1), bar_bottom + technology.POLY_BAR
+
+
+def switch_sequence(side):
+    """Gate nets and source or drain nets of one switch row, left to right.
+
+    Branches of two or more fingers start and end on the port; the single
+    finger of branch 0 closes the row on its drain.
+    """
+    port = "INJ" if side == "I" else "BIAS"
+    gates, columns = [], [port]
+    for branch in list(range(1, BRANCHES)) + [0]:
+        for finger in range(2 ** branch):
+            gates.append(f"SELN{side}{branch}")
+            columns.append(f"D{side}{branch}" if finger % 2 == 0 else port)
+    return gates, columns
+
+
+def switch_width(technology, sizes):
+    length = max(sizes["switch_il"], sizes["switch_bl"])
+    gates, _ = switch_sequence("I")
+    return primitives.strip_pitch(technology, [length] * len(gates))
+
+
+def draw_switch_row(drawing, routes, sizes, side, x, y):
+    """One pMOS switch row with its n+ well tap below at y; select bars above.
+
+    The well of the injection row is INJ and that of the bias row VDD.
+    """
+    technology = drawing.technology
+    key = "i" if side == "I" else "b"
+    length, width = sizes[f"switch_{key}l"], sizes[f"switch_{key}w"]
+    gates, columns = switch_sequence(side)
+    well_net = "INJ" if side == "I" else "VDD"
+    port = "INJ" if side == "I" else "BIAS"
+    # n+ tap of the well, then the strip a diffusion space and 0.05 um above it
+    x1 = x + primitives.strip_pitch(technology, [length] * len(gates))
+    tap_low, tap_high = y, y + technology.TAP_STRIP
+    primitives.tap_strip(drawing, "n", x, tap_low, x1, tap_high)
+    routes.land(well_net, (tap_low + tap_high) / 2, x, x1)
+    bottom = tap_high + technology.DIFF_SPACE + 0.05
+    strip = primitives.mos_strip(drawing, "p", x, bottom, width, [length] * len(gates))
+    top = bottom + width
+    enclosure = technology.NWELL_PDIFF_ENCLOSURE
+    bar_low = top + technology.POLY_ENDCAP + technology.POLY_SPACE
+    drawing.rect("nwell", x - enclosure, tap_low - enclosure, x1 + enclosure, top + enclosure)
+    for gate_left, gate_right in strip.gates:
+        drawing.rect("poly", gate_left, top, gate_right, bar_low)
+    # one bar a branch; its contact on the middle finger, metal 1 up to its track
+    levels = {}
+    for index, branch in enumerate(range(BRANCHES)):
+        net = f"SELN{side}{branch}"
+        spans = [span for span, name in zip(strip.gates, gates) if name == net]
+        contact = spans[len(spans) // 2]
+        contact_x = (contact[0] + contact[1]) / 2
+        centre = gate_bar(drawing, spans, bar_low, [contact_x])
+        primitives.via_stack(drawing, contact_x, centre, "li", "met1")
+        track_y = top + 0.6 + index * technology.MET2_PITCH
+        half = technology.MET1_STRIP / 2
+        drawing.rect("met1", contact_x - half, centre - 0.16, contact_x + half, track_y + 0.16)
+        routes.drop(contact_x, track_y)
+        left, right = routes.bounds
+        routes.track(net, left - 0.1, right + 0.1, track_y)
+        levels[net] = track_y
+    nets = [port] + [f"D{side}{branch}" for branch in range(BRANCHES)]
+    tracks = row_tracks(drawing, routes, nets, bottom, top)
+    for column_x, net in zip(strip.columns, columns):
+        routes.drop(column_x, tracks[net])
+    return (x, x1), max(levels.values()) + technology.MET2_TRACK / 2
+
+
+# ---- Select inverters ----------------------------------------------------------
+# Ten inverters in pairs that share their rail column, n row below and p row
+# above, gates crossing both rows. Each output is an li column across the gap
+# and a metal 1 stub down to its own metal 2 track under the row.
+INVERTER_GAP = 1.0
+SELECT_CONTACT = 0.4
+
+
+def inverter_order():
+    return [(side, branch) for side in "IB" for branch in range(BRANCHES)]
+
+
+def inverter_width(technology, sizes):
+    length = max(sizes["select_nl"], sizes["select_pl"])
+    pair = primitives.strip_pitch(technology, [length, length])
+    return len(inverter_order()) // 2 * (pair + technology.DIFF_SPACE) - technology.DIFF_SPACE
+
+
+def inverter_depth(technology):
+    """Height of the output tracks and the GND track under the n row."""
+    return (len(inverter_order()) + 1) * technology.MET2_PITCH + 0.4
+
+
+def draw_inverters(drawing, routes, sizes, x, y):
+    """The inverter row with its lowest track level at y; returns the SEL pins,
+    the top of the row and the x range of its taps."""
+    technology = drawing.technology
+    if abs(sizes["select_nl"] - sizes["select_pl"]) > 1e-9:
+        raise LayoutError("the layout draws select inverters with equal n and p lengths")
+    length = sizes["select_nl"]
+    # an output's li column clears the li pad of its own gate's contact
+    if length / 2 + technology.SOURCE_DRAIN_INNER / 2 < technology.LI_WIDTH + technology.LI_SPACE - 1e-9:
+        raise LayoutError("select gate too short for the SEL contact beside the output column")
+    n_width, p_width = sizes["select_nw"], sizes["select_pw"]
+    levels = [y + index * technology.MET2_PITCH for index in range(len(inverter_order()) + 1)]
+    ground_level = levels[0]
+    n_top = levels[-1] + 0.4 + n_width
+    n_bottom = n_top - n_width
+    p_bottom = n_top + INVERTER_GAP
+    p_top = p_bottom + p_width
+    supply_level = p_top + technology.DIFF_SPACE + 0.05 + technology.TAP_STRIP / 2
+    left, right = routes.bounds
+    routes.track("GND", left - 0.1, right + 0.1, ground_level)
+    routes.track("VDD", left - 0.1, right + 0.1, supply_level)
     half = technology.MET1_STRIP / 2
-    ground_top = -min(sizes["select_nw"], sizes["drive_nw"]) / 2
-    for _, _, _, cell in cells:
-        for rail_x in cell["ground"]:
-            view.rect("met1", rail_x - half, tap_low, rail_x + half, ground_top)
-        rail_x = cell["supply"]
-        view.rect("met1", rail_x - half, plan.gap + sizes["select_pw"] / 2, rail_x + half, plan.well_tap[1])
-    for level, key in ((plan.injection_n, "injection_n"), (plan.injection_p, "injection_p")):
-        routes.track("INJ", x0 - 0.2, x1 + 0.2, view.y(level))
-        for _, _, _, cell in cells:
-            for column_x in cell[key]:
-                routes.drop(column_x, view.y(level))
-    return cells
+    pins = {}
+    position = x
+    pairs = inverter_order()
+    for index in range(0, len(pairs), 2):
+        first, second = pairs[index], pairs[index + 1]
+        n_strip = primitives.mos_strip(drawing, "n", position, n_bottom, n_width, [length] * 2, implant=False)
+        p_strip = primitives.mos_strip(drawing, "p", position, p_bottom, p_width, [length] * 2, implant=False)
+        for (n_left, n_right), (p_left, p_right), unit in zip(n_strip.gates, p_strip.gates, (first, second)):
+            side, branch = unit
+            gate_left, gate_right = min(n_left, p_left), max(n_right, p_right)
+            drawing.rect("poly", gate_left, n_top, gate_right, p_bottom)
+            centre_x = (gate_left + gate_right) / 2
+            contact_y = n_top + SELECT_CONTACT
+            primitives.poly_contact(drawing, centre_x, contact_y)
+            primitives.via_stack(drawing, centre_x, contact_y, "li", "met1")
+            pins[f"SEL{side}{branch}"] = (centre_x, contact_y)
+        # outputs on the outer columns, rails on the middle one
+        for column_index, unit in ((0, first), (2, second)):
+            side, branch = unit
+            column_x = n_strip.columns[column_index]
+            drawing.rect("li", column_x - technology.LI_WIDTH / 2, n_top - 0.1, column_x + technology.LI_WIDTH / 2,
+                         p_bottom + 0.1)
+            level = levels[1 + pairs.index(unit)]
+            drawing.rect("met1", column_x - half, level - 0.16, column_x + half, n_top - 0.1)
+            routes.drop(column_x, level)
+            routes.track(f"SELN{side}{branch}", left - 0.1, right + 0.1, level)
+        rail_x = n_strip.columns[1]
+        drawing.rect("met1", rail_x - half, ground_level - 0.16, rail_x + half, n_top - 0.1)
+        routes.drop(rail_x, ground_level)
+        drawing.rect("met1", rail_x - half, p_bottom + 0.1, rail_x + half, supply_level + 0.16)
+        routes.drop(rail_x, supply_level)
+        position = n_strip.x1 + technology.DIFF_SPACE
+    x1 = position - technology.DIFF_SPACE
+    grow = technology.IMPLANT_ENCLOSURE
+    drawing.rect("nsdm", x - grow, n_bottom - grow, x1 + grow, n_top + grow)
+    drawing.rect("psdm", x - grow, p_bottom - grow, x1 + grow, p_top + grow)
+    npc = technology.LICON / 2 + technology.NPC_LICON_ENCLOSURE
+    drawing.rect("npc", x, n_top + SELECT_CONTACT - npc, x1, n_top + SELECT_CONTACT + npc)
+    # n+ tap over the p row, which the VDD stubs meet; p+ tap under the tracks
+    well_tap = p_top + technology.DIFF_SPACE + 0.05
+    primitives.tap_strip(drawing, "n", x, well_tap, x1, well_tap + technology.TAP_STRIP)
+    enclosure = technology.NWELL_PDIFF_ENCLOSURE
+    drawing.rect("nwell", x - enclosure, p_bottom - enclosure, x1 + enclosure,
+                 well_tap + technology.TAP_STRIP + technology.NWELL_NTAP_ENCLOSURE)
+    substrate_tap = y - 1.0 - technology.TAP_STRIP
+    primitives.tap_strip(drawing, "p", left, substrate_tap, right, substrate_tap + technology.TAP_STRIP)
+    routes.land("GND", substrate_tap + technology.TAP_STRIP / 2, left, right)
+    top = max(supply_level + technology.MET2_TRACK / 2, well_tap + technology.TAP_STRIP)
+    return pins, top, (x, x1), (n_bottom, p_top)
 
 
 # ---- Cell ----------------------------------------------------------------------
+ROW_GAP = 2.0
+
+
 def build(sizes):
     """The tcma cell as a Drawing; mirror_box holds the ring's outside and
-    driver_box the outside of the two driver rows' p+ taps."""
+    inverter_box the inverter row's diffusions."""
     technology = tech_sky130
     drawing = primitives.Drawing(technology, "tcma")
     routes = Routes(drawing)
-    plan = driver_plan(technology, sizes)
-    width_switch = switch_width(technology, sizes)
+    if abs(sizes["stack_w"] - sizes["unit_w"]) > 1e-9 or abs(sizes["stack_l"] - sizes["unit_l"]) > 1e-9:
+        raise LayoutError("the layout draws output stacks of the unit's size")
     width_mirror = mirror_width(technology, sizes)
-    width_driver = driver_width(technology, sizes)
-    full = snap(technology, max(width_switch, width_mirror, width_driver) + 1.0)
-    # two driver rows at the bottom sharing the n+ tap: side I below, side B above
-    driver_x = snap(technology, (full - width_driver) / 2)
-    driver_right = driver_x + width_driver
-    well_low, well_high = plan.well_tap
-    lower = RowView(drawing, technology.IMPLANT_ENCLOSURE - plan.substrate_tap[0], 1)
-    upper = RowView(drawing, lower.y(well_low) + well_high, -1)
-    outputs = []
-    for side, view in (("I", lower), ("B", upper)):
-        outputs += draw_driver_row(drawing, routes, sizes, plan, view, side, driver_x, driver_right)
-    primitives.tap_strip(lower, "n", driver_x, well_low, driver_right, well_high)
-    drawing.driver_box = (driver_x, lower.y(plan.substrate_tap[0]), driver_right, upper.y(plan.substrate_tap[0]))
-    routes.land("VDD", lower.y((well_low + well_high) / 2), driver_x, driver_right)
-    well_edge = plan.gap - technology.NWELL_PDIFF_ENCLOSURE
-    drawing.rect("nwell", driver_x - technology.NWELL_PDIFF_ENCLOSURE, lower.y(well_edge),
-                 driver_right + technology.NWELL_PDIFF_ENCLOSURE, upper.y(well_edge))
-    # switch rows above the upper p+ tap
-    switch_x = snap(technology, (full - width_switch) / 2)
-    row_b = upper.y(plan.substrate_tap[0]) + SWITCH_GAP
-    draw_switch_row(drawing, routes, sizes, "B", switch_x, row_b)
-    tap_between = row_b + sizes["switch_w"] + SWITCH_GAP
-    primitives.tap_strip(drawing, "p", switch_x, tap_between, switch_x + width_switch,
-                         tap_between + technology.TAP_STRIP)
-    routes.land("GND", tap_between + technology.TAP_STRIP / 2, switch_x, switch_x + width_switch)
-    row_i = tap_between + technology.TAP_STRIP + SWITCH_GAP
-    draw_switch_row(drawing, routes, sizes, "I", switch_x, row_i)
-    ring_y = row_i + sizes["switch_w"] + SWITCH_GAP
+    full = snap(technology, max(width_mirror, cascode_width(technology, sizes),
+                                switch_width(technology, sizes), inverter_width(technology, sizes)) + 1.0)
     mirror_x = snap(technology, (full - width_mirror) / 2)
-    mirror = draw_mirror(drawing, routes, sizes, mirror_x, ring_y)
+    # the mirror array sets the span of every row's tracks
+    ring = technology.TAP_STRIP
+    array_left = mirror_x + ring + technology.DIFF_SPACE
+    routes.span(array_left, array_left + width_mirror - 2 * (ring + technology.DIFF_SPACE))
+    # inverters at the bottom
+    inverter_x = snap(technology, (full - inverter_width(technology, sizes)) / 2)
+    pins, y, taps, inverter_rows = draw_inverters(drawing, routes, sizes, inverter_x, 1.6)
+    drawing.inverter_box = (inverter_x, inverter_rows[0], taps[1], inverter_rows[1])
+    # p+ taps beside the inverters' n row and an n+ tap beside their p row
+    switch_x = snap(technology, (full - switch_width(technology, sizes)) / 2)
+    y = snap(technology, y + ROW_GAP)
+    rows = {}
+    for side in ("B", "I"):
+        rows[side], y = draw_switch_row(drawing, routes, sizes, side, switch_x, y)
+        y = snap(technology, y + ROW_GAP)
+    # p+ tap under the cascode rows
+    cascode_x = snap(technology, (full - cascode_width(technology, sizes)) / 2)
+    for side in ("B", "I"):
+        primitives.tap_strip(drawing, "p", 0, y, full, y + ring)
+        routes.land("GND", y + ring / 2, 0, full)
+        y = snap(technology, y + ring + technology.DIFF_SPACE + 0.05)
+        _, y = draw_cascode_row(drawing, routes, sizes, side, cascode_x, y)
+        y = snap(technology, y + ROW_GAP)
+    mirror = draw_mirror(drawing, routes, sizes, mirror_x, y)
     routes.land("GND", mirror["ring_bottom"], mirror["box"][0], mirror["box"][2])
     drawing.mirror_box = mirror["box"]
-    # trunks
-    assign_trunks(drawing, routes, outputs, mirror, full)
+    assign_trunks(routes, rows, mirror, full)
     routes.finish()
-    # ports
-    supply = sorted((lower.y(well_low), lower.y(well_high)))
-    label_ports(drawing, routes, outputs, mirror, driver_x, supply)
+    label_ports(drawing, routes, pins, mirror)
     return drawing
 
 
-def assign_trunks(drawing, routes, outputs, mirror, full):
-    technology = drawing.technology
+def assign_trunks(routes, rows, mirror, full):
+    """Metal 3 trunks: the well nets inside their switch rows, the rest over the array."""
+    technology = routes.drawing.technology
     pitch = technology.MET3_PITCH
-    slots = [0.6 + index * pitch for index in range(int((full - 1.2) / pitch) + 1)]
+    left, right = mirror["array"]
+    slots = [left + 0.6 + index * pitch for index in range(int((right - left - 1.2) / pitch) + 1)]
     taken = []
 
-    def take(x):
-        taken.append(x)
-        return x
+    def take(candidates, near):
+        free = [slot for slot in candidates if all(abs(slot - other) >= pitch - 1e-9 for other in taken)]
+        if not free:
+            raise LayoutError("no free metal 3 slot for a trunk")
+        chosen = min(free, key=lambda slot: abs(slot - near))
+        taken.append(chosen)
+        return chosen
 
-    def free(x):
-        return all(abs(x - other) >= pitch - 1e-9 for other in taken)
-
-    for side, branch, view, cell in outputs:
-        for kind in ("GD", "GS"):
-            column_x = cell["columns"][kind]
-            candidates = sorted((slot for slot in slots if free(slot)), key=lambda slot: abs(slot - column_x))
-            trunk_x = take(candidates[0])
-            net = f"{kind}{side}{branch}"
-            routes.trunks[net] = trunk_x
-            y = view.y(cell["levels"][kind])
-            routes.drop(column_x, y)
-            low, high = sorted((column_x, trunk_x))
-            routes.track(net, low - 0.2, high + 0.2, y)
-    left, right = mirror["array"]
-    inner = [slot for slot in slots if left + 0.5 <= slot <= right - 0.5]
-    for net in ["Y", "INJ", "GND"] + [f"D{side}{branch}" for side in "IB" for branch in range(BRANCHES)]:
-        candidates = [slot for slot in inner if free(slot)]
-        routes.trunks[net] = take(candidates[len(candidates) // 2])
-    candidates = [slot for slot in slots if free(slot)]
-    routes.trunks["VDD"] = take(candidates[len(candidates) // 2])
+    for net, side in (("INJ", "I"), ("VDD", "B")):
+        low, high = rows[side]
+        inside = [slot for slot in slots if low + 0.5 <= slot <= high - 0.5]
+        routes.trunks[net] = take(inside, (low + high) / 2)
+    nets = ["Y", "GND"] + [f"{kind}{side}{branch}" for kind in ("C", "D", "SELN")
+                           for side in "IB" for branch in range(BRANCHES)]
+    for net in nets:
+        routes.trunks[net] = take(slots, (left + right) / 2)
 
 
-def label_ports(drawing, routes, outputs, mirror, driver_x, supply):
+def label_ports(drawing, routes, pins, mirror):
     technology = drawing.technology
-    low, high = supply
-    primitives.pin(drawing, "met1", driver_x, low, driver_x + 1.0, high, "VDD")
     x0, y0, x1, y1 = mirror["box"]
     primitives.pin(drawing, "met1", x0, y1 - technology.TAP_STRIP, x0 + 1.0, y1, "GND")
-    for net in ("INJ", "BIAS"):
+    for net in ("INJ", "BIAS", "VDD"):
         tracks = [track for track in routes.tracks if track[0] == net]
         name, track_x0, track_x1, y = tracks[0]
         primitives.pin(drawing, "met2", track_x0, y - technology.MET2_TRACK / 2, track_x0 + 1.0,
                        y + technology.MET2_TRACK / 2, net)
     half = technology.MET1_STRIP / 2
-    for side, branch, view, cell in outputs:
-        pin_x, level = cell["select_pin"]
-        y = view.y(level)
-        primitives.pin(drawing, "met1", pin_x - half, y - 0.175, pin_x + half, y + 0.175, f"SEL{side}{branch}")
+    for net, (pin_x, pin_y) in pins.items():
+        primitives.pin(drawing, "met1", pin_x - half, pin_y - 0.175, pin_x + half, pin_y + 0.175, net)
 
 
 def area(drawing):
