@@ -45,6 +45,10 @@ row at every corner and temperature, pending or not.
    * - SG13G2 gain_error_mismatch stretch row
      - 40
      - as for SKY130
+   * - SG13G2 half_width_branch fault
+     - 30
+     - the fault simulates the gain_error row again on its own schematic
+       netlist (added with the separated Wilson)
    * - pytest, gain benches on the ideal stand-in
      - 22
      - both gain benches around tests/cases/tcma_stub.spice.j2, no models
@@ -105,7 +109,7 @@ at a time) the 30 binding runs took 62 to 127 s each.
 =====================
 
 The table below gives the wall times of whole runs. The rows of commits
-1bc6757, ea663ce, cb8fbad and d0a4cad ran on clean clones with a copy of the shared folder
+1bc6757, ea663ce, cb8fbad, d0a4cad and 2644b96 ran on clean clones with a copy of the shared folder
 beside them, two at a time: continuous integration on cores 2 to 7 and the
 README's test command on cores 0 and 1.
 
@@ -116,6 +120,12 @@ README's test command on cores 0 and 1.
    * - Command
      - Cores
      - Wall time
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit 2644b96, with the separated Wilson and the SG13G2 half-width
+       fault)
+     - 6
+     - 717 s (12 minutes), exit 0; pytest 124 s (176 tests), SKY130 spec
+       88 s and faults 82 s, SG13G2 spec 304 s and faults 107 s
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit d0a4cad, with the new SG13G2 design point)
      - 6

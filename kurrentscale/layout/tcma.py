@@ -283,7 +283,6 @@ def draw_mirror(drawing, routes, sizes, x0, y0):
             else:
                 # reaches past the end columns' vias
                 routes.track(net, left - 0.1, right + 0.1, level)
-                routes.span(left, right)
         for column_x, net, column_height in columns:
             if net in levels:
                 routes.drop(column_x, levels[net])
@@ -476,18 +475,18 @@ def draw_switch_row(drawing, routes, sizes, side, x, y):
         drawing.rect("poly", gate_left, top, gate_right, bar_low)
     # one bar a branch; its contact on the middle finger, metal 1 up to its track
     levels = {}
-    for index, branch in enumerate(range(BRANCHES)):
+    left, right = routes.bounds
+    for branch in range(BRANCHES):
         net = f"SELN{side}{branch}"
         spans = [span for span, name in zip(strip.gates, gates) if name == net]
         contact = spans[len(spans) // 2]
         contact_x = (contact[0] + contact[1]) / 2
         centre = gate_bar(drawing, spans, bar_low, [contact_x])
         primitives.via_stack(drawing, contact_x, centre, "li", "met1")
-        track_y = top + 0.6 + index * technology.MET2_PITCH
+        track_y = top + 0.6 + branch * technology.MET2_PITCH
         half = technology.MET1_STRIP / 2
         drawing.rect("met1", contact_x - half, centre - 0.16, contact_x + half, track_y + 0.16)
         routes.drop(contact_x, track_y)
-        left, right = routes.bounds
         routes.track(net, left - 0.1, right + 0.1, track_y)
         levels[net] = track_y
     nets = [port] + [f"D{side}{branch}" for branch in range(BRANCHES)]
