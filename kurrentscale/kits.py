@@ -21,7 +21,6 @@ class Kit:
     corners: tuple       # process corners
     size_suffix: str     # appended to a width or length in um
     nmos: str
-    nmos_low_threshold: str
     pmos: str
     mim: str
     model_path: str      # below PDK_ROOT
@@ -36,11 +35,10 @@ class Kit:
 
 KITS = {
     "sky130": Kit("sky130", "sky130", 1.8, (1.62, 1.98), ("tt", "ss", "ff", "sf", "fs"), "",
-                  "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+                  "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                   "sky130_fd_pr__cap_mim_m3_1", "sky130A/libs.tech/combined/sky130.lib.spice"),
-    # no low-threshold core device on this kit: the switch map falls back to sg13_lv_nmos
     "sg13g2": Kit("sg13g2", "ihp-sg13g2", 1.2, (1.08, 1.32), ("tt", "ss", "ff", "sf", "fs"), "u",
-                  "sg13_lv_nmos", "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim",
+                  "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim",
                   "ihp-sg13g2/libs.tech/ngspice/models"),
 }
 

@@ -38,10 +38,9 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
-    def device(self, symbol, name, count, x, y, nets, width, length, threshold=""):
+    def device(self, symbol, name, count, x, y, nets, width, length):
         """One device, or an array of count repeated devices."""
-        flavour = f' vt="{threshold}"' if threshold else ' vt=""'
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={bus(name, count)} W={width} L={length}{flavour}}}")
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={bus(name, count)} W={width} L={length} vt=\"\"}}")
         for pin, (dx, dy) in PIN_OFFSETS.items():
             self.label(nets[pin], x + dx, y + dy, flip=0 if pin == "g" else 1)
 

@@ -99,7 +99,7 @@ def strip_pitch(technology, lengths):
     return 2 * technology.SOURCE_DRAIN_END + sum(lengths) + (len(lengths) - 1) * technology.SOURCE_DRAIN_INNER
 
 
-def mos_strip(drawing, kind, x, y, width, lengths, contacted=None, implant=True, low_vt=False):
+def mos_strip(drawing, kind, x, y, width, lengths, contacted=None, implant=True):
     """A strip of gates sharing sources and drains, from (x, y) rightwards.
 
     kind is "n" or "p". Gates get the poly end cap only; callers extend them.
@@ -128,10 +128,6 @@ def mos_strip(drawing, kind, x, y, width, lengths, contacted=None, implant=True,
     if implant:
         grow = technology.IMPLANT_ENCLOSURE
         drawing.rect("nsdm" if kind == "n" else "psdm", x - grow, y - grow, x1 + grow, y1 + grow)
-    if low_vt:
-        grow = technology.LVTN_ENCLOSURE
-        cap = technology.POLY_ENDCAP
-        drawing.rect("lvtn", x - grow, y - grow - cap, x1 + grow, y1 + grow + cap)
     return strip
 
 
