@@ -126,6 +126,12 @@ README's test command on cores 0 and 1.
      - 6
      - 717 s (12 minutes), exit 0; pytest 124 s (176 tests), SKY130 spec
        88 s and faults 82 s, SG13G2 spec 304 s and faults 107 s
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit 2644b96)
+     - 2
+     - 1718 s (29 minutes), exit 0; pytest 129 s, SKY130 spec 249 s and
+       faults 234 s, SG13G2 spec 814 s and faults 278 s, with the run above
+       on the other cores for its first 11 minutes
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit d0a4cad, with the new SG13G2 design point)
      - 6
@@ -183,7 +189,7 @@ README's test command on cores 0 and 1.
        SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
        in all were estimated
 
-``make check`` on 2 cores now ends in 20 to 26 minutes, within the 60 minutes of
+``make check`` on 2 cores now ends in 20 to 29 minutes, within the 60 minutes of
 "kurrentscale architecture", section 8, so the pending row
 misses:ci_two_cores is removed.
 
