@@ -514,14 +514,9 @@ def inverter_width(technology, sizes):
     return len(inverter_order()) // 2 * (pair + technology.DIFF_SPACE) - technology.DIFF_SPACE
 
 
-def inverter_depth(technology):
-    """Height of the output tracks and the GND track under the n row."""
-    return (len(inverter_order()) + 1) * technology.MET2_PITCH + 0.4
-
-
 def draw_inverters(drawing, routes, sizes, x, y):
     """The inverter row with its lowest track level at y; returns the SEL pins,
-    the top of the row and the x range of its taps."""
+    the top of the row, and the x and y ranges of its diffusions."""
     technology = drawing.technology
     if abs(sizes["select_nl"] - sizes["select_pl"]) > 1e-9:
         raise LayoutError("the layout draws select inverters with equal n and p lengths")
@@ -614,9 +609,9 @@ def build(sizes):
     routes.span(array_left, array_left + width_mirror - 2 * (ring + technology.DIFF_SPACE))
     # inverters at the bottom
     inverter_x = snap(technology, (full - inverter_width(technology, sizes)) / 2)
-    pins, y, taps, inverter_rows = draw_inverters(drawing, routes, sizes, inverter_x, 1.6)
-    drawing.inverter_box = (inverter_x, inverter_rows[0], taps[1], inverter_rows[1])
-    # p+ taps beside the inverters' n row and an n+ tap beside their p row
+    pins, y, inverter_span, inverter_rows = draw_inverters(drawing, routes, sizes, inverter_x, 1.6)
+    drawing.inverter_box = (inverter_span[0], inverter_rows[0], inverter_span[1], inverter_rows[1])
+    # switch rows, bias then injection
     switch_x = snap(technology, (full - switch_width(technology, sizes)) / 2)
     y = snap(technology, y + ROW_GAP)
     rows = {}
@@ -634,13 +629,13 @@ def build(sizes):
     mirror = draw_mirror(drawing, routes, sizes, mirror_x, y)
     routes.land("GND", mirror["ring_bottom"], mirror["box"][0], mirror["box"][2])
     drawing.mirror_box = mirror["box"]
-    assign_trunks(routes, rows, mirror, full)
+    assign_trunks(routes, rows, mirror)
     routes.finish()
     label_ports(drawing, routes, pins, mirror)
     return drawing
 
 
-def assign_trunks(routes, rows, mirror, full):
+def assign_trunks(routes, rows, mirror):
     """Metal 3 trunks: the well nets inside their switch rows, the rest over the array."""
     technology = routes.drawing.technology
     pitch = technology.MET3_PITCH
