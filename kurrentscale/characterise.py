@@ -37,7 +37,8 @@ def read(core_path, partition_path, vector_path, kit_name):
 
 def state_of(instance_state):
     """The leakage state triple of one instance in one vector."""
-    inputs = tuple(sorted(instance_state.inputs.items()))
+    stored = [instance_state.stored] if instance_state.stored else []
+    inputs = tuple(sorted([*instance_state.inputs.items(), *stored]))
     lows = tuple(sorted((pin, instance_state.lows[pin]) for pin, value in instance_state.inputs.items() if value == 0))
     return (instance_state.cell, inputs, lows)
 
@@ -70,9 +71,111 @@ def report(read_core, tables, corners, temperatures, node):
                          f"left and right, at 0 V and at {node:g} V")
             for vector_state in read_core.states:
                 low = half_currents(read_core, vector_state, tables, corner, temperature, 0.0)
-                high = half_currents(read_core, vector_state, tables, corner, temperature, node)
-                lines.append(f"  {vector_state.label:>12}  {low['L']:11.4e} {low['R']:11.4e} A at 0 V  "
-                             f"{high['L']:11.4e} {high['R']:11.4e} A at {node:g} V")
+                try:
+                    high = half_currents(read_core, vector_state, tables, corner, temperature, node)
+                    second = f"{high['L']:11.4e} {high['R']:11.4e} A at {node:g} V"
+                except leakage.LeakageError as error:
+                    if "outside the held" not in str(error):
+                        raise
+                    second = f"{node:g} V is above a register's held top"
+                lines.append(f"  {vector_state.label:>12}  {low['L']:11.4e} {low['R']:11.4e} A at 0 V  {second}")
+    return lines
+
+
+# ---- Table tops and retention ------------------------------------------------------
+
+def half_tops(read_core, vector_state, tables, corner, temperature):
+    """{half: lowest top of its instances' tables, V} in one vector."""
+    tops = {}
+    for instance_state in vector_state.instances.values():
+        top = tables.state(corner, temperature, state_of(instance_state)).top
+        tops[instance_state.half] = min(top, tops.get(instance_state.half, top))
+    return tops
+
+
+def half_ceilings(vector_state, limit):
+    """{half: lowest retention limit of its registers, V, or None without registers}.
+
+    limit maps a register's leakage state to its last level held.
+    """
+    ceilings = {half: None for half in netlist.HALVES}
+    for instance_state in vector_state.instances.values():
+        if not instance_state.stored:
+            continue
+        held = limit(state_of(instance_state))
+        half = instance_state.half
+        ceilings[half] = held if ceilings[half] is None else min(ceilings[half], held)
+    return ceilings
+
+
+def crossings(kit_name):
+    """(corner, supply) pairs beyond the locked corners: the skewed corners at the lowest supply."""
+    kit = kits.kit(kit_name, check_installed=False)
+    return [(corner, kit.vdd_range[0]) for corner in ("fs", "sf")]
+
+
+def crossing_retention(read_core, temperatures, folder, workers=1, progress=print):
+    """{(corner, supply, temperature, state): last level held} of every register state at the crossings."""
+    import concurrent.futures
+
+    from . import register
+
+    registers = sorted(state for state in read_core.used if leakage.cell(read_core.kit, state[0]).stored)
+    jobs = [(corner, vdd, temperature, state) for corner, vdd in crossings(read_core.kit)
+            for temperature in temperatures for state in registers]
+    found = {}
+
+    def job(corner, vdd, temperature, state):
+        levels = [float(volts) for volts in leakage.grids(vdd)[0] if volts >= leakage.FINE_TOP - leakage.SLACK]
+        run_folder = folder / f"{corner}_{vdd:g}V_{float(temperature):g}C" / f"state{registers.index(state)}"
+        results = register.hold_state(read_core.kit, corner, vdd, temperature, state, levels, run_folder)[1]
+        return register.retention_limit(results)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
+        futures = {pool.submit(job, *each): each for each in jobs}
+        try:
+            for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+                found[futures[future]] = future.result()
+                corner, vdd, temperature, state = futures[future]
+                progress(f"ngspice hold {count} of {len(jobs)}: {read_core.kit} {corner} {vdd:g} V {temperature} C "
+                         f"{state[0]}")
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return found
+
+
+def volts_text(value):
+    return "none" if value is None else f"{value:.3f} V"
+
+
+def limits_report(read_core, tables, corners, temperatures, held_at_crossings):
+    """Lines with each half's lowest table top and retention ceiling for every vector."""
+    lines = []
+    for corner in corners:
+        vdd = leakage.supply(read_core.kit, corner)
+        for temperature in temperatures:
+            lines.append(f"{read_core.kit} {corner} {vdd:g} V {temperature} C: lowest table top and retention "
+                         "ceiling of each half, left and right")
+
+            def limit(state):
+                table = tables.state(corner, temperature, state)
+                return table.retention.held
+
+            for vector_state in read_core.states:
+                tops = half_tops(read_core, vector_state, tables, corner, temperature)
+                ceilings = half_ceilings(vector_state, limit)
+                lines.append(f"  {vector_state.label:>12}  top {tops['L']:.3f} V {tops['R']:.3f} V  ceiling "
+                             f"{volts_text(ceilings['L'])} {volts_text(ceilings['R'])}")
+    for corner, vdd in crossings(read_core.kit):
+        for temperature in temperatures:
+            lines.append(f"{read_core.kit} {corner} {vdd:g} V {temperature} C: retention ceiling of each half, "
+                         "left and right")
+            for vector_state in read_core.states:
+                ceilings = half_ceilings(vector_state, lambda state: held_at_crossings[(corner, vdd, temperature,
+                                                                                        state)])
+                lines.append(f"  {vector_state.label:>12}  ceiling {volts_text(ceilings['L'])} "
+                             f"{volts_text(ceilings['R'])}")
     return lines
 
 
@@ -91,27 +194,44 @@ def device_models(texts, defined):
     return found
 
 
-def sentinel_lines(kit_name, models):
-    """One zero-bias kit device a model, each carrying m.
+def sentinel_lines(kit_name, models, texts):
+    """One zero-bias kit device a model, each carrying m, sized as its first use in texts.
 
     Hazard: ngspice applies m on a cell instance to the kit devices inside
     only for device subcircuits that some X line of the deck calls with m;
     without such a line for each model the m of a cell is dropped with no
     message (seen on ngspice 45 with sky130_fd_sc_hd cells, where an nfet
-    line alone let m act on the nMOS and not on the pfet_01v8_hvt).
+    line alone let m act on the nMOS and not on the pfet_01v8_hvt). The size
+    is taken from a cell because some models have few bins
+    (sky130_fd_pr__special_nfet_01v8 has none at 1 um by 0.15 um).
     """
-    kit = kits.kit(kit_name, check_installed=False)
-    width, length = kit.size(1), kit.size(0.15 if kit_name == "sky130" else 0.13)
-    return [f"Xsentinel{index} 0 0 0 0 {model} w={width} l={length} m=1" for index, model in enumerate(models)]
+    lines = []
+    for index, model in enumerate(models):
+        for text in texts:
+            found = next((line for line in text.splitlines()
+                          if line[:1].lower() == "x" and model in line.split()), None)
+            if found:
+                break
+        sizes = " ".join(word for word in found.split() if word.lower().startswith(("w=", "l=")))
+        lines.append(f"Xsentinel{index} 0 0 0 0 {model} {sizes} m=1")
+    return lines
 
 
-def core_deck(read_core, vector_state, corner, temperature, volts):
+def core_deck(read_core, vector_state, corner, temperature, volts, written=None):
     """An ngspice deck of the whole core in one vector, both virtual grounds at volts.
 
     It prints left_a and right_a, the currents into the two virtual grounds,
     and check_low and check_high, the ratio of an m = 2 instance of the
-    first cell to an m = 1 instance with all inputs low and all high.
+    first combinational cell to an m = 1 instance with all inputs low and
+    all high. written maps each flip-flop and latch instance to its cell's
+    node levels after the write of its state, as fractions of the supply
+    (register.hold_state); the deck holds those nodes while the supply
+    ramps, releases them a decade a step to exactly zero, and then moves
+    both grounds to volts, as the register tables do.
     """
+    from . import register
+
+    written = written or {}
     kit_name = read_core.kit
     library = leakage.library(kit_name)
     vdd = leakage.supply(kit_name, corner)
@@ -124,7 +244,7 @@ def core_deck(read_core, vector_state, corner, temperature, volts):
         defined |= {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
     lines = [f"* core {core.module}, vector {vector_state.label}, {kit_name} {corner} {vdd} V {temperature} C",
              *spice.header(kit_name, corner, temperature, {}), ".option gmin=1e-18", *texts,
-             *sentinel_lines(kit_name, device_models(texts, defined)),
+             *sentinel_lines(kit_name, device_models(texts, defined), texts),
              f"Vsupply vdd 0 {vdd}", f"Vleft vgl 0 {volts}", f"Vright vgr 0 {volts}"]
     grounds = {"L": "vgl", "R": "vgr"}
     vector = {bit: value for bit, value in zip_signals(read_core, vector_state)}
@@ -153,7 +273,7 @@ def core_deck(read_core, vector_state, corner, temperature, volts):
                 nodes.append(f"o_{name}_{pin}")
         lines.append(f"X{name} {' '.join(nodes)} {cell.name} m={instance.multiplier}")
     # m check on the first cell, on ammeters of its own
-    first = cells[names[0]]
+    first = cells[next(name for name in names if not cells[name].stored)]
     for level, value in (("low", "0"), ("high", "vdd")):
         for copies in (1, 2):
             nodes = []
@@ -170,8 +290,29 @@ def core_deck(read_core, vector_state, corner, temperature, volts):
                     nodes.append(f"check_{level}_{copies}_{pin}")
             lines.append(f"Xcheck_{level}_{copies} {' '.join(nodes)} {first.name} m={copies}")
             lines.append(f"Vcheck_{level}_{copies} check_{level}_{copies} 0 0")
-    lines += [".control", "op", "let left = i(Vleft)", "let right = i(Vright)",
-              "let low = i(Vcheck_low_2) / i(Vcheck_low_1)", "let high = i(Vcheck_high_2) / i(Vcheck_high_1)",
+    # supply ramp with the registers held, release, then both grounds to volts
+    ramp = list(leakage.ramp(vdd))
+    release = [register.FORCE * 10.0 ** -decade if decade < register.RELEASE else 0.0
+               for decade in range(1, register.RELEASE + 1)]
+    steps = [0.0, 0.25, 0.5, 0.75, 1.0]
+    supply_path = ramp + [vdd] * (len(release) + len(steps))
+    force_path = [register.FORCE] * len(ramp) + release + [0.0] * len(steps)
+    ground_path = [0.0] * (len(ramp) + len(release)) + [volts * step for step in steps]
+    lines = [line for line in lines if not line.startswith(("Vsupply ", "Vleft ", "Vright "))]
+    lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply_path),
+              leakage.source("Bforce", "force", force_path),
+              leakage.source("Bgrounds", "grounds", ground_path),
+              "Vleft vgl grounds 0", "Vright vgr grounds 0"]
+    for name in sorted(written):
+        for index, (node, fraction) in enumerate(sorted(written[name].items())):
+            local = node.split(".", 1)[1]
+            lines.append(f"Bhold_{name}_{index} x{name.lower()}.{local} 0 "
+                         f"I=v(force)*(v(x{name.lower()}.{local})-{fraction:.9g}*v(vdd))")
+    last = len(supply_path) - 1
+    lines += [".control", f"dc Vstep 0 {last + 0.5:g} 1", f"let left = i(Vleft)[{last}]",
+              f"let right = i(Vright)[{last}]",
+              f"let low = i(Vcheck_low_2)[{last}] / i(Vcheck_low_1)[{last}]",
+              f"let high = i(Vcheck_high_2)[{last}] / i(Vcheck_high_1)[{last}]",
               "echo left_a = $&left", "echo right_a = $&right", "echo check_low = $&low",
               "echo check_high = $&high", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -187,9 +328,21 @@ def zip_signals(read_core, vector_state):
 
 def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
     """The two virtual-ground currents of the core deck, after its m check."""
+    from . import register
+
     folder.mkdir(parents=True, exist_ok=True)
+    vdd = leakage.supply(read_core.kit, corner)
+    written, by_state = {}, {}
+    for name, instance_state in sorted(vector_state.instances.items()):
+        if not instance_state.stored:
+            continue
+        state = state_of(instance_state)
+        if state not in by_state:
+            by_state[state] = register.hold_state(read_core.kit, corner, vdd, temperature, state, [],
+                                                  folder / f"write{len(by_state)}")[0]
+        written[name] = by_state[state]
     deck = folder / "core.sp"
-    deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts))
+    deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts, written))
     figures = spice.run(deck, folder, read_core.kit)
     for name in ("check_low", "check_high"):
         if name not in figures or abs(figures[name] - 2) > 2e-3:

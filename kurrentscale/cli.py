@@ -5,6 +5,8 @@
 
 import argparse
 import sys
+import tempfile
+from pathlib import Path
 
 from . import characterise, design, junction, kits, leakage, netlist
 
@@ -67,6 +69,10 @@ def characterise_core(arguments):
                          workers=arguments.workers)
     tables = leakage.Tables(folder, arguments.kit)
     for line in characterise.report(read_core, tables, corners, temperatures, node):
+        print(line)
+    with tempfile.TemporaryDirectory() as scratch:
+        held = characterise.crossing_retention(read_core, temperatures, Path(scratch), arguments.workers)
+    for line in characterise.limits_report(read_core, tables, corners, temperatures, held):
         print(line)
 
 

@@ -109,8 +109,11 @@ def deck(kit_name, corner, temperature, states, top):
     found = leakage.cell(kit_name, name)
     ends = terminals(kit_name, name)
     vdd = leakage.supply(kit_name, corner)
-    if not 0 < top <= vdd - leakage.HEADROOM + leakage.SLACK:
-        raise JunctionError(f"{top} V is outside 0 to {vdd - leakage.HEADROOM:g} V")
+    if found.stored:
+        raise JunctionError(f"{name} stores a value, which this split does not write; flip-flops and latches "
+                            "are not split")
+    if not 0 < top <= vdd - leakage.HEADROOMS[0] + leakage.SLACK:
+        raise JunctionError(f"{top} V is outside 0 to {vdd - leakage.HEADROOMS[0]:g} V")
     lines = [f"* channel and junction split of {name}, {kit_name} {corner} {vdd} V {temperature} C",
              *spice.header(kit_name, corner, temperature, {}),
              f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
@@ -177,9 +180,14 @@ def run(kit_name, corner, temperature, states, volts, folder=None):
 
 
 def split_core(kit_name, states, corners, temperatures, volts, progress=print):
-    """{(corner, temperature): {state: {volts: Split}}} for every state of a core."""
+    """{(corner, temperature): {state: {volts: Split}}} for every combinational state of a core.
+
+    Flip-flop and latch states are left out: this split does not write them.
+    """
     by_cell = {}
     for state in states:
+        if leakage.cell(kit_name, state[0]).stored:
+            continue
         by_cell.setdefault(state[0], set()).add(state)
     jobs = [(corner, temperature, name) for corner in corners for temperature in temperatures
             for name in sorted(by_cell)]
@@ -196,8 +204,12 @@ def format_current(value):
 
 
 def report(read_core, splits, volts):
-    """Lines of the split per state, and per vector and half, at each node voltage."""
-    lines = []
+    """Lines of the split per state, and per vector and half, at each node voltage.
+
+    An instance whose state has no split (a flip-flop or latch) is left out
+    of its half's sum, and the last line names the count left out.
+    """
+    lines, left_out = [], set()
     for (corner, temperature), states in sorted(splits.items()):
         lines.append(f"# {read_core.kit} {corner} {temperature} C: per cell state, A")
         lines.append("cell inputs lows volts ground sink channel ratio")
@@ -217,6 +229,9 @@ def report(read_core, splits, volts):
                     for name, instance_state in vector_state.instances.items():
                         if instance_state.half != half:
                             continue
+                        if characterise.state_of(instance_state) not in states:
+                            left_out.add(name)
+                            continue
                         part = states[characterise.state_of(instance_state)][value]
                         multiplier = read_core.core.instances[name].multiplier
                         ground += multiplier * part.ground
@@ -225,4 +240,7 @@ def report(read_core, splits, volts):
                     lines.append(f"{vector_state.label} {half} {value:g} {format_current(total.ground)} "
                                  f"{format_current(total.sink)} {format_current(total.channel)} "
                                  f"{total.ratio:.3g}")
+    if left_out:
+        lines.append(f"# {len(left_out)} flip-flop and latch instances are left out of the half sums: "
+                     f"{', '.join(sorted(left_out))}")
     return lines

@@ -87,11 +87,11 @@ AGREEMENT = {"sky130": (0.005, 1e-16), "sg13g2": (0.005, 2.5e-15)}
 FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 TEMPERATURES = (0, 27, 85)
 LEVELS = ("own", "other", "true")
-# sweep top below the supply: with less than about 0.25 V across a cell
-# every device is off, and at ss and 0 C ngspice falls back to transient
-# operating points at most points above 1.3 V (sky130_fd_sc_hd__a21bo_1);
-# a virtual ground never sits there
-HEADROOM = 0.3
+# sweep top below the supply, tried in turn: with less than about 0.25 V
+# across a cell every device is off, and at ss and 0 C ngspice can fall back
+# to a transient operating point near the top (sky130_fd_sc_hd__a21bo_1);
+# such a run is never accepted, and the next lower top is tried
+HEADROOMS = (0.1, 0.15, 0.2, 0.25, 0.3)
 # monotone cubic on an asinh scale, logarithmic above 10 fA and linear
 # below: the best of five schemes at the midpoints of a grid of twice the
 # density (nand2_1 and inv_1 on SKY130, nand2_1 on SG13G2)
@@ -104,6 +104,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 class LeakageError(RuntimeError):
     """A state, deck, run or table that cannot be used."""
+
+
+class SweepError(LeakageError):
+    """A sweep that fell back to a transient operating point or whose two
+    directions disagree; a lower top may run."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -127,7 +132,7 @@ class Cell:
     name: str
     pins: tuple          # subcircuit order
     inputs: frozenset    # input pins from the liberty file
-    sequential: bool
+    stored: str | None   # Liberty state variable of a flip-flop or latch
     text: str            # subcircuit and the subcircuits it calls
 
 
@@ -163,9 +168,9 @@ def supply(kit_name, corner, limits=None):
     return float(found[0]["vdd"])
 
 
-def grids(vdd):
-    """The swept VG and VO voltages of a supply."""
-    span = vdd - HEADROOM
+def grids(vdd, headroom=HEADROOMS[0]):
+    """The swept VG and VO voltages of a supply, up to headroom below it."""
+    span = vdd - headroom
     own = numpy.concatenate([numpy.linspace(0.0, FINE_TOP, FINE_POINTS),
                              numpy.linspace(FINE_TOP, span, COARSE_POINTS)[1:]])
     return own, numpy.linspace(0.0, span, OTHER_POINTS)
@@ -232,7 +237,8 @@ def cell(kit_name, name):
                 if words[-1] in known:
                     wanted.append(words[-1])
     text = "\n".join("\n".join(known[each][1]) for each in reversed(order)) + "\n"
-    return Cell(name, known[name][0], frozenset(described.inputs), described.storage is not None, text)
+    stored = described.storage.state if described.storage else None
+    return Cell(name, known[name][0], frozenset(described.inputs), stored, text)
 
 
 # ---- States ------------------------------------------------------------------
@@ -248,9 +254,6 @@ def check(kit_name, state, found=None):
         raise LeakageError(f"state {state!r} is not a triple (cell, inputs, lows)")
     name, inputs, lows = state
     found = found or cell(kit_name, name)
-    if found.sequential:
-        raise LeakageError(f"kit {kit_name}: {name} stores a value that the state does not give; "
-                           "sequential cells have no tables yet")
     try:
         values = dict(inputs)
         levels = dict(lows)
@@ -258,11 +261,13 @@ def check(kit_name, state, found=None):
         raise LeakageError(f"state {state!r}: inputs and lows must be (pin, value) pairs") from None
     if tuple(sorted(values.items())) != tuple(inputs) or tuple(sorted(levels.items())) != tuple(lows):
         raise LeakageError(f"state {state!r}: inputs and lows must be sorted tuples without repeats")
-    if set(values) != set(found.inputs):
-        raise LeakageError(f"state {state!r}: inputs must be exactly {sorted(found.inputs)}")
+    wanted = set(found.inputs) | ({found.stored} if found.stored else set())
+    if set(values) != wanted:
+        stored = f" and the stored value {found.stored}" if found.stored else ""
+        raise LeakageError(f"state {state!r}: inputs must be exactly {sorted(found.inputs)}{stored}")
     if any(value not in (0, 1) or isinstance(value, bool) for value in values.values()):
         raise LeakageError(f"state {state!r}: an input value is not 0 or 1")
-    if set(levels) != {pin for pin, value in values.items() if value == 0}:
+    if set(levels) != {pin for pin, value in values.items() if value == 0 and pin != found.stored}:
         raise LeakageError(f"state {state!r}: lows must name exactly the inputs at 0")
     if any(level not in LEVELS for level in levels.values()):
         raise LeakageError(f"state {state!r}: a low level is not one of {', '.join(LEVELS)}")
@@ -274,10 +279,13 @@ def all_states(kit_name, name, levels=("own",)):
     found = cell(kit_name, name)
     pins = sorted(found.inputs)
     states = []
+    stored = [((found.stored, 0),), ((found.stored, 1),)] if found.stored else [()]
     for values in itertools.product((0, 1), repeat=len(pins)):
         low_pins = [pin for pin, value in zip(pins, values) if value == 0]
         for chosen in itertools.product(levels, repeat=len(low_pins)):
-            states.append((name, tuple(zip(pins, values)), tuple(zip(low_pins, chosen))))
+            for kept in stored:
+                inputs = tuple(sorted([*zip(pins, values), *kept]))
+                states.append((name, inputs, tuple(zip(low_pins, chosen))))
     return states
 
 
@@ -289,10 +297,10 @@ def key(inputs, lows):
 
 # ---- Deck and run --------------------------------------------------------------
 
-def path(vdd, swept):
+def path(vdd, swept, headroom=HEADROOMS[0]):
     """Supply, VG and VO at each step: the supply ramp, then VG up and down
     in turn with VO a column a pass, then the same path back."""
-    own_grid, other_grid = grids(vdd)
+    own_grid, other_grid = grids(vdd, headroom)
     own, second = [], []
     for column, volts in enumerate(other_grid if swept else other_grid[:1]):
         rows = own_grid if column % 2 == 0 else own_grid[::-1]
@@ -359,12 +367,12 @@ def run_deck(folder, name, text, kit_name):
     if result.returncode != 0 or re.search(r"^Error|aborted", output, re.M) or not raw.exists():
         raise LeakageError(f"{folder}: ngspice failed\n{output[-2000:]}")
     if FALLBACK.search(output):
-        raise LeakageError(f"{folder}: ngspice fell back to a transient operating point, which can leave a "
+        raise SweepError(f"{folder}: ngspice fell back to a transient operating point, which can leave a "
                            "wrong point")
     return raw
 
 
-def deck(kit_name, corner, temperature, states, gmin=GMIN):
+def deck(kit_name, corner, temperature, states, gmin=GMIN, headroom=HEADROOMS[0]):
     """The ngspice deck of every state of one cell, and its saved vectors."""
     names = {state[0] for state in states}
     if len(names) != 1:
@@ -394,7 +402,7 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN):
     # cold operating point falls back to a transient one at VO 0.65 V
     # (sky130_fd_sc_hd__o22ai_1, tt, 27 C) and at 0 V (same cell, sf,
     # 27 C), and ngspice's two-source .dc stalls on sg13g2_inv_1
-    supply_path, own_path, other_path = path(vdd, any(other(state) for state in states))
+    supply_path, own_path, other_path = path(vdd, any(other(state) for state in states), headroom)
     lines += ["Vstep x 0 0",
               source("Bsupply", "vdd", supply_path),
               source("Bown", "vg", own_path),
@@ -407,12 +415,25 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN):
 
 
 def run(kit_name, corner, temperature, states, folder, gmin=GMIN):
-    """Runs one cell's deck in folder and returns its CellTable."""
+    """Runs one cell's deck in folder and returns its CellTable, at the
+    highest top of HEADROOMS whose sweep runs and agrees both ways."""
+    states = sorted(set(states))
+    failed = []
+    for headroom in HEADROOMS:
+        try:
+            return run_top(kit_name, corner, temperature, states, Path(folder) / f"top_{headroom:g}", gmin,
+                           headroom)
+        except SweepError as error:
+            failed.append(f"{headroom:g} V below the supply: {str(error).splitlines()[0]}")
+    raise LeakageError(f"{folder}: no top runs; " + "; ".join(failed))
+
+
+def run_top(kit_name, corner, temperature, states, folder, gmin, headroom):
+    """Runs one cell's deck up to headroom below the supply."""
     from spicelib import RawRead
     from spicelib.raw.raw_classes import SpiceReadException
 
-    states = sorted(set(states))
-    text = deck(kit_name, corner, temperature, states, gmin)
+    text = deck(kit_name, corner, temperature, states, gmin, headroom)
     raw = run_deck(folder, "leakage", text, kit_name)
     vdd = supply(kit_name, corner)
     try:
@@ -420,15 +441,16 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN):
         if len(plots) != 1:
             raise LeakageError(f"{raw}: {len(plots)} plots, not one sweep out and back")
         waves = {name: plots[0].get_trace(name).get_wave() for name in saved_names(states, text)}
-        half = (len(path(vdd, any(other(state) for state in states))[0]) - RAMP_POINTS) // 2
+        half = (len(path(vdd, any(other(state) for state in states), headroom)[0]) - RAMP_POINTS) // 2
         if len(waves["v(vg)"]) != RAMP_POINTS + 2 * half:
             raise LeakageError(f"{raw}: {len(waves['v(vg)'])} sweep points, expected {RAMP_POINTS + 2 * half}")
         up = collect({name: wave[RAMP_POINTS:RAMP_POINTS + half] for name, wave in waves.items()},
-                     states, vdd, raw)
-        down = collect({name: wave[RAMP_POINTS + half:] for name, wave in waves.items()}, states, vdd, raw)
+                     states, vdd, raw, headroom)
+        down = collect({name: wave[RAMP_POINTS + half:] for name, wave in waves.items()}, states, vdd, raw,
+                       headroom)
     except (SpiceReadException, KeyError, IndexError, ValueError) as error:
         raise LeakageError(f"{raw}: unreadable raw file: {error}") from None
-    table = CellTable(kit_name, corner, vdd, float(temperature), states[0][0], gmin, {}, None)
+    table = CellTable(kit_name, corner, vdd, float(temperature), states[0][0], gmin, {}, None, headroom)
     relative, floor = AGREEMENT[kit_name]
     for (_, inputs, lows), first, second in zip(states, up, down):
         for name, one, two in (("ground", first[0], second[0]), ("body", first[1], second[1])):
@@ -437,7 +459,7 @@ def run(kit_name, corner, temperature, states, folder, gmin=GMIN):
             allowance = numpy.maximum(relative * numpy.abs(one), floor)
             worst = numpy.unravel_index(numpy.argmax(numpy.abs(one - two) / allowance), one.shape)
             if abs(one[worst] - two[worst]) > allowance[worst]:
-                raise LeakageError(f"{folder}: {name} current of {' / '.join(key(inputs, lows))} at grid point "
+                raise SweepError(f"{folder}: {name} current of {' / '.join(key(inputs, lows))} at grid point "
                                    f"{tuple(int(index) for index in worst)} is {one[worst]:.4e} A sweeping up "
                                    f"and {two[worst]:.4e} A sweeping down")
         table.states[(inputs, lows)] = StateTable(table, inputs, lows, *first)
@@ -454,10 +476,10 @@ def saved_names(states, text):
     return names
 
 
-def collect(waves, states, vdd, raw):
+def collect(waves, states, vdd, raw, headroom=HEADROOMS[0]):
     """[(ground, body)] of each state on the grid, from one direction's points."""
     own, second = waves["v(vg)"], waves["v(vo)"]
-    own_grid, other_grid = grids(vdd)
+    own_grid, other_grid = grids(vdd, headroom)
     swept = any(other(state) for state in states)
     shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
     if len(own) != math.prod(shape):
@@ -488,11 +510,11 @@ def collect(waves, states, vdd, raw):
 
 # ---- Tables --------------------------------------------------------------------
 
-def within(grid, volts, what):
+def within(grid, volts, what, limit="swept"):
     """A voltage inside the swept range, else an error."""
     volts = float(volts)
     if math.isnan(volts) or not -SLACK <= volts <= grid[-1] + SLACK:
-        raise LeakageError(f"{what} {volts} V is outside the swept 0 to {grid[-1]:g} V")
+        raise LeakageError(f"{what} {volts} V is outside the {limit} 0 to {grid[-1]:g} V")
     return min(max(volts, 0.0), grid[-1])
 
 
@@ -510,12 +532,33 @@ class StateTable:
     def swept_other(self):
         return self.ground.ndim == 2
 
+    @property
+    def retention(self):
+        """The state's Retention, or None for a state that stores nothing."""
+        return self.owner.retention.get((self.inputs, self.lows))
+
+    def axes(self):
+        """The state's own and other grids; a register state's end at its retention."""
+        own_grid, other_grid = grids(self.owner.vdd, self.owner.headroom)
+        own_grid = own_grid[:self.ground.shape[0]]
+        if self.swept_other:
+            other_grid = other_grid[:self.ground.shape[1]]
+        return own_grid, other_grid
+
+    @property
+    def top(self):
+        """The highest virtual-ground voltage of the state's table, V."""
+        return float(self.axes()[0][-1])
+
     def lookup(self, name, values, own_volts, other_volts):
-        own_grid, other_grid = grids(self.owner.vdd)
+        own_grid, other_grid = self.axes()
         where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"
-        point = [within(own_grid, own_volts, f"{where} VG")]
+        limit = "held" if self.retention else "swept"
+        point = [within(own_grid, own_volts, f"{where} VG", limit)]
         if other_volts is not None:
-            point.append(within(other_grid, other_volts, f"{where} VO"))
+            point.append(within(other_grid, other_volts, f"{where} VO", limit))
+        if len(own_grid) < 2 or (self.swept_other and len(other_grid) < 2):
+            raise LeakageError(f"{where} the table holds a single grid line, which cannot be interpolated")
         if self.swept_other and other_volts is None:
             raise LeakageError(f"{where} an input is low on the other half's ground, so VO is needed")
         if name not in self.curves:
@@ -538,6 +581,18 @@ class StateTable:
         return self.lookup("body", self.leaving, own_volts, other_volts)
 
 
+@dataclasses.dataclass(frozen=True)
+class Retention:
+    """Where one register state keeps its value, V."""
+    held: float              # last hold level kept
+    lost: float | None       # first hold level lost; None when every level held
+    dc_lost: float | None    # first DC grid point lost below held; None when none
+
+    def line(self, inputs, lows):
+        values = [f"{self.held:.6f}"] + ["-" if value is None else f"{value:.6f}" for value in (self.lost, self.dc_lost)]
+        return f"# retention = {';'.join(key(inputs, lows))};{';'.join(values)}"
+
+
 @dataclasses.dataclass
 class CellTable:
     """Every characterised state of one cell at one corner and temperature."""
@@ -549,6 +604,12 @@ class CellTable:
     gmin: float
     states: dict             # {(inputs, lows): StateTable}
     path: Path | None
+    headroom: float = HEADROOMS[0]   # sweep top below the supply
+    retention: dict = dataclasses.field(default_factory=dict)   # {(inputs, lows): register.Retention}
+
+    @property
+    def top(self):
+        return grids(self.vdd, self.headroom)[0][-1]
 
     def describe(self):
         where = f"{self.path}: " if self.path else ""
@@ -576,8 +637,10 @@ def write(table, path):
              f"# temperature_c = {table.temperature:g}", f"# cell = {table.cell}", f"# gmin_s = {table.gmin:g}",
              f"# abstol_a = {ABSTOL[table.kit]:g}",
              f"# own_points = {FINE_POINTS + COARSE_POINTS - 1}", f"# other_points = {OTHER_POINTS}",
-             ",".join(COLUMNS if body else COLUMNS[:-1])]
-    own_grid, other_grid = grids(table.vdd)
+             f"# top_v = {table.top:.6f}"]
+    lines += [retention.line(*index) for index, retention in sorted(table.retention.items())]
+    lines.append(",".join(COLUMNS if body else COLUMNS[:-1]))
+    own_grid, other_grid = grids(table.vdd, table.headroom)
     for (inputs, lows), state in sorted(table.states.items()):
         inputs_column, lows_column = key(inputs, lows)
         for point in numpy.ndindex(state.ground.shape):
@@ -616,25 +679,45 @@ def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
         text = path.read_text()
     except FileNotFoundError:
         raise LeakageError(f"{path}: no such leakage table") from None
-    header, rows = {}, []
+    header, rows, retained = {}, [], {}
     lines = text.splitlines()
     for number, line in enumerate(lines, start=1):
-        if line.startswith("# ") and " = " in line:
+        if line.startswith("# retention = "):
+            fields = line[len("# retention = "):].split(";")
+            where = f"{path}:{number}"
+            if len(fields) != 5:
+                raise LeakageError(f"{where}: unreadable retention line {line!r}")
+            try:
+                held, lost, dc_lost = (None if field == "-" else float(field) for field in fields[2:])
+            except ValueError:
+                raise LeakageError(f"{where}: unreadable retention line {line!r}") from None
+            if held is None:
+                raise LeakageError(f"{where}: a retention line without the level held")
+            index = (parse_pairs(fields[0], "inputs", where), parse_pairs(fields[1], "lows", where))
+            if index in retained:
+                raise LeakageError(f"{where}: repeated retention line")
+            retained[index] = Retention(held, lost, dc_lost)
+        elif line.startswith("# ") and " = " in line:
             name, _, value = line[2:].partition(" = ")
             header[name.strip()] = value.strip()
         elif line.startswith("#"):
             continue
         else:
             rows.append((number, line))
-    needed = ("kit", "corner", "supply_v", "temperature_c", "cell", "gmin_s", "own_points", "other_points")
+    needed = ("kit", "corner", "supply_v", "temperature_c", "cell", "gmin_s", "own_points", "other_points",
+              "top_v")
     if any(name not in header for name in needed):
         raise LeakageError(f"{path}: header lacks {', '.join(name for name in needed if name not in header)}")
     try:
         vdd, temperature_c = float(header["supply_v"]), float(header["temperature_c"])
         gmin, points = float(header["gmin_s"]), (int(header["own_points"]), int(header["other_points"]))
+        top = float(header["top_v"])
     except ValueError:
         raise LeakageError(f"{path}: unreadable number in the header") from None
-    own_grid, other_grid = grids(vdd)
+    headroom = min(HEADROOMS, key=lambda each: abs(vdd - each - top))
+    if abs(vdd - headroom - top) > SLACK:
+        raise LeakageError(f"{path}: top {top:g} V is not one of the tops this tool sweeps")
+    own_grid, other_grid = grids(vdd, headroom)
     if points != (len(own_grid), len(other_grid)):
         raise LeakageError(f"{path}: {points[0]} by {points[1]} points, this tool sweeps {len(own_grid)} by "
                            f"{len(other_grid)}")
@@ -647,7 +730,8 @@ def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
     if not rows or tuple(rows[0][1].split(",")) not in (COLUMNS, COLUMNS[:-1]):
         raise LeakageError(f"{path}: the column line is not {','.join(COLUMNS)}")
     body = len(rows[0][1].split(",")) == len(COLUMNS)
-    table = CellTable(header["kit"], header["corner"], vdd, temperature_c, header["cell"], gmin, {}, path)
+    table = CellTable(header["kit"], header["corner"], vdd, temperature_c, header["cell"], gmin, {}, path, headroom,
+                      retained)
     collected = {}
     for number, line in rows[1:]:
         where = f"{path}:{number}"
@@ -676,6 +760,12 @@ def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
     for (inputs, lows), entries in collected.items():
         swept = any(level == "other" for _, level in lows)
         shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
+        if (inputs, lows) in retained:
+            # a register state ends where it stops holding its value
+            shape = tuple(max(point[axis] for point in entries) + 1 for axis in range(len(shape)))
+            if own_grid[shape[0] - 1] > retained[(inputs, lows)].held + SLACK:
+                raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} runs to "
+                                   f"{own_grid[shape[0] - 1]:g} V, above the {retained[(inputs, lows)].held:g} V held")
         if len(entries) != math.prod(shape):
             raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} has {len(entries)} of "
                                f"{math.prod(shape)} grid points")
@@ -688,6 +778,8 @@ def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
         table.states[(inputs, lows)] = StateTable(table, inputs, lows, ground, leaving)
     if not table.states:
         raise LeakageError(f"{path}: no rows")
+    if set(retained) - set(table.states):
+        raise LeakageError(f"{path}: a retention line names a state without rows")
     return table
 
 
@@ -717,44 +809,66 @@ class Tables:
 
 def characterise(kit_name, states, corners, temperatures, folder, progress=print, workers=1, work=None,
                  gmin=GMIN):
-    """Runs one deck a cell, corner and temperature and writes the tables.
+    """Runs the decks of the states and writes one table a cell, corner and temperature.
 
-    work keeps the run folders (deck, log, raw); without it they are removed.
-    Returns the table paths.
+    A combinational cell runs one deck a corner and temperature; a flip-flop
+    or latch runs each state apart (the register module). work keeps the run
+    folders (deck, log, raw); without it they are removed. Returns the table
+    paths.
     """
+    from . import register
+
     kits.kit(kit_name)
     if int(workers) < 1:
         raise LeakageError(f"workers must be at least 1, not {workers}")
-    by_cell = {}
+    by_cell, stores = {}, {}
     for state in states:
-        check(kit_name, state)
+        found = check(kit_name, state)
         by_cell.setdefault(state[0], set()).add(state)
+        stores[state[0]] = found.stored is not None
     for corner in corners:
         supply(kit_name, corner)
-    jobs = [(name, corner, temperature) for corner in corners for temperature in temperatures
-            for name in sorted(by_cell)]
+    jobs = []
+    for corner in corners:
+        for temperature in temperatures:
+            for name in sorted(by_cell):
+                if stores[name]:
+                    jobs += [(name, corner, temperature, state) for state in sorted(by_cell[name])]
+                else:
+                    jobs.append((name, corner, temperature, None))
     if not jobs:
         raise LeakageError("no states to characterise")
     with tempfile.TemporaryDirectory() as scratch:
         base = Path(work) if work else Path(scratch)
 
-        def job(name, corner, temperature):
+        def job(name, corner, temperature, state):
             run_folder = base / f"{kit_name}_{corner}_{float(temperature):g}C_{name}"
-            table = run(kit_name, corner, temperature, by_cell[name], run_folder, gmin)
-            return write(table, table_path(folder, kit_name, corner, temperature, name))
+            if state is None:
+                return run(kit_name, corner, temperature, by_cell[name], run_folder, gmin)
+            index = sorted(by_cell[name]).index(state)
+            return register.table_state(kit_name, corner, temperature, state, run_folder / f"state{index}", gmin)
 
-        paths = []
+        tables = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
             futures = {pool.submit(job, *each): each for each in jobs}
             try:
                 for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-                    paths.append(future.result())
-                    name, corner, temperature = futures[future]
+                    result = future.result()
+                    name, corner, temperature, state = futures[future]
+                    if state is None:
+                        tables[(name, corner, temperature)] = result
+                    else:
+                        table = tables.setdefault((name, corner, temperature), CellTable(
+                            kit_name, corner, supply(kit_name, corner), float(temperature), name, gmin, {}, None))
+                        ground, body, retention = result
+                        table.states[state[1:]] = StateTable(table, state[1], state[2], ground, body)
+                        table.retention[state[1:]] = retention
                     progress(f"ngspice run {count} of {len(jobs)}: {kit_name} {corner} {temperature} C {name}")
             except BaseException:
                 pool.shutdown(cancel_futures=True)
                 raise
-    return sorted(paths)
+    return sorted(write(table, table_path(folder, kit_name, corner, temperature, name))
+                  for (name, corner, temperature), table in tables.items())
 
 
 def compare(first, second, relative=0.01, absolute=1e-16):

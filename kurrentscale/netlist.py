@@ -47,7 +47,7 @@ LIBERTY = {
 LIBERTY_KEEP = ("library", "cell", "pin", "pg_pin", "bus", "bundle", "ff", "latch", "ff_bank",
                 "latch_bank", "statetable", "direction", "function", "three_state", "state_function",
                 "internal_node", "clear", "preset", "clear_preset_var1", "clear_preset_var2",
-                "data_in", "enable")
+                "data_in", "enable", "clocked_on", "next_state")
 
 
 class NetlistError(ValueError):
@@ -211,6 +211,8 @@ class Storage:
     both: tuple | None    # (state, inverse) with clear and preset both on
     enable: tuple | None  # latch only
     data: tuple | None    # latch only
+    clock: tuple | None = None   # flip-flop only, clocked_on
+    next: tuple | None = None    # flip-flop only, next_state
 
 
 @dataclasses.dataclass(frozen=True)
@@ -349,10 +351,12 @@ def liberty_cell(path, name):
         if len(stored.names) != 2:
             raise NetlistError(f"{where}: the {stored.kind} group names {len(stored.names)} variables, not 2")
         expressions = {}
-        for key in ("clear", "preset", "enable", "data_in"):
+        for key in ("clear", "preset", "enable", "data_in", "clocked_on", "next_state"):
             if key in stored.attributes:
                 expressions[key] = function(stored.attributes[key], key)
-                if not variables(expressions[key]) <= known:
+                # next_state may read the stored value itself
+                allowed = known | ({stored.names[0], stored.names[1]} if key == "next_state" else set())
+                if not variables(expressions[key]) <= allowed:
                     raise NetlistError(f"{where}: {key} reads a name that is not an input pin")
         both = None
         if "clear" in expressions and "preset" in expressions:
@@ -363,8 +367,11 @@ def liberty_cell(path, name):
             both = (levels[codes[0]], levels[codes[1]])
         if stored.kind == "latch" and not {"enable", "data_in"} <= set(expressions):
             raise NetlistError(f"{where}: a latch without enable and data_in is not modelled")
+        if stored.kind == "ff" and not {"clocked_on", "next_state"} <= set(expressions):
+            raise NetlistError(f"{where}: a flip-flop without clocked_on and next_state is not modelled")
         storage = Storage(stored.kind, stored.names[0], stored.names[1], expressions.get("clear"),
-                          expressions.get("preset"), both, expressions.get("enable"), expressions.get("data_in"))
+                          expressions.get("preset"), both, expressions.get("enable"), expressions.get("data_in"),
+                          expressions.get("clocked_on"), expressions.get("next_state"))
         known |= {storage.state, storage.inverse}
     for pin, expression in outputs.items():
         if not variables(expression) <= known:
@@ -730,6 +737,7 @@ class InstanceState:
     half: str        # "L" or "R"
     inputs: dict     # input pin: 0 or 1
     lows: dict       # input pin: "own", "other" or "true"
+    stored: tuple = ()   # (state variable, 0 or 1) of a flip-flop or latch
 
 
 @dataclasses.dataclass
@@ -809,7 +817,8 @@ def evaluate(core, halves, vectors):
                 if force is not None and force != (held, 1 - held):
                     raise NetlistError(f"{vector.path} line {vector.line}: {storage.kind} {name} stores {held}, "
                                        f"but its inputs force {storage.state}={force[0]} {storage.inverse}={force[1]}")
-            states[name] = InstanceState(instance.cell.name, halves[name], inputs, dict(lows[name]))
+            stored = (storage.state, vector.signals[name]) if storage else ()
+            states[name] = InstanceState(instance.cell.name, halves[name], inputs, dict(lows[name]), stored)
         results.append(VectorState(vector.label, states))
     return results
 
@@ -819,13 +828,15 @@ def leakage_states(vector_states):
 
     Each is a triple (cell, inputs, lows): cell is the cell name; inputs is a
     tuple of (pin, value) pairs over every input pin, sorted by pin, with
-    value 0 or 1; lows is a tuple of (pin, ground) pairs over the input pins
-    at 0 only, sorted by pin, with ground "own", "other" or "true".
+    value 0 or 1, and for a flip-flop or latch also its Liberty state
+    variable (IQ) with the stored value; lows is a tuple of (pin, ground)
+    pairs over the input pins at 0 only, sorted by pin, with ground "own",
+    "other" or "true".
     """
     found = set()
     for vector_state in vector_states:
         for state in vector_state.instances.values():
-            inputs = tuple(sorted(state.inputs.items()))
+            inputs = tuple(sorted([*state.inputs.items(), *([state.stored] if state.stored else [])]))
             lows = tuple(sorted((pin, state.lows[pin]) for pin, value in state.inputs.items() if value == 0))
             found.add((state.cell, inputs, lows))
     return found

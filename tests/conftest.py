@@ -1,7 +1,12 @@
 # ------------------------------------------------------------------------------
 # conftest.py : the tests' tools must be present
 # ------------------------------------------------------------------------------
-"""A missing tool or kit stops the whole run as a failure, never a skip."""
+"""A missing tool or kit stops the whole run as a failure, never a skip.
+
+A test marked miss(NAME) is a failing case listed as misses:NAME in
+signoff/pending; it runs, must fail, and fails the run if it passes or if
+the row is gone.
+"""
 
 import os
 import shutil
@@ -9,11 +14,13 @@ from pathlib import Path
 
 import pytest
 
+ROOT = Path(__file__).resolve().parents[1]
 TOOLS = ("ngspice", "xschem", "yosys", "yosys-filterlib")
 KITS = ("sky130A", "ihp-sg13g2")
 
 
 def pytest_configure(config):
+    config.addinivalue_line("markers", "miss(name): a failing case listed as misses:name in signoff/pending")
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -22,3 +29,15 @@ def pytest_configure(config):
         missing += [f"{root}/{kit}" for kit in KITS if not (Path(root) / kit).is_dir()]
     if missing:
         pytest.exit(f"the tests need {', '.join(missing)}", returncode=1)
+
+
+def pytest_collection_modifyitems(config, items):
+    pending = (ROOT / "signoff" / "pending").read_text().split()
+    for item in items:
+        marker = item.get_closest_marker("miss")
+        if marker is None:
+            continue
+        name = f"misses:{marker.args[0]}"
+        if name not in pending:
+            raise pytest.UsageError(f"{item.nodeid} is marked as {name}, which signoff/pending does not list")
+        item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed as {name} in signoff/pending"))

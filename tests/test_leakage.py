@@ -133,7 +133,7 @@ def test_table_reads_back(tmp_path):
     synthetic(tmp_path)
     table = leakage.load(tmp_path, "sky130", "tt", 27, INV).state(*HIGH[1:])
     assert table.current(0.005) == pytest.approx(1e-12 - 1.01e-12 / 52, rel=1e-6, abs=0)
-    assert table.body(1.5) == pytest.approx(-1e-15, rel=1e-6, abs=0)
+    assert table.body(1.7) == pytest.approx(-1e-15, rel=1e-6, abs=0)
 
 
 def test_exponential_between_entries(tmp_path):
@@ -166,7 +166,7 @@ def test_missing_row_fails(tmp_path):
         leakage.load(tmp_path, "sky130", "tt", 27, INV)
 
 
-@pytest.mark.parametrize("volts", [-0.0001, 1.5001, float("nan")])
+@pytest.mark.parametrize("volts", [-0.0001, 1.7001, float("nan")])
 def test_voltage_outside_sweep_fails(tmp_path, volts):
     synthetic(tmp_path)
     table = leakage.load(tmp_path, "sky130", "tt", 27, INV).state(*HIGH[1:])
@@ -181,9 +181,9 @@ def test_unknown_kit_fails(tmp_path):
         leakage.Tables(tmp_path, "nokit")
 
 
-def test_sequential_cell_refused(tmp_path):
+def test_register_state_without_stored_value_refused(tmp_path):
     state = ("sky130_fd_sc_hd__dfxtp_1", (("CLK", 0), ("D", 1)), (("CLK", "own"),))
-    with pytest.raises(leakage.LeakageError, match="sequential"):
+    with pytest.raises(leakage.LeakageError, match="stored value IQ"):
         leakage.characterise("sky130", [state], ["tt"], [27], tmp_path)
 
 

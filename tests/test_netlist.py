@@ -247,7 +247,7 @@ def test_leakage_states_are_distinct_triples():
     assert ("sky130_fd_sc_hd__conb_1", (), ()) in found
     for cell, inputs, lows in found:
         assert inputs == tuple(sorted(inputs))
-        assert [pin for pin, ground in lows] == [pin for pin, value in inputs if value == 0]
+        assert [pin for pin, ground in lows] == [pin for pin, value in inputs if value == 0 and pin != "IQ"]
     # three vectors of eight instances, some states repeated
     assert len(found) < 24
 
@@ -436,8 +436,9 @@ def test_reference_core_has_crossing_nets(kit, core):
     loaded = netlist.load_core(folder / f"{core}.json", kit)
     halves = netlist.load_partition(folder / f"{core}.partition", loaded)
     vectors = netlist.load_vectors(folder / f"{core}.vectors", loaded)
-    # registers are cut: no flip-flops, and every instance carries the core's m
-    assert len(vectors) >= 12 and not loaded.states
+    # registers in both halves, and every instance carries the core's m
+    assert len(vectors) >= 12 and loaded.states
+    assert {halves[name] for name in loaded.states} == {"L", "R"}
     assert len({instance.multiplier for instance in loaded.instances.values()}) == 1
     assert next(iter(loaded.instances.values())).multiplier > 1
     assert set(halves.values()) == {"L", "R"}

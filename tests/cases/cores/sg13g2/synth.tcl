@@ -4,14 +4,18 @@
 # Run as: yosys -c tests/cases/cores/sg13g2/synth.tcl (PDK_ROOT set)
 cd [file dirname [info script]]
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-# clock-gate, delay, hold and three-state cells stay out of the cores
-set avoid {-dont_use *gcp* -dont_use *dlygate* -dont_use *sighold* -dont_use *ebufn* -dont_use *einvn*}
-# m of every instance, set from the tt, 27 C background of one instance each
-array set multiplier {ref0p3u 150 ref3u 1100 ref30u 4800}
+# clock-gate (lgcp, slgcp), delay, hold, three-state and scan cells stay out
+# of the cores; dfrbpq, which dfflibmap takes for its smaller area, gives way
+# to dfrbp
+set avoid {-dont_use *gcp* -dont_use *dlygate* -dont_use *sighold* -dont_use *ebufn* -dont_use *einvn*
+    -dont_use *sdf* -dont_use *dfrbpq*}
+# m of every instance, scaled to the target median current at tt, 27 C
+array set multiplier {ref0p3u 77 ref3u 590 ref30u 3000}
 foreach core {ref0p3u ref3u ref30u} {
     yosys design -reset
     yosys read_verilog ../$core.v
     yosys synth -top $core -flatten
+    # dfflibmap legalises and maps flip-flops and latches alike
     yosys dfflibmap -liberty $liberty {*}$avoid
     yosys abc -liberty $liberty {*}$avoid
     yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

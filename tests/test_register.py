@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------
+# test_register.py : flip-flop and latch tables and retention
+# ------------------------------------------------------------------------------
+"""Register states: the write, the stored value in the table, retention.
+
+The second simulation is a deck written out here: an operating point of
+sky130_fd_sc_hd__dfxtp_1 with the slave latch and Q set by .nodeset on the
+cell's own node names, read from the kit netlist, so it shares neither the
+write nor the holding conductances of the tables.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kurrentscale import kits, leakage, netlist, register, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+# CLK and D low on the cell's own ground, the stored value last
+LOW_INPUTS = (("CLK", "own"), ("D", "own"))
+
+
+def flop_state(stored, clock=0, data=0):
+    inputs = (("CLK", clock), ("D", data), ("IQ", stored))
+    return (FLOP, inputs, tuple(pair for pair in LOW_INPUTS if dict(inputs[:2])[pair[0]] == 0))
+
+
+# ---- Write phases ------------------------------------------------------------------
+
+def test_flip_flop_write_has_one_edge_and_ends_at_the_state():
+    cell = register.register("sky130", FLOP)
+    steps = register.phases(cell, {"CLK": 0, "D": 0}, 1)
+    assert [step["CLK"] for step in steps] == [0, 1, 0, 0]
+    assert [step["D"] for step in steps] == [1, 1, 1, 0]
+
+
+def test_reset_stays_inactive_until_the_last_phase():
+    cell = register.register("sky130", "sky130_fd_sc_hd__dfrtp_1")
+    steps = register.phases(cell, {"CLK": 1, "D": 1, "RESET_B": 0}, 0)
+    assert [step["RESET_B"] for step in steps] == [1, 1, 1, 0]
+    assert [step["CLK"] for step in steps] == [0, 1, 1, 1]
+    assert [step["D"] for step in steps] == [0, 0, 0, 1]
+
+
+def test_scan_flip_flop_writes_through_the_selected_input():
+    cell = register.register("sky130", "sky130_fd_sc_hd__sdfxtp_1")
+    steps = register.phases(cell, {"CLK": 0, "D": 0, "SCD": 1, "SCE": 1}, 0)
+    # SCE high selects SCD, so SCD goes low for the write and D stays as it is
+    assert steps[1] == {"CLK": 1, "D": 0, "SCD": 0, "SCE": 1}
+    assert steps[-1] == {"CLK": 0, "D": 0, "SCD": 1, "SCE": 1}
+
+
+def test_latch_write_opens_then_closes():
+    cell = register.register("sg13g2", "sg13g2_dlhq_1")
+    steps = register.phases(cell, {"D": 0, "GATE": 0}, 1)
+    assert steps == [{"D": 1, "GATE": 1}, {"D": 1, "GATE": 0}, {"D": 0, "GATE": 0}]
+
+
+def test_clock_gate_is_refused_with_its_name():
+    with pytest.raises(leakage.LeakageError, match="sky130_fd_sc_hd__dlclkp_1.*statetable"):
+        register.register("sky130", "sky130_fd_sc_hd__dlclkp_1")
+
+
+# ---- Tables ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def flop_tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop")
+    leakage.characterise("sky130", [flop_state(0), flop_state(1)], ["tt"], [27], folder,
+                         progress=lambda line: None, workers=2)
+    return leakage.load(folder, "sky130", "tt", 27, FLOP)
+
+
+def hand_deck(volts, folder):
+    """Operating point of dfxtp_1 storing 1 with CLK and D on its ground at volts."""
+    kit = kits.kit("sky130")
+    root = Path(os.environ["PDK_ROOT"])
+    # slave latch node a_1059_315# low, a_891_413# and Q high
+    lines = ["* dfxtp_1 storing 1, written by hand", f".lib {root / kit.model_path} tt",
+             f".include {root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+             ".temp 27", ".option gmin=1e-18 abstol=1e-17",
+             "Vsupply vdd 0 1.8", f"Vground vg 0 {volts}",
+             f"X1 vg vg g 0 vdd vdd q {FLOP}", "Vpin g vg 0",
+             f".nodeset v(q)=1.8 v(x1.a_891_413#)=1.8 v(x1.a_1059_315#)={volts}",
+             ".control", "op", "print i(vpin) v(q)", ".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], capture_output=True, text=True, cwd=folder)
+    assert result.returncode == 0 and "Transient op" not in result.stdout, result.stdout[-2000:]
+    found = {name: float(value) for name, value in re.findall(r"^(i\(vpin\)|v\(q\)) = (\S+)$", result.stdout, re.M)}
+    assert set(found) == {"i(vpin)", "v(q)"}, result.stdout[-2000:]
+    return found
+
+
+def test_stored_value_changes_the_current(flop_tables):
+    zero = flop_tables.state(*flop_state(0)[1:]).current(0.0)
+    one = flop_tables.state(*flop_state(1)[1:]).current(0.0)
+    assert abs(zero - one) > 0.05 * max(abs(zero), abs(one))
+
+
+@pytest.mark.parametrize("volts", [0.0, 0.3])
+def test_stored_one_against_hand_deck(flop_tables, tmp_path, volts):
+    printed = hand_deck(volts, tmp_path)
+    assert printed["v(q)"] > 1.7
+    table = flop_tables.state(*flop_state(1)[1:])
+    assert table.current(volts) == pytest.approx(printed["i(vpin)"], rel=0.01, abs=0)
+
+
+def test_register_table_reads_back_with_its_retention(flop_tables, tmp_path):
+    path = leakage.write(flop_tables, leakage.table_path(tmp_path, "sky130", "tt", 27, FLOP))
+    again = leakage.read(path)
+    assert again.retention == flop_tables.retention
+    for index, state in flop_tables.states.items():
+        assert (again.states[index].ground == state.ground).all()
+        assert again.states[index].top <= again.retention[index].held + leakage.SLACK
+
+
+def test_lookup_above_the_hold_fails(flop_tables):
+    state = flop_tables.state(*flop_state(1)[1:])
+    with pytest.raises(leakage.LeakageError, match="outside the held"):
+        state.current(state.top + 0.01)
+
+
+def test_retention_line_without_level_fails(flop_tables, tmp_path):
+    path = leakage.write(flop_tables, leakage.table_path(tmp_path, "sky130", "tt", 27, FLOP))
+    text = path.read_text()
+    garbled = re.sub(r"(# retention = [^;]*;[^;]*;)[0-9.]+", r"\1-", text, count=1)
+    assert garbled != text
+    path.write_text(garbled)
+    with pytest.raises(leakage.LeakageError, match="without the level held"):
+        leakage.read(path)
+
+
+# ---- Planted bug: no write -----------------------------------------------------------
+
+def test_planted_missing_write_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "kurrentscale", copy / "kurrentscale")
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    patch = ROOT / "tests" / "cases" / "patches" / "no_register_write.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = ("import sys; from kurrentscale import leakage; "
+              "from tests_state import states; "
+              "leakage.characterise('sky130', states, ['tt'], [27], sys.argv[1], progress=lambda line: None)")
+    (copy / "tests_state.py").write_text(f"states = {[flop_state(0), flop_state(1)]!r}\n")
+    result = subprocess.run([sys.executable, "-c", script, str(tmp_path / "tables")], cwd=copy,
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    assert result.returncode != 0
+    assert "without the value" in result.stderr
+
+
+# ---- Retention ("Design review of the architecture", T3) ------------------------------
+
+def held(corner, temperature, stored, volts, folder):
+    return register.hold_state("sky130", corner, 1.62, temperature, flop_state(stored), [volts], folder)[1][0][1]
+
+
+def test_t3_stored_zero_holds_at_0v90_fs_85c(tmp_path):
+    assert held("fs", 85, 0, 0.90, tmp_path)
+
+
+@pytest.mark.miss("t3_retention_fs")
+def test_t3_stored_zero_lost_at_1v06_fs_85c(tmp_path):
+    assert not held("fs", 85, 0, 1.06, tmp_path)
+
+
+@pytest.mark.miss("t3_retention_ss")
+def test_t3_stored_one_lost_at_1v24_ss_0c(tmp_path):
+    assert not held("ss", 0, 1, 1.24, tmp_path)
