@@ -347,3 +347,52 @@ reference cores at five corner and temperature points in continuous
 integration; at about 30 cells a kit, 5 core-seconds a SKY130 deck and 2 an
 SG13G2 deck, that is about 18 minutes of one core for both kits, an
 estimate to be measured then.
+
+7.1 Registers
+-------------
+
+A register state runs alone in two decks or more (core datasheet, section
+3.2): a transient that writes the value and holds it for 1 ms at every grid
+point from 0.1 V up, and a DC sweep, run again over a smaller rectangle
+where the value is lost, up to three times. The run ``python3
+doc/studies/register_decks.py KIT ref30u`` measured, one state after
+another on one core of this machine with other runs on the other cores,
+the register states that the 30 uA core uses at tt and 27 C; the SKY130
+run was stopped after 13 of the 15 states of dfrtp_1 to leave the machine
+to the final checks, and its latch was not reached. The table below gives
+its totals per cell.
+
+.. list-table:: Register decks of the 30 uA cores at tt and 27 C
+   :header-rows: 1
+   :widths: 30 14 18 18
+
+   * - Cell
+     - States
+     - ngspice runs
+     - Seconds
+   * - sg13g2_dfrbp_1
+     - 18
+     - 39
+     - 88.4
+   * - sg13g2_dlhq_1
+     - 8
+     - 18
+     - 26.8
+   * - sky130_fd_sc_hd__dfrtp_1
+     - 13 of 15
+     - 32
+     - 167.5
+
+A state with an input on the other half's ground writes its nodes again for
+each of 35 VO columns and takes 8 to 21 s; a state without one takes 1 to
+13 s. One corner and temperature of the SKY130 3 uA core, ss and 0 C, from
+empty tables, took 162 s of wall time and 456 core-seconds on four workers
+(``kurrentscale characterise ... --corner ss --temp 0 --workers 4``), with
+its 120 cell states. The whole characterisation of that core at every
+locked corner and temperature on eight workers was not run in this stage;
+at 15 such points it would take of the order of 6,800 core-seconds, about
+15 minutes on eight workers, an estimate. Registers therefore do not change
+the decision of this section: continuous integration builds only the tables
+that its tests use. The register tests (tests/test_register.py) and the
+whole-core test with its four flip-flops (tests/test_characterise.py) add
+about five minutes of one pytest process.

@@ -82,9 +82,12 @@ own zero-volt ammeter from its ground pin (VGND on SKY130, VSS on SG13G2) to
 a swept node VG, and on SKY130 one from its body pin VNB to true ground.
 Inputs at 1 sit on the supply; inputs low on the cell's own ground sit on
 VG, on true ground at 0 V, and on the other half's ground on a second swept
-node VO. VG sweeps from 0 V to the supply less 0.3 V, in 5 mV steps up to
-0.1 V and in 32 steps above; VO, where a state needs it, takes 35 points
-over the same range. The ground current is positive when it leaves the
+node VO. VG sweeps from 0 V to a top 0.1 V below the supply, in 5 mV steps
+up to 0.1 V and in 32 steps above; VO, where a state needs it, takes 35
+points over the same range. Where a deck falls back to a transient operating
+point or its two directions disagree, the whole deck runs again with a top
+0.15, 0.2, 0.25 and at last 0.3 V below the supply, and every table records
+its top. The ground current is positive when it leaves the
 cell's ground pin into VG; the current that leaves through VNB never
 reaches the sensor and is kept in its own column.
 
@@ -118,11 +121,12 @@ each with the deck that showed it.
      - One sweep with a supply ramp and a serpentine path, so that only the
        point at 0 V supply starts cold
    * - With less than about 0.3 V across a cell every device is off, and
-       at ss and 0 C ngspice falls back to transient operating points at
-       most points above 1.3 V
-     - sky130_fd_sc_hd__a21bo_1 and nor2b_1 at ss and 0 C
-     - The sweep stops at the supply less 0.3 V instead of 0.1 V; a
-       virtual ground never sits there
+       at ss and 0 C ngspice can fall back to transient operating points
+       near the top
+     - sky130_fd_sc_hd__nor2b_1 at ss and 0 C, whose table stops at
+       1.37 V, 0.25 V below the supply
+     - The sweep tries tops from 0.1 V to 0.3 V below the supply and keeps
+       the highest one that runs
    * - At an abstol of 1e-19 A Newton fails at ordinary points, while
        1e-17 A converges and agrees with 1e-19 A wherever both converge
        within 0.23 of the allowance of section 3.1
@@ -132,8 +136,10 @@ each with the deck that showed it.
      - abstol 1e-17 A on SKY130
 
 The plan ("kurrentscale architecture", section 3.2) sweeps to the supply
-less 0.1 V; the tables stop 0.2 V lower, and the difference is listed as
-misses:leakage_sweep_top.
+less 0.1 V. In the runs of section 4 every combinational table reached it
+except sky130_fd_sc_hd__nor2b_1 at ss and 0 C, which stops at 1.37 V; the
+difference is listed as misses:leakage_sweep_top. ``kurrentscale
+characterise`` prints the lowest top of each half for every vector.
 
 The SG13G2 kit's cells tie VSS to the substrate ("Design review of the
 architecture", DR5), and its netlists put the nMOS body on VSS, so an SG13G2
@@ -141,11 +147,109 @@ table holds the junction current inside the ground current, and the SG13G2
 tables and every figure made from them hold in simulation only, until cells
 with separate substrate ties exist.
 
-Flip-flops and latches have no tables yet, because a state (cell, inputs,
-lows) does not carry the stored value; the leakage step stops on them with a
-message. The reference cores of section 5 are therefore cut at their
-registers (the stored value is a primary input, the next value an output),
-and the miss is listed as misses:sequential_leakage.
+3.2 Flip-flops and latches
+--------------------------
+
+A flip-flop or latch state carries, beside its input values, the Liberty
+state variable IQ with the stored value that the vector gives, so that one
+cell at the same inputs has two states. A bistable cell has two operating
+points at every input, and a DC sweep left to the solver can jump between
+them, so each register state runs alone in two decks
+(kurrentscale/register.py).
+
+The first deck is a transient that writes the value through the cell's own
+pins, with both virtual grounds at 0 V, in 10 ns phases with 1 ns edges. The
+phases follow from the Liberty function of the cell, as the table below
+says for each family; set and reset stay inactive until the last phase,
+which puts every input at the vector's level. The deck then reads every
+node of the cell, and raises the virtual ground in a staircase over the
+table's grid points from 0.1 V up, each reached in 1 us and held for 1 ms,
+with inputs low on the other half's ground following it. The first level at
+whose end an output has left its value by more than half of the swing is
+the state's retention limit, and the level below it the last level held.
+
+.. list-table:: Write phases of each register family
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Family
+     - Phases
+   * - Flip-flop (dfxtp, dfrtp, dfrbp, sdfxtp and the like)
+     - Data that makes next_state the stored value with the clock off;
+       the clock on, an active edge; the clock at the vector's level (a
+       falling clock is no active edge); every input at the vector's
+       level. On a clock-high vector the slave holds the value and the
+       master follows it; on a clock-low vector the master follows the
+       vector's data and the slave holds the value.
+   * - Latch (dlxtp, dlhq, dlrtp and the like)
+     - The enable on with data that makes the value; the enable off; every
+       input at the vector's level. A vector whose enable is on makes the
+       latch transparent, and the netlist step already requires that the
+       vector then gives the value that data forces.
+   * - Clock gate, or a cell with a statetable or a second stored value
+     - None: the Liberty reader stops with the cell's name and the group
+       that it cannot model (sky130_fd_sc_hd__dlclkp_1, sg13g2_lgcp_1).
+
+The second deck is a DC sweep, as for a combinational state, that starts
+from the written nodes instead of a cold point. While the supply ramps, a
+conductance of 1e-3 S holds every node of the cell at its written level as
+a fraction of the supply; it then falls a decade a step to exactly zero,
+and only then does VG run over the grid, up to the last level held and back
+down. A state with an input low on the other half's ground writes its nodes
+again for every VO column. The outputs are read at every point. Where the
+DC solution loses the value below the retention limit, or its two
+directions disagree, the column ends below that point, and the deck runs
+again over the largest rectangle of grid points from the origin in which
+every column held, up to three runs. Three causes were seen in the runs of
+section 4: a Newton failure that restarts the whole circuit from a cold
+point; an input low on the other half's ground near mid-rail (VO near
+0.8 V with VG near 0 V) on sky130_fd_sc_hd__dfrtp_1, which limits that
+state's VO axis to about 0.7 V; and up and down sweeps 0.6% apart near the
+top at ss and 0 C. Each table file records, for every register state, the
+last level held, the first level lost and the first DC point lost, and its
+rows end where the state ends. A lookup above the end of a register state
+fails with its name.
+
+``kurrentscale characterise`` prints, for every vector, corner and
+temperature, the lowest table top of each half and each half's retention
+ceiling, the lowest last level held of its registers in that vector; it
+also runs the holds alone at the crossings that the specification's supply
+range allows beyond the locked corners, fs and sf at the lowest supply, and
+prints their ceilings.
+
+3.3 Retention against the design review
+---------------------------------------
+
+"Design review of the architecture", T3, gives two retention figures for
+sky130_fd_sc_hd__dfxtp_1 at 1.62 V with CLK and D on its own ground. The
+test tests/test_register.py writes the value and holds it for 1 ms at each
+voltage; the table below gives both.
+
+.. list-table:: Retention of dfxtp_1 against the review
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Case
+     - Review
+     - This deck
+   * - Storing 0, fs, 85 C
+     - Holds at 0.90 V; reads 1 within 60 us at 1.06 V
+     - Holds at 0.90 V and at 1.06 V (Q 0.8 mV above its ground after
+       1 ms); lost at 1.08 V
+   * - Storing 1, ss, 0 C
+     - Lost at 1.24 V
+     - Holds at every level up to 1.52 V, where 0.1 V is left across the
+       cell
+
+The first case agrees within one 20 mV step; the second does not. With
+only 0.1 to 0.4 V across the cell at ss and 0 C every device is off and a
+1 ms hold moves the nodes too little to lose the value. The two failing
+cases stay in the tests as misses:t3_retention_fs and
+misses:t3_retention_ss. Storing 0 at fs and 85 C with D high instead, the
+same deck loses the value at 1.06 V within 1 ms (a run of
+register.hold_state made for this section), so the retention limit depends
+on the other inputs as well as on the stored value, which the tables keep
+apart.
 
 3.1 Sensitivity to gmin
 -----------------------
@@ -260,15 +364,87 @@ document.
 5. Reference cores
 ==================
 
-Three reference cores, small Verilog in tests/cases/cores that serves both
-kits, are synthesised by Yosys with each kit's typical Liberty file (one
-synth.tcl a kit, which generates the JSON and sets every instance's m).
-Their registers are cut as section 3 says. tests/cases/cores/cases.py
-writes each core's partition (the lower-numbered half of the gates on the
-left, so that many nets cross between the halves) and fourteen vectors
-drawn from a seeded random generator. Every instance carries the same m,
-chosen so that the median background current over the vectors at tt and
-27 C lands near 0.3, 3 and 30 uA.
+Three reference cores, small sequential Verilog in tests/cases/cores that
+serves both kits, are synthesised by Yosys with each kit's typical Liberty
+file (one synth.tcl a kit, which generates the JSON and sets every
+instance's m). Their registers map to sky130_fd_sc_hd__dfrtp_1 and
+sg13g2_dfrbp_1, and the 30 uA core also holds three latches
+(sky130_fd_sc_hd__dlxtp_1 and sg13g2_dlhq_1). tests/cases/cores/cases.py
+writes each core's partition (the registers to the two halves in turn, and
+of the other gates the lower-numbered half on the left, so that many nets
+cross between the halves) and fourteen vectors drawn from a seeded random
+generator, each giving every register's stored value. Every instance
+carries the same m, chosen so that the median background current over the
+vectors at tt and 27 C lands near 0.3, 3 and 30 uA.
+
+5.1 Cores with their registers
+------------------------------
+
+The table below gives the m of each core with its registers and its
+background current at 0 V over the 14 vectors, from one run of ``kurrentscale
+characterise ... --corner tt --temp 27 --workers 4`` per core on the
+committed files (tests/cases/cores/README.txt gives the command whole).
+
+.. list-table:: Reference cores with registers, tt and 27 C, at 0 V
+   :header-rows: 1
+   :widths: 14 14 10 14 20 28
+
+   * - Kit
+     - Core
+     - Cells
+     - m
+     - Median
+     - Least to greatest
+   * - SKY130
+     - ref0p3u
+     - 17
+     - 4,500
+     - 0.297 uA
+     - 0.222 to 0.370 uA
+   * - SKY130
+     - ref3u
+     - 36
+     - 35,000
+     - 2.98 uA
+     - 2.19 to 3.59 uA
+   * - SKY130
+     - ref30u
+     - 70
+     - 180,000
+     - 30.3 uA
+     - 28.0 to 33.0 uA
+   * - SG13G2
+     - ref0p3u
+     - 24
+     - 77
+     - 0.302 uA
+     - 0.244 to 0.327 uA
+   * - SG13G2
+     - ref3u
+     - 38
+     - 590
+     - 3.01 uA
+     - 2.48 to 3.46 uA
+   * - SG13G2
+     - ref30u
+     - 81
+     - 3,000
+     - 29.6 uA
+     - 27.0 to 31.8 uA
+
+The run of the SG13G2 30 uA core printed its currents and then stopped in
+the holds at the sf crossing (1.08 V, 27 C): sg13g2_dlhq_1 storing 1 with
+GATE and D low loses the value in the write itself, since its internal node
+follows D within 1 ns when D falls 10 ns after GATE, although both of its
+input transistors are then off. It is listed as misses:sg13g2_latch_write_sf.
+The other five runs printed every table top and retention ceiling.
+
+5.2 Cores cut at their registers
+--------------------------------
+
+Before the registers, each core's register was cut at its flip-flops (the
+stored value a primary input, the next value an output). The table below
+is kept from those cores.
 
 The table below gives the cores and their background current, the sum of
 both halves with both virtual grounds at 0 V, from the full runs of
@@ -336,8 +512,8 @@ the median at the two extreme points, ss at 0 C and ff at 85 C.
      - 1.45 uA
      - 1,807 uA
 
-The tt and 27 C figures are those of the earlier module to the printed
-digit. The SKY130 cores fall only 4 to 5 times from tt and 27 C to ss and
+These figures are from the cores cut at their registers and the module of
+commit 27e1baf; section 5.1 gives the cores with their registers. The SKY130 cores fall only 4 to 5 times from tt and 27 C to ss and
 0 C, against 20 times on SG13G2. In the one cell checked alone,
 sky130_fd_sc_hd__inv_1 with its input high, whose current at 0 V is the off
 current of its pfet_01v8_hvt, the current falls from 1.5 pA at tt and 27 C
@@ -358,14 +534,17 @@ send 0.32 to 0.68 uA (ref3u), about a fifth of their current at 0 V.
 ------------------------------------
 
 tests/test_characterise.py builds the whole SKY130 0.3 uA core in one
-ngspice deck, every instance a kit cell with its m of 12,000, the inputs of
-vector v01, and both virtual grounds on sources, and compares the two
-currents with the sums of the tables. In its run at tt and 27 C the two
-agreed within 0.0001% at 0 V (97.73 nA and 130.66 nA), and at 0.6 V the
-deck gave -2.684 nA and -2.202 nA against -2.775 nA and -2.290 nA from the
-tables, 3% to 4% apart, because in the whole core the logic levels of
-internal nets sit a little off the ideal levels of the table decks. The test
-allows 0.5% at 0 V and 10% at 0.6 V.
+ngspice deck, every instance a kit cell with its m, the inputs of vector
+v01, and both virtual grounds on sources, and compares the two currents
+with the sums of the tables. Its four flip-flops are written the same way
+as their tables: each flip-flop's state is written in a transient of the
+cell alone, and the core deck holds those nodes while the supply ramps and
+releases them a decade a step to exactly zero before both grounds move to
+the test voltage. The test allows 0.5% at 0 V and 10% at 0.6 V, and it
+passed in the run of ``make test`` that this stage ends with; the figures
+of its earlier run, on the core cut at its registers, were 0.0001% at 0 V
+and 3% to 4% at 0.6 V, where the logic levels of internal nets sit a little
+off the ideal levels of the table decks.
 
 6.2 m on cell instances
 -----------------------
@@ -535,15 +714,25 @@ The following items of this step stay on the pending list.
    * - Pending row
      - Reason
    * - misses:sequential_leakage
-     - Flip-flops and latches have no tables, because a state does not
-       carry the stored value; the reference cores are cut at their
-       registers.
+     - The register tables are built and the six cores characterise at tt
+       and 27 C; a run of all six at every locked corner and temperature
+       was not made in this stage.
+   * - misses:sg13g2_latch_write_sf
+     - The write of sg13g2_dlhq_1 storing 1 with GATE and D low fails at sf
+       and 1.08 V (section 5.1).
+   * - misses:t3_retention_fs, misses:t3_retention_ss
+     - The review's two retention figures are not reproduced (section
+       3.3).
+   * - misses:junction_split_registers
+     - The channel and junction split of section 7 leaves flip-flops and
+       latches out of each half's sum and names them.
    * - misses:leakage_interpolation
      - Between grid points 91 to 95% of lookups fall within 1% or 0.1 fA
        of a run at twice the grid density; the figure was measured with
        the module of commit 7df908c, before the sweep top moved.
    * - misses:leakage_sweep_top
-     - The tables stop at the supply less 0.3 V (section 3), below the
-       highest injection port of the SKY130 schematic, 1.536 V at ss,
-       0 C, 10 uA and one injection unit, read from the port search of
-       the gain bench.
+     - sky130_fd_sc_hd__nor2b_1 at ss and 0 C stops at 1.37 V, and register
+       tables end where the DC solution loses the value, down to 1.121 V
+       for dfrtp_1 at ss and 0 C (section 3), below the highest injection
+       port of the SKY130 schematic, 1.536 V at ss, 0 C, 10 uA and one
+       injection unit.

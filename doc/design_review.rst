@@ -447,7 +447,57 @@ fix and its state at this stage.
        the output at the design point's 0 C entry; the design point holds one
        VREF until the sizing tool exists.
 
-5. Changes to the rows
+5. Review of the separated mirror and the register tables
+=========================================================
+
+"Design review of the architecture" adds findings T1 to T5 of a reviewer who
+read the plan after the mirror became a separated Wilson and the tables had
+to take registers. This stage built the register tables and the table tops,
+which cover T2 and T3; the table below gives both with their state. T1, T4
+and T5 belong to the sizing, which is not built.
+
+.. list-table:: Findings T2 and T3 and their coverage
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T2
+     - At 1.08 V the SG13G2 tables stopped at 0.78 V, below the design
+       point's VREF of 0.8 V at ss and 0 C.
+     - serious
+     - Every table sweeps to 0.1 V below the supply, and where ngspice
+       falls back to a transient operating point or the two directions
+       disagree, to the next lower of 0.15, 0.2, 0.25 and 0.3 V below it;
+       each table records its top and ``kurrentscale characterise`` prints
+       each half's lowest top (the characterise datasheet, section 3).
+     - ``kurrentscale characterise`` of the SG13G2 3 uA core at ss and 0 C:
+       every combinational table reaches 0.98 V and the lowest register
+       table 0.953 V, above the 0.85 V that the review asks. The sizing's
+       test that no code puts a node above the top is not built. On SKY130
+       sky130_fd_sc_hd__nor2b_1 at ss and 0 C stops at 1.37 V
+       (misses:leakage_sweep_top).
+   * - T3
+     - A dfxtp_1 storing 0 at fs, 85 C and 1.62 V reads 1 within 60 us at
+       1.06 V; DC continuation jumped between stored values.
+     - serious
+     - Each register state is written through its pins by a transient and
+       then held for 1 ms at every grid point from 0.1 V up; its table ends
+       at the last level held, and its DC points start from the written
+       nodes (the characterise datasheet, section 3.2).
+     - tests/test_register.py: the write phases of four families, a stored
+       value that changes the current, an entry against a deck written by
+       hand within 1%, a planted patch that drops the write and must fail,
+       and the review's two retention cases. The fs case holds at 0.90 V as
+       the review says but also at 1.06 V, and is lost at 1.08 V
+       (misses:t3_retention_fs); the ss case holds up to 1.52 V against the
+       review's 1.24 V (misses:t3_retention_ss). The sense bench's register
+       read is not built.
+
+6. Changes to the rows
 ======================
 
 A row's coverage is updated when its test is built and passes. A test that is

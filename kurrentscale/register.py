@@ -39,7 +39,6 @@ names the cell and the group it cannot model.
 
 import dataclasses
 import itertools
-import math
 import re
 
 import numpy

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from kurrentscale import kits, leakage, netlist, register, spice
+from kurrentscale import kits, leakage, register
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
