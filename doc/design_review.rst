@@ -489,8 +489,9 @@ and T5 belong to the sizing, which is not built.
        at the last level held, and its DC points start from the written
        nodes (the characterise datasheet, section 3.2).
      - tests/test_register.py: the write phases of four families, a stored
-       value that changes the current, an entry against a deck written by
-       hand within 1%, a planted patch that drops the write and must fail,
+       value that changes the current, an entry within 1% of a second deck
+       that sets the stored value by .nodeset on the cell's own node names,
+       a planted patch that drops the write and must fail,
        and the review's two retention cases. The fs case holds at 0.90 V as
        the review says but also at 1.06 V, and is lost at 1.08 V
        (misses:t3_retention_fs); the ss case holds up to 1.52 V against the

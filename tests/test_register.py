@@ -77,12 +77,12 @@ def flop_tables(tmp_path_factory):
     return leakage.load(folder, "sky130", "tt", 27, FLOP)
 
 
-def hand_deck(volts, folder):
+def nodeset_deck(volts, folder):
     """Operating point of dfxtp_1 storing 1 with CLK and D on its ground at volts."""
     kit = kits.kit("sky130")
     root = Path(os.environ["PDK_ROOT"])
     # slave latch node a_1059_315# low, a_891_413# and Q high
-    lines = ["* dfxtp_1 storing 1, written by hand", f".lib {root / kit.model_path} tt",
+    lines = ["* dfxtp_1 storing 1, nodesets on its own nodes", f".lib {root / kit.model_path} tt",
              f".include {root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              ".temp 27", ".option gmin=1e-18 abstol=1e-17",
              "Vsupply vdd 0 1.8", f"Vground vg 0 {volts}",
@@ -90,9 +90,9 @@ def hand_deck(volts, folder):
              f".nodeset v(q)=1.8 v(x1.a_891_413#)=1.8 v(x1.a_1059_315#)={volts}",
              ".control", "op", "print i(vpin) v(q)", ".endc", ".end"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    (folder / "nodeset.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], capture_output=True, text=True, cwd=folder)
+    result = subprocess.run(["ngspice", "-b", "nodeset.sp"], capture_output=True, text=True, cwd=folder)
     assert result.returncode == 0 and "Transient op" not in result.stdout, result.stdout[-2000:]
     found = {name: float(value) for name, value in re.findall(r"^(i\(vpin\)|v\(q\)) = (\S+)$", result.stdout, re.M)}
     assert set(found) == {"i(vpin)", "v(q)"}, result.stdout[-2000:]
@@ -106,8 +106,8 @@ def test_stored_value_changes_the_current(flop_tables):
 
 
 @pytest.mark.parametrize("volts", [0.0, 0.3])
-def test_stored_one_against_hand_deck(flop_tables, tmp_path, volts):
-    printed = hand_deck(volts, tmp_path)
+def test_stored_one_against_nodeset_deck(flop_tables, tmp_path, volts):
+    printed = nodeset_deck(volts, tmp_path)
     assert printed["v(q)"] > 1.7
     table = flop_tables.state(*flop_state(1)[1:])
     assert table.current(volts) == pytest.approx(printed["i(vpin)"], rel=0.01, abs=0)
