@@ -45,9 +45,11 @@ import numpy
 
 from . import leakage, netlist, spice
 
-# write phases and edges, s
+# write phases and edges, s; with 1 ns edges sg13g2_dlhq_1 storing 1 loses
+# the value when D falls after GATE has closed (sf, 1.08 V, 27 C), and holds
+# it with 3 ns edges
 PHASE = 10e-9
-EDGE = 1e-9
+EDGE = 3e-9
 # virtual-ground ramp between held levels, s
 RAMP = 1e-6
 # hold at each level, s: the longest test wait that the sizing allows
@@ -393,8 +395,7 @@ def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN)
             if len(waves["v(vg)"]) != len(path[1][1]):
                 raise leakage.LeakageError(f"{raw}: {len(waves['v(vg)'])} sweep points, expected "
                                            f"{len(path[1][1])}")
-            failed = [(row, column) for step, row, column in path[0]
-                      if not holds(register_cell, values, stored, waves, vdd, step, float(own_grid[row]))]
+            failed = losses(register_cell, values, stored, waves, vdd, own_grid, path[0])
             if not failed:
                 arrays, failed = directions(kit_name, waves, path[0], caps, swept)
                 if not failed:
@@ -438,3 +439,33 @@ def directions(kit_name, waves, measured, caps, swept):
             failed.append((int(point[0]), int(point[1]) if swept else 0))
         arrays[trace] = one
     return arrays, sorted(failed, key=lambda point: (point[1], point[0]))
+
+
+def losses(register_cell, values, stored, waves, vdd, own_grid, measured):
+    """(row, column) of each column's first loss of the value.
+
+    A loss seen first on a column's way down happened near its top, where
+    the small swing hides it: that column's loss is the highest row at which
+    an output differs up and down by more than a tenth of the swing.
+    """
+    visits = {}
+    for step, row, column in measured:
+        visits.setdefault((row, column), []).append(step)
+    found = {}
+    for step, row, column in measured:
+        if column in found or holds(register_cell, values, stored, waves, vdd, step, float(own_grid[row])):
+            continue
+        if step == visits[(row, column)][0]:
+            found[column] = row
+            continue
+        rows = sorted((each for each, other in visits if other == column), reverse=True)
+        for each in rows:
+            up, down = visits[(each, column)][:2]
+            swing = vdd - float(own_grid[each])
+            if any(abs(waves[f"v(o_{pin.lower()})"][up] - waves[f"v(o_{pin.lower()})"][down]) > swing / 10
+                   for pin in register_cell.outputs):
+                found[column] = each
+                break
+        else:
+            found[column] = row
+    return sorted(((row, column) for column, row in found.items()), key=lambda point: point[1])

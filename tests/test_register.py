@@ -67,6 +67,46 @@ def test_clock_gate_is_refused_with_its_name():
         register.register("sky130", "sky130_fd_sc_hd__dlclkp_1")
 
 
+# ---- Rectangle and losses ----------------------------------------------------------
+
+@pytest.mark.parametrize("caps, chosen", [([5, 3, 4], (3, 2)), ([3, 5], (3, 1)), ([5, 0], (5, 0)),
+                                          ([0, 5], (0, 1)), ([-1, 5], None), ([4], (4, 0))])
+def test_largest_rectangle(caps, chosen):
+    assert register.largest_rectangle(caps) == chosen
+
+
+def synthetic_sweep(down_q):
+    """One column of four rows up and down; the output low (stored 0) except where given."""
+    own = [0.0, 0.5, 1.0, 1.5]
+    measured, volts, q = [], [], []
+    for step, row in enumerate([0, 1, 2, 3, 3, 2, 1, 0]):
+        measured.append((step, row, 0))
+        volts.append(own[row])
+        q.append(down_q.get(row, own[row]) if step >= 4 else own[row])
+    import numpy
+    return own, measured, {"v(vg)": numpy.array(volts), "v(o_q)": numpy.array(q)}
+
+
+def test_loss_on_the_way_down_is_placed_where_the_two_ways_part():
+    cell = register.register("sky130", FLOP)
+    # lost near the top: the way down reads Q high from row 2 and is flagged only at row 1
+    own, measured, waves = synthetic_sweep({3: 1.55, 2: 1.45, 1: 1.6, 0: 1.7})
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == [(3, 0)]
+
+
+def test_loss_on_the_way_up_is_its_own_row():
+    cell = register.register("sky130", FLOP)
+    own, measured, waves = synthetic_sweep({})
+    waves["v(o_q)"][2] = 1.7
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == [(2, 0)]
+
+
+def test_no_loss():
+    cell = register.register("sky130", FLOP)
+    own, measured, waves = synthetic_sweep({})
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == []
+
+
 # ---- Tables ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -175,3 +215,13 @@ def test_t3_stored_zero_lost_at_1v06_fs_85c(tmp_path):
 @pytest.mark.miss("t3_retention_ss")
 def test_t3_stored_one_lost_at_1v24_ss_0c(tmp_path):
     assert not held("ss", 0, 1, 1.24, tmp_path)
+
+
+# ---- Latch write with fast edges -------------------------------------------------------
+
+@pytest.mark.miss("sg13g2_latch_write_edge")
+def test_sg13g2_latch_keeps_its_value_when_data_falls_fast(tmp_path, monkeypatch):
+    # the tables write with 3 ns edges; a 1 ns fall on D after GATE closes
+    monkeypatch.setattr(register, "EDGE", 1e-9)
+    state = ("sg13g2_dlhq_1", (("D", 0), ("GATE", 0), ("IQ", 1)), (("D", "own"), ("GATE", "true")))
+    register.hold_state("sg13g2", "sf", 1.08, 27, state, [], tmp_path)
