@@ -158,7 +158,8 @@ them, so each register state runs alone in two decks
 (kurrentscale/register.py).
 
 The first deck is a transient that writes the value through the cell's own
-pins, with both virtual grounds at 0 V, in 10 ns phases with 1 ns edges. The
+pins, with both virtual grounds at 0 V, in 10 ns phases with 1 ns edges,
+and again with 3 ns edges where the write does not hold (section 5.1). The
 phases follow from the Liberty function of the cell, as the table below
 says for each family; set and reset stay inactive until the last phase,
 which puts every input at the vector's level. The deck then reads every
@@ -198,7 +199,14 @@ and only then does VG run over the grid, up to the last level held and back
 down. A state with an input low on the other half's ground writes its nodes
 again for every VO column. The outputs are read at every point. Where the
 DC solution loses the value below the retention limit, or its two
-directions disagree, the column ends below that point, and the deck runs
+directions disagree, the column ends below that point; a loss that shows
+first on the way down happened near the top, where the small swing hides
+it, and is placed at the highest row at which an output differs up and down
+by more than a tenth of the swing; a disagreement of the two directions is
+placed at its highest row likewise, since the outputs can still read the
+value while an internal node has jumped (sg13g2_dlhq_1 storing 1 at ff and
+85 C drew 100 uA on the way down against 15 nA on the way up). The deck then
+runs
 again over the largest rectangle of grid points from the origin in which
 every column held, up to three runs. Three causes were seen in the runs of
 section 4: a Newton failure that restarts the whole circuit from a cold
@@ -432,12 +440,17 @@ committed files (tests/cases/cores/README.txt gives the command whole).
      - 29.6 uA
      - 27.0 to 31.8 uA
 
-The run of the SG13G2 30 uA core printed its currents and then stopped in
-the holds at the sf crossing (1.08 V, 27 C): sg13g2_dlhq_1 storing 1 with
-GATE and D low loses the value in the write itself, since its internal node
-follows D within 1 ns when D falls 10 ns after GATE, although both of its
-input transistors are then off. It is listed as misses:sg13g2_latch_write_sf.
-The other five runs printed every table top and retention ceiling.
+With 1 ns edges in the write, the run of the SG13G2 30 uA core printed its
+currents and then stopped in the holds at the sf crossing (1.08 V, 27 C):
+sg13g2_dlhq_1 storing 1 with GATE and D low lost the value in the write
+itself, its internal node following D within 1 ns when D fell 10 ns after
+GATE had closed, although both of its input transistors were then off. With
+3 ns edges the same write holds at every corner at 1.08 V, while with 3 ns
+edges sg13g2_dfrbp_1 storing 0 with CLK low takes a rising D at tt and 0 C.
+A write therefore runs with 1 ns edges and, where the value does not hold at
+its end, once more with 3 ns edges. The fast edge stays in the tests as
+misses:sg13g2_latch_write_edge, since a cell that drives D in a core gives
+an edge faster than 1 ns.
 
 5.2 Cores cut at their registers
 --------------------------------
@@ -717,9 +730,9 @@ The following items of this step stay on the pending list.
      - The register tables are built and the six cores characterise at tt
        and 27 C; a run of all six at every locked corner and temperature
        was not made in this stage.
-   * - misses:sg13g2_latch_write_sf
-     - The write of sg13g2_dlhq_1 storing 1 with GATE and D low fails at sf
-       and 1.08 V (section 5.1).
+   * - misses:sg13g2_latch_write_edge
+     - sg13g2_dlhq_1 storing 1 loses the value when D falls with a 1 ns
+       edge after GATE has closed, at sf and 1.08 V (section 5.1).
    * - misses:t3_retention_fs, misses:t3_retention_ss
      - The review's two retention figures are not reproduced (section
        3.3).

@@ -605,7 +605,7 @@ class CellTable:
     states: dict             # {(inputs, lows): StateTable}
     path: Path | None
     headroom: float = HEADROOMS[0]   # sweep top below the supply
-    retention: dict = dataclasses.field(default_factory=dict)   # {(inputs, lows): register.Retention}
+    retention: dict = dataclasses.field(default_factory=dict)   # {(inputs, lows): Retention}
 
     @property
     def top(self):

@@ -45,11 +45,14 @@ import numpy
 
 from . import leakage, netlist, spice
 
-# write phases and edges, s; with 1 ns edges sg13g2_dlhq_1 storing 1 loses
-# the value when D falls after GATE has closed (sf, 1.08 V, 27 C), and holds
-# it with 3 ns edges
+# write phases and edges, s, the edges tried in turn: with 1 ns edges
+# sg13g2_dlhq_1 storing 1 loses the value when D falls after GATE has closed
+# (sf, 1.08 V, 27 C), or stops the transient (fs, 1.2 V, 0 C), and holds it
+# with 3 ns edges, while with 3 ns edges sg13g2_dfrbp_1 storing 0 with CLK
+# low takes a rising D (tt, 0 C)
 PHASE = 10e-9
-EDGE = 3e-9
+EDGES = (1e-9, 3e-9)
+EDGE = EDGES[0]
 # virtual-ground ramp between held levels, s
 RAMP = 1e-6
 # hold at each level, s: the longest test wait that the sizing allows
@@ -182,8 +185,9 @@ def header_lines(kit_name, corner, vdd, temperature, cell_name, gmin, what):
             f"itl2={leakage.ITERATIONS}"]
 
 
-def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leakage.GMIN, hold=HOLD):
+def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leakage.GMIN, hold=HOLD, edge=None):
     """The write and hold transient of one state; returns (text, write end, level ends)."""
+    edge = edge or EDGE
     name, inputs, lows = state
     register_cell = register(kit_name, name)
     values, stored = split(register_cell, inputs)
@@ -199,7 +203,7 @@ def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leaka
         points = [f"0 {steps[0][pin]}"]
         for index in range(1, len(steps)):
             start = index * PHASE
-            points += [f"{start:.6g} {steps[index - 1][pin]}", f"{start + EDGE:.6g} {steps[index][pin]}"]
+            points += [f"{start:.6g} {steps[index - 1][pin]}", f"{start + edge:.6g} {steps[index][pin]}"]
         lines.append(f"Vlogic_{pin} logic_{pin} 0 pwl({' '.join(points)})")
         lines.append(input_lines(pin, lows.get(pin, "true"), f"logic_{pin}"))
     written = (len(steps) + 1) * PHASE
@@ -215,7 +219,7 @@ def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leaka
     lines.append(f"Vvirtual vg 0 pwl({' '.join(ground)})")
     # inputs low on the other half's ground sit on this one while held
     lines.append("Eother vo 0 vg 0 1")
-    lines += [".control", f"tran {EDGE / 10:g} {time:.9g} 0 {hold / 50:g}", "write hold.raw", ".endc", ".end"]
+    lines += [".control", f"tran {edge / 10:g} {time:.9g} 0 {hold / 50:g}", "write hold.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", written, ends
 
 
@@ -252,15 +256,26 @@ def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=l
     name, inputs, _ = state
     register_cell = register(kit_name, name)
     values, stored = split(register_cell, inputs)
-    text, written, ends = transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin, hold)
-    raw = leakage.run_deck(folder, "hold", text, kit_name)
-    waves = read_raw(raw)
-    time = waves["time"]
-    # node levels at the end of the write, ground at 0 V
-    at = int(numpy.searchsorted(time, written * (1 - 1e-9)))
-    at = min(at, len(time) - 1)
-    if not holds(register_cell, values, stored, waves, vdd, at, 0.0):
-        raise leakage.LeakageError(f"{folder}: the write left {name} without the value {stored}")
+    edges = [EDGE] + [each for each in EDGES if each != EDGE]
+    for edge in edges:
+        text, written, ends = transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin, hold, edge)
+        try:
+            raw = leakage.run_deck(folder, "hold", text, kit_name)
+        except leakage.LeakageError:
+            # the same fall on D can stop the transient (sg13g2_dlhq_1, fs,
+            # 0 C: timestep too small at the edge)
+            if edge == edges[-1]:
+                raise
+            continue
+        waves = read_raw(raw)
+        time = waves["time"]
+        # node levels at the end of the write, ground at 0 V
+        at = min(int(numpy.searchsorted(time, written * (1 - 1e-9))), len(time) - 1)
+        if holds(register_cell, values, stored, waves, vdd, at, 0.0):
+            break
+    else:
+        raise leakage.LeakageError(f"{folder}: the write left {name} without the value {stored} with edges of "
+                                   f"{', '.join(f'{each * 1e9:g}' for each in edges)} ns")
     fractions = {}
     for trace, wave in waves.items():
         match = INTERNAL.match(trace)
@@ -438,7 +453,9 @@ def directions(kit_name, waves, measured, caps, swept):
         for point in zip(*numpy.nonzero(numpy.abs(one - two) > allowance)):
             failed.append((int(point[0]), int(point[1]) if swept else 0))
         arrays[trace] = one
-    return arrays, sorted(failed, key=lambda point: (point[1], point[0]))
+    # a jump on the way down parts the two ways below it: each column's
+    # highest disagreement first
+    return arrays, sorted(failed, key=lambda point: (point[1], -point[0]))
 
 
 def losses(register_cell, values, stored, waves, vdd, own_grid, measured):

@@ -107,6 +107,16 @@ def test_no_loss():
     assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == []
 
 
+def test_disagreement_reports_the_highest_row_first():
+    own, measured, waves = synthetic_sweep({})
+    import numpy
+    # the way down jumps below row 3: rows 0 to 2 disagree, row 1 most
+    waves["i(vground)"] = numpy.array([1e-12, 1e-12, 1e-12, 1e-12, 1e-12, 5e-12, 9e-12, 3e-12])
+    arrays, failed = register.directions("sky130", waves, measured, [3], False)
+    assert failed == [(2, 0), (1, 0), (0, 0)]
+    assert arrays["i(vground)"].tolist() == [1e-12] * 4
+
+
 # ---- Tables ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -156,7 +166,11 @@ def test_stored_one_against_nodeset_deck(flop_tables, tmp_path, volts):
 def test_register_table_reads_back_with_its_retention(flop_tables, tmp_path):
     path = leakage.write(flop_tables, leakage.table_path(tmp_path, "sky130", "tt", 27, FLOP))
     again = leakage.read(path)
-    assert again.retention == flop_tables.retention
+    assert set(again.retention) == set(flop_tables.retention)
+    for index, retention in flop_tables.retention.items():
+        for name in ("held", "lost", "dc_lost"):
+            written, read = getattr(retention, name), getattr(again.retention[index], name)
+            assert (written is None and read is None) or read == pytest.approx(written, abs=1e-6)
     for index, state in flop_tables.states.items():
         assert (again.states[index].ground == state.ground).all()
         assert again.states[index].top <= again.retention[index].held + leakage.SLACK
@@ -221,7 +235,7 @@ def test_t3_stored_one_lost_at_1v24_ss_0c(tmp_path):
 
 @pytest.mark.miss("sg13g2_latch_write_edge")
 def test_sg13g2_latch_keeps_its_value_when_data_falls_fast(tmp_path, monkeypatch):
-    # the tables write with 3 ns edges; a 1 ns fall on D after GATE closes
-    monkeypatch.setattr(register, "EDGE", 1e-9)
+    # the tables fall back to 3 ns edges; here only a 1 ns fall on D after GATE closes
+    monkeypatch.setattr(register, "EDGES", (1e-9,))
     state = ("sg13g2_dlhq_1", (("D", 0), ("GATE", 0), ("IQ", 1)), (("D", "own"), ("GATE", "true")))
     register.hold_state("sg13g2", "sf", 1.08, 27, state, [], tmp_path)
