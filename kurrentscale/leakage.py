@@ -875,22 +875,38 @@ def compare(first, second, relative=0.01, absolute=1e-16):
     """Entries of two CellTables that differ by more than relative or absolute.
 
     Returns (excess, state columns, place, first value, second value), worst
-    first; excess is the difference over its allowance.
+    first; excess is the difference over its allowance. Entries are compared
+    where both tables reach; a state whose two tables end at different rows
+    or columns (a register cut at its retention) gives a row of infinite
+    excess with the two tops, and grids that differ where both reach raise.
     """
     if set(first.states) != set(second.states):
         raise LeakageError(f"{first.describe()} and {second.describe()} hold different states")
     found = []
     for index, state in first.states.items():
-        pairs = [("ground", state.ground, second.states[index].ground)]
+        other = second.states[index]
+        columns = ' / '.join(key(*index))
+        if state.swept_other != other.swept_other:
+            raise LeakageError(f"{first.describe()} and {second.describe()}: state {columns} swept on different axes")
+        shape = tuple(min(one, two) for one, two in zip(state.ground.shape, other.ground.shape))
+        for one, two in zip(state.axes(), other.axes()):
+            reach = min(len(one), len(two))
+            if not numpy.allclose(one[:reach], two[:reach], rtol=0, atol=SLACK):
+                raise LeakageError(f"{first.describe()} and {second.describe()}: state {columns} on different grids")
+        if state.ground.shape != other.ground.shape:
+            found.append((math.inf, f"end {columns}", shape, state.top, other.top))
+        window = tuple(slice(0, size) for size in shape)
+        pairs = [("ground", state.ground, other.ground)]
         if state.leaving is not None:
-            pairs.append(("body", state.leaving, second.states[index].leaving))
+            pairs.append(("body", state.leaving, other.leaving))
         for name, one, two in pairs:
+            one, two = one[window], two[window]
             allowance = numpy.maximum(relative * numpy.abs(one), absolute)
             excess = numpy.abs(one - two) / allowance
             place = numpy.unravel_index(numpy.argmax(excess), excess.shape)
-            found.append((float(excess[place]), f"{name} {' / '.join(key(*index))}", place, float(one[place]),
+            found.append((float(excess[place]), f"{name} {columns}", place, float(one[place]),
                           float(two[place])))
-    return sorted(found, reverse=True)
+    return sorted(found, key=lambda row: row[0], reverse=True)
 
 
 def gmin_check(kit_name, states, corners, temperatures, folder, progress=print, workers=1, smaller=GMIN / 10):

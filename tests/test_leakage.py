@@ -144,6 +144,43 @@ def test_exponential_between_entries(tmp_path):
     assert table.states[HIGH[1:]].current(0.775) == pytest.approx(1e-12 * numpy.exp(-1.55), rel=1e-3, abs=0)
 
 
+def pair_of_tables(rows=None, headroom=leakage.HEADROOMS[0]):
+    """Two inv_1 tables of one made-up state; the second may end early."""
+    tables = []
+    for scale, length in ((1.0, None), (1.0 + 0.011, rows)):
+        table = leakage.CellTable("sky130", "tt", 1.8, 27.0, INV, leakage.GMIN, {}, None,
+                                  headroom if length else leakage.HEADROOMS[0])
+        own = leakage.grids(1.8, table.headroom)[0][:length]
+        current = 1e-12 * numpy.exp(-own / 0.5)
+        current[3] *= scale
+        table.states[HIGH[1:]] = leakage.StateTable(table, *HIGH[1:], current, None)
+        tables.append(table)
+    return tables
+
+
+def test_compare_finds_worst_entry_in_both_orders():
+    first, second = pair_of_tables()
+    for one, two in ((first, second), (second, first)):
+        rows = leakage.compare(one, two)
+        assert rows[0][0] == pytest.approx(1.1, rel=0.02) and rows[0][2] == (3,)
+    assert leakage.compare(first, second, relative=0.012)[0][0] < 1
+
+
+def test_compare_reports_tables_that_end_apart():
+    first, second = pair_of_tables(rows=40)
+    for one, two in ((first, second), (second, first)):
+        rows = leakage.compare(one, two)
+        assert rows[0][0] == float("inf") and rows[0][1].startswith("end")
+        assert sorted(rows[0][3:]) == sorted([first.states[HIGH[1:]].top, second.states[HIGH[1:]].top])
+        assert rows[1][2] == (3,)
+
+
+def test_compare_refuses_different_grids():
+    first, second = pair_of_tables(rows=40, headroom=leakage.HEADROOMS[1])
+    with pytest.raises(leakage.LeakageError, match="different grids"):
+        leakage.compare(first, second)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(leakage.LeakageError, match="no such leakage table"):
         leakage.load(tmp_path, "sky130", "tt", 27, INV)
