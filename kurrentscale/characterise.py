@@ -85,11 +85,22 @@ def report(read_core, tables, corners, temperatures, node):
 # ---- Table tops and retention ------------------------------------------------------
 
 def half_tops(read_core, vector_state, tables, corner, temperature):
-    """{half: lowest top of its instances' tables, V} in one vector."""
+    """{half: highest virtual-ground voltage that every table reaches, V} in one vector.
+
+    A half's own instances bound it by their own axis, and the other half's
+    instances with an input low on this half's ground bound it by their
+    other axis, which a register state may end below its own top.
+    """
     tops = {}
+
+    def bound(half, top):
+        tops[half] = min(top, tops.get(half, top))
+
     for instance_state in vector_state.instances.values():
-        top = tables.state(corner, temperature, state_of(instance_state)).top
-        tops[instance_state.half] = min(top, tops.get(instance_state.half, top))
+        table = tables.state(corner, temperature, state_of(instance_state))
+        bound(instance_state.half, table.top)
+        if table.other_top is not None:
+            bound(netlist.other_half(instance_state.half), table.other_top)
     return tops
 
 

@@ -550,6 +550,11 @@ class StateTable:
         """The highest virtual-ground voltage of the state's table, V."""
         return float(self.axes()[0][-1])
 
+    @property
+    def other_top(self):
+        """The highest other-half voltage of the table, V, or None when not swept."""
+        return float(self.axes()[1][-1]) if self.swept_other else None
+
     def lookup(self, name, values, own_volts, other_volts):
         own_grid, other_grid = self.axes()
         where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"

@@ -746,6 +746,13 @@ class VectorState:
     instances: dict  # instance name: InstanceState
 
 
+def other_half(half):
+    """The half that is not half."""
+    if half not in HALVES:
+        raise NetlistError(f"no half {half!r}")
+    return HALVES[1 - HALVES.index(half)]
+
+
 def ground(driver, half, halves, core):
     """Where the driver of an input sits when it drives low."""
     if driver.kind != "instance":

@@ -8,14 +8,14 @@ ngspice deck, every instance with its m, both virtual grounds on sources.
 """
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from kurrentscale import characterise, cli, leakage
+from kurrentscale import characterise, cli, leakage, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CORES = ROOT / "tests" / "cases" / "cores"
-
 
 
 def core_files(kit, core):
@@ -75,3 +75,49 @@ def test_missing_partition_stops_the_command(capsys, tmp_path):
 def test_unknown_corner_stops_the_command(capsys):
     assert cli.main(["characterise", *core_files("sky130", "ref3u"), "--kit", "sky130", "--corner", "slow"]) == 2
     assert "slow" in capsys.readouterr().err
+
+
+# ---- Half limits ---------------------------------------------------------------
+
+class LimitTables:
+    """Made-up tables: each cell gives its top, other-axis top and last level held."""
+
+    def __init__(self, limits):
+        self.limits = limits
+
+    def state(self, corner, temperature, state):
+        top, other_top, held = self.limits[state[0]]
+        return SimpleNamespace(top=top, other_top=other_top, retention=SimpleNamespace(held=held))
+
+
+def limit_vector(*instances):
+    return netlist.VectorState("v01", {f"gate_{index}": netlist.InstanceState(cell, half, {}, {}, stored)
+                                       for index, (cell, half, stored) in enumerate(instances)})
+
+
+LIMITS = LimitTables({"a": (1.40, None, None), "b": (1.30, None, None), "c": (1.50, 0.70, 1.20),
+                      "d": (1.45, 1.45, 1.10)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_half_top_is_the_lowest_in_either_order(order):
+    instances = [("a", "L", ()), ("b", "L", ()), ("d", "R", ())][::order]
+    assert characterise.half_tops(None, limit_vector(*instances), LIMITS, "tt", 27) == {"L": 1.30, "R": 1.45}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_other_axis_bounds_the_other_half(order):
+    instances = [("a", "L", ()), ("c", "R", ())][::order]
+    assert characterise.half_tops(None, limit_vector(*instances), LIMITS, "tt", 27) == {"L": 0.70, "R": 1.50}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_half_ceiling_is_the_lowest_held_level(order):
+    instances = [("c", "L", ("IQ", 1)), ("d", "L", ("IQ", 0)), ("a", "R", ())][::order]
+    limit = lambda state: LIMITS.state("tt", 27, state).retention.held
+    assert characterise.half_ceilings(limit_vector(*instances), limit) == {"L": 1.10, "R": None}
+
+
+def test_unknown_half_is_refused():
+    with pytest.raises(netlist.NetlistError, match="no half 'X'"):
+        netlist.other_half("X")
