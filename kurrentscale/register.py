@@ -336,16 +336,23 @@ def dc_path(vdd, own_grid, other_grid, caps):
     return measured, [numpy.asarray(values) for values in (supply, own, second, force)]
 
 
-def largest_rectangle(caps):
-    """(own cap, other cap) of the largest grid rectangle from the origin under per-column caps."""
+def largest_rectangle(caps, own_grid, other_grid=None):
+    """(own cap, other cap) of the grid rectangle from the origin under per-column caps
+    that reaches the highest voltage on both axes; the larger one where two reach it.
+
+    Both virtual grounds of a vector move over the same range, so the
+    rectangle is chosen for its corner nearest the diagonal, not its area.
+    """
     best = None
     for column in range(len(caps)):
         height = min(caps[:column + 1])
         if height < 0:
             break
-        area = (height + 1) * (column + 1)
-        if best is None or area > best[0]:
-            best = (area, height, column)
+        reach = float(own_grid[height]) if other_grid is None else min(float(own_grid[height]),
+                                                                          float(other_grid[column]))
+        score = (reach, (height + 1) * (column + 1))
+        if best is None or score > best[0]:
+            best = (score, height, column)
     return None if best is None else best[1:]
 
 
@@ -425,7 +432,7 @@ def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN)
             caps[column] = min(caps[column], row - 1)
         if caps[0] < own_cap:
             dc_lost = float(own_grid[caps[0] + 1]) if dc_lost is None else min(dc_lost, float(own_grid[caps[0] + 1]))
-        chosen = largest_rectangle(caps)
+        chosen = largest_rectangle(caps, own_grid, other_grid if swept else None)
         if chosen is None:
             raise leakage.LeakageError(f"{folder}: the DC solution of {name} loses the written value at 0 V")
         caps = [chosen[0]] * (chosen[1] + 1)

@@ -70,9 +70,15 @@ def test_clock_gate_is_refused_with_its_name():
 # ---- Rectangle and losses ----------------------------------------------------------
 
 @pytest.mark.parametrize("caps, chosen", [([5, 3, 4], (3, 2)), ([3, 5], (3, 1)), ([5, 0], (5, 0)),
-                                          ([0, 5], (0, 1)), ([-1, 5], None), ([4], (4, 0))])
+                                          ([0, 5], (0, 1)), ([-1, 5], None),
+                                          ([6, 6, 6] + [1] * 12, (6, 2)), ([1] * 12 + [6, 6, 6], (1, 14))])
 def test_largest_rectangle(caps, chosen):
-    assert register.largest_rectangle(caps) == chosen
+    grid = [0.1 * step for step in range(20)]
+    assert register.largest_rectangle(caps, grid, grid) == chosen
+
+
+def test_rectangle_of_one_column_takes_its_cap():
+    assert register.largest_rectangle([4], [0.1 * step for step in range(6)]) == (4, 0)
 
 
 def synthetic_sweep(down_q):
