@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------------
 # cli.py : kurrentscale command line
 # ------------------------------------------------------------------------------
-"""kurrentscale netlist | bench | characterise | junctions: the steps of this stage."""
+"""kurrentscale netlist | bench | characterise | junctions | fit: the steps of this stage."""
 
 import argparse
 import sys
 import tempfile
 from pathlib import Path
 
-from . import characterise, design, junction, kits, leakage, netlist
+from . import characterise, design, fit, junction, kits, leakage, netlist
 
 
 def main(argv=None):
@@ -39,6 +39,12 @@ def main(argv=None):
     step.add_argument("--temp", type=float, default=0.0, help="temperature, C; default 0")
     step.add_argument("--volts", type=float, nargs="+", default=[0.05, 0.3],
                       help="virtual-ground voltages, steps of 5 mV; default 0.05 and 0.3")
+    step = steps.add_parser("fit", help="subthreshold parameters of single kit devices")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", help="one locked corner; default every one")
+    step.add_argument("--temp", type=float, help="one temperature, C; default 0, 27 and 85")
+    step.add_argument("--workers", type=int, default=1, help="ngspice runs at a time, one thread each")
+    step.add_argument("--write", action="store_true", help="write the committed table of fits")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "netlist":
@@ -47,9 +53,14 @@ def main(argv=None):
             design.bench(arguments.bench, arguments.design_point, ".", arguments.output)
         elif arguments.step == "junctions":
             split_core(arguments)
+        elif arguments.step == "fit":
+            temperatures = [arguments.temp] if arguments.temp is not None else list(leakage.TEMPERATURES)
+            corners = characterise.corners_of(arguments.kit, arguments.corner)
+            fit.run(arguments.kit, corners, temperatures, arguments.workers, arguments.write)
         else:
             characterise_core(arguments)
-    except (design.DesignError, kits.KitError, netlist.NetlistError, leakage.LeakageError) as error:
+    except (design.DesignError, fit.FitError, kits.KitError, netlist.NetlistError,
+            leakage.LeakageError) as error:
         print(f"kurrentscale: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,214 @@
+.. ----------------------------------------------------------------------------
+.. model.rst : datasheet of the device fit and the sensor's model
+.. ----------------------------------------------------------------------------
+
+=========================================================
+Device fit and sensor model
+=========================================================
+
+1. Function
+===========
+
+The fit step gives the sizing tool a device model for the mirror, the
+switches and the footers ("kurrentscale architecture", sections 3.1 and
+3.3). It sweeps single kit devices in ngspice and fits the parameters of the
+seed paper's leakage equation (its equation 1): the zero-bias threshold
+Vth0, the subthreshold slope factor n, the DIBL coefficient eta, the
+transconductance parameter k' and the linearised body coefficient gamma.
+
+The command is
+
+    kurrentscale fit --kit KIT [--corner C] [--temp T] [--workers N] [--write]
+
+Without --corner and --temp it fits every locked corner of the kit at 0, 27
+and 85 C. It prints one line a fit with its parameters and its worst
+relative error over its sweep. With --write it replaces the committed table
+of the kit (kurrentscale/fits/KIT.csv), which the model reads.
+
+The model of both virtual grounds, the ``predict`` and ``simulate``
+commands and the acceptance run against ngspice are not built in this
+stage (section 4).
+
+2. Fitted form
+==============
+
+Equation 1 of the seed paper holds in weak inversion only, and its k' and
+Vth0 enter there as one product. The fitted form is therefore an EKV-type
+interpolation (kurrentscale/fit.py) that is equation 1 exactly where the
+channel is weakly inverted and tends to the paper's equation 3, without
+channel-length modulation, in strong inversion. With the threshold
+Vth = Vth0 - eta VDS - gamma VBS, the forward variable
+x = (VGS - Vth) / (n VT) and F(x) = ln^2(1 + c exp(x/2)), where
+c = e^0.9 / (n sqrt 2), the drain current is
+
+    I = (k'/2) (W/L) (2 n VT)^2 [F(x) - F(x - VDS/VT)].
+
+Where both F terms are small this is
+k' (W/L) VT^2 e^1.8 exp((VGS - Vth)/(n VT)) (1 - exp(-VDS/VT)), the
+paper's equation 1. A pMOS is fitted on magnitudes, so that VGS, VDS and
+VBS stand for VSG, VSD and VSB.
+
+The sweep is one ngspice run a device, geometry, corner and temperature, at
+the corner's supply from the specification's limits. VGS runs from 0 V to
+the supply in 10 mV steps at VDS of 50 mV, half the supply and the supply,
+each with the body on the source and at 0.3 and 0.6 V of reverse bias. The
+fit keeps the points at which the channel carries the drain current: a
+hundred times the body current, which holds the junction leakage and the
+gate-induced drain leakage, and at most 10 uA, the largest branch current
+of the gain bench. It minimises the error of ln I over those points with
+scipy's bounded least squares, and reports the largest relative error over
+the same points as the fit's worst error.
+
+Each kit's devices are fitted at two geometries: the mirror unit of the
+design point of the 3 uA reference instance, and the devices of the kit's
+inv_1. The SKY130 cells use pfet_01v8_hvt for their pMOS; the fit is of
+pfet_01v8, the device of the mirror's switches and select inverters.
+
+3. Fits
+=======
+
+The committed tables were made by ``kurrentscale fit --kit sky130 --workers
+1 --write`` and ``kurrentscale fit --kit sg13g2 --workers 1 --write``, 60
+fits a kit. The table below gives, for each device and geometry, the fit at
+tt and 27 C and the range over the 15 corners and temperatures.
+
+.. list-table:: Fitted parameters at tt and 27 C, and their ranges
+   :header-rows: 1
+   :widths: 10 14 10 10 8 8 8 12 10 10
+
+   * - Kit
+     - Device
+     - W/L (um)
+     - Vth0 (V)
+     - n
+     - eta
+     - gamma
+     - k' (A/V2)
+     - Worst error at tt, 27 C
+     - Worst error, all
+   * - SKY130
+     - nfet_01v8
+     - 8/1
+     - 0.603
+     - 1.381
+     - 0.0056
+     - 0.234
+     - 2.37e-4
+     - 26%
+     - 28% (tt, 85 C)
+   * - SKY130
+     - nfet_01v8
+     - 0.65/0.15
+     - 0.720
+     - 1.429
+     - 0.0513
+     - 0.167
+     - 1.37e-4
+     - 64%
+     - 68% (ff, 27 C)
+   * - SKY130
+     - pfet_01v8
+     - 8/1
+     - 0.953
+     - 1.497
+     - 0.0011
+     - 0.243
+     - 3.22e-5
+     - 84%
+     - 109% (ss, 0 C)
+   * - SKY130
+     - pfet_01v8
+     - 1/0.15
+     - 0.682
+     - 2.196
+     - 0.1283
+     - 0.218
+     - 2.35e-5
+     - 138%
+     - 189% (sf, 85 C)
+   * - SG13G2
+     - sg13_lv_nmos
+     - 2/0.13
+     - 0.501
+     - 1.350
+     - 0.0585
+     - 0.113
+     - 2.54e-4
+     - 35%
+     - 79% (ss, 0 C)
+   * - SG13G2
+     - sg13_lv_nmos
+     - 0.74/0.13
+     - 0.495
+     - 1.348
+     - 0.0560
+     - 0.118
+     - 1.68e-4
+     - 35%
+     - 87% (ss, 0 C)
+   * - SG13G2
+     - sg13_lv_pmos
+     - 2/0.13
+     - 0.458
+     - 1.382
+     - 0.0471
+     - 0.148
+     - 8.90e-5
+     - 35%
+     - 61% (fs, 0 C)
+   * - SG13G2
+     - sg13_lv_pmos
+     - 1.12/0.13
+     - 0.453
+     - 1.392
+     - 0.0472
+     - 0.148
+     - 7.83e-5
+     - 37%
+     - 59% (fs, 0 C)
+
+Over all corners and temperatures, n lies between 1.36 and 1.38 for the
+SKY130 unit nMOS, 1.40 and 1.49 for its cell nMOS, 1.38 and 1.58 for the
+unit pMOS and 1.99 and 2.34 for the cell pMOS, and between 1.21 and 1.49
+for every SG13G2 device.
+
+The worst errors are large because one n cannot follow a slope that changes
+with the gate voltage. The run ``python3 doc/studies/fit_slope.py sky130
+pmos cell tt 27`` reads the local slope factor over 50 mV steps of the
+curve at a VSD of 1.8 V with no body bias: on pfet_01v8 at 1/0.15 um it is
+2.26 at VSG = 0 V, 2.6 to 2.8 from 0.1 to 0.5 V and 3.50 at 0.6 V, where
+the device leaves weak inversion, and the fit's n of 2.2 cannot follow both.
+The same run for the unit geometry (``... sky130 pmos unit tt 27``) gives a
+current that falls from 91 fA to 29 fA as VSG rises from 0 to 0.2 V, where
+gate-induced drain leakage outweighs the channel, and a local n of 1.30,
+1.29 and 1.37 at 0.4, 0.5 and 0.6 V, below a threshold near 1 V. Whether
+errors of this size keep the predicted virtual grounds within the
+specification's 50 mV of ngspice is the acceptance run's question, which
+is not answered in this stage.
+
+The test tests/test_fit.py checks one fitted n of each kit against the
+textbook two-point reading of the same sweep, n = dVGS / (VT ln(I2 / I1))
+between 0.1 and 0.2 V at the highest VDS and no body bias, within 10%, and
+the committed SKY130 table against a fresh fit at tt and 27 C. It also
+checks the fitted form against equation 1 in weak inversion within 0.5%
+and against equation 3 at 1.5 V of overdrive within 5%, and recovers known
+parameters from points of the form with one point raised by 20%.
+
+4. Open items
+=============
+
+The items below are in signoff/pending and are not built in this stage.
+
+.. list-table:: Open items of the model
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - What is missing
+   * - sizing:parameter_fit
+     - The fits exist for both kits; they are not yet used by a model, so
+       their worst errors (up to 189% on the SKY130 pfet_01v8 cell
+       geometry) are not yet shown to be small enough.
+   * - sizing:reference_cores
+     - The model of both virtual grounds, ``predict``, ``simulate`` and the
+       acceptance of the six reference cores against ngspice.
