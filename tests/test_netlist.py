@@ -340,6 +340,15 @@ def test_missing_header_signal_stops(tmp_path):
         netlist.load_vectors(path, core_of("sky130_small"))
 
 
+def test_register_named_twice_stops(tmp_path):
+    lines = (CASES / "sky130_small.vectors").read_text().splitlines()
+    lines[0] += " u_flop"
+    lines[1:] = [line + line[-1] if line.strip() and not line.startswith("#") else line for line in lines[1:]]
+    path = written(tmp_path, "core.vectors", "\n".join(lines) + "\n")
+    with pytest.raises(NetlistError, match=names(path, "line 1: signal u_flop is named twice")):
+        netlist.load_vectors(path, core_of("sky130_small"))
+
+
 def test_whole_port_in_the_header_stops(tmp_path):
     path = written(tmp_path, "core.vectors", "a b[0] b[1] c clk u_flop\n000000\n")
     with pytest.raises(NetlistError, match=names(path, "line 1: a is neither.*3 bits wide")):
