@@ -223,26 +223,19 @@ def sentinel_lines(kit_name, models, texts):
                           if line[:1].lower() == "x" and model in line.split()), None)
             if found:
                 break
-        sizes = " ".join(word for word in found.split() if word.lower().startswith(("w=", "l=")))
-        lines.append(f"Xsentinel{index} 0 0 0 0 {model} {sizes} m=1")
+        words = found.split()
+        # as many terminals as the first use: four on a MOSFET, two on a resistor
+        terminals = " ".join(["0"] * (words.index(model) - 1))
+        sizes = " ".join(word for word in words if word.lower().startswith(("w=", "l=")))
+        lines.append(f"Xsentinel{index} {terminals} {model} {sizes} m=1")
     return lines
 
 
-def core_deck(read_core, vector_state, corner, temperature, volts, written=None):
-    """An ngspice deck of the whole core in one vector, both virtual grounds at volts.
-
-    It prints left_a and right_a, the currents into the two virtual grounds,
-    and check_low and check_high, the ratio of an m = 2 instance of the
-    first combinational cell to an m = 1 instance with all inputs low and
-    all high. written maps each flip-flop and latch instance to its cell's
-    node levels after the write of its state, as fractions of the supply
-    (register.hold_state); the deck holds those nodes while the supply
-    ramps, releases them a decade a step to exactly zero, and then moves
-    both grounds to volts, as the register tables do.
-    """
-    from . import register
-
-    written = written or {}
+def core_lines(read_core, vector_state, corner, temperature):
+    """The deck lines of the whole core in one vector, grounds on vgl and vgr,
+    supply on vdd, and the m check: an m = 2 instance of the first
+    combinational cell against an m = 1 instance, all inputs low and all
+    high, on ammeters Vcheck_LEVEL_COPIES."""
     kit_name = read_core.kit
     library = leakage.library(kit_name)
     vdd = leakage.supply(kit_name, corner)
@@ -255,8 +248,7 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
         defined |= {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
     lines = [f"* core {core.module}, vector {vector_state.label}, {kit_name} {corner} {vdd} V {temperature} C",
              *spice.header(kit_name, corner, temperature, {}), ".option gmin=1e-18", *texts,
-             *sentinel_lines(kit_name, device_models(texts, defined), texts),
-             f"Vsupply vdd 0 {vdd}", f"Vleft vgl 0 {volts}", f"Vright vgr 0 {volts}"]
+             *sentinel_lines(kit_name, device_models(texts, defined), texts)]
     grounds = {"L": "vgl", "R": "vgr"}
     vector = {bit: value for bit, value in zip_signals(read_core, vector_state)}
 
@@ -301,6 +293,26 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
                     nodes.append(f"check_{level}_{copies}_{pin}")
             lines.append(f"Xcheck_{level}_{copies} {' '.join(nodes)} {first.name} m={copies}")
             lines.append(f"Vcheck_{level}_{copies} check_{level}_{copies} 0 0")
+    return lines
+
+
+def core_deck(read_core, vector_state, corner, temperature, volts, written=None):
+    """An ngspice deck of the whole core in one vector, both virtual grounds at volts.
+
+    It prints left_a and right_a, the currents into the two virtual grounds,
+    and check_low and check_high, the ratio of an m = 2 instance of the
+    first combinational cell to an m = 1 instance with all inputs low and
+    all high. written maps each flip-flop and latch instance to its cell's
+    node levels after the write of its state, as fractions of the supply
+    (register.hold_state); the deck holds those nodes while the supply
+    ramps, releases them a decade a step to exactly zero, and then moves
+    both grounds to volts, as the register tables do.
+    """
+    from . import register
+
+    written = written or {}
+    vdd = leakage.supply(read_core.kit, corner)
+    lines = core_lines(read_core, vector_state, corner, temperature)
     # supply ramp with the registers held, release, then both grounds to volts
     ramp = list(leakage.ramp(vdd))
     release = [register.FORCE * 10.0 ** -decade if decade < register.RELEASE else 0.0
@@ -309,7 +321,6 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
     supply_path = ramp + [vdd] * (len(release) + len(steps))
     force_path = [register.FORCE] * len(ramp) + release + [0.0] * len(steps)
     ground_path = [0.0] * (len(ramp) + len(release)) + [volts * step for step in steps]
-    lines = [line for line in lines if not line.startswith(("Vsupply ", "Vleft ", "Vright "))]
     lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply_path),
               leakage.source("Bforce", "force", force_path),
               leakage.source("Bgrounds", "grounds", ground_path),
@@ -329,6 +340,45 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
     return "\n".join(lines) + "\n"
 
 
+def register_outputs(read_core, vector_state):
+    """{(instance, output pin): 0 or 1} that the vector's stored values give."""
+    from . import register
+
+    found = {}
+    for name, instance_state in sorted(vector_state.instances.items()):
+        if not instance_state.stored:
+            continue
+        register_cell = register.register(read_core.kit, instance_state.cell)
+        values, stored = register.split(register_cell, dict(state_of(instance_state)[1]))
+        for pin, value in register.expected(register_cell, values, stored).items():
+            found[(name, pin)] = value
+    return found
+
+
+def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
+    """An operating point of the whole core with the sensor lines on vgl and vgr.
+
+    The registers' written nodes are nodesets, so that Newton starts in the
+    written state, and the deck prints every register output (register_NAME_PIN)
+    for the check that the value held, the grounds left_v and right_v, and
+    the m check.
+    """
+    vdd = leakage.supply(read_core.kit, corner)
+    lines = core_lines(read_core, vector_state, corner, temperature) + [f"Vsupply vdd 0 {vdd}", *sensor]
+    for name in sorted(written):
+        for node, fraction in sorted(written[name].items()):
+            local = node.split(".", 1)[1]
+            lines.append(f".nodeset v(x{name.lower()}.{local})={fraction * vdd:.9g}")
+    # hazard: ngspice 45 echoed "vgndl = $&left" without its spaces
+    lines += [".control", "option numdgt=9", "op", "echo left_v = $&v(vgl)", "echo right_v = $&v(vgr)",
+              "let low = i(Vcheck_low_2) / i(Vcheck_low_1)", "let high = i(Vcheck_high_2) / i(Vcheck_high_1)",
+              "echo check_low = $&low", "echo check_high = $&high"]
+    for name, pin in sorted(register_outputs(read_core, vector_state)):
+        lines.append(f"echo register_{name}_{pin} = $&v(o_{name}_{pin})")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def zip_signals(read_core, vector_state):
     """(signal, value) pairs of the vector that vector_state came from."""
     for vector in read_core.vectors:
@@ -337,11 +387,10 @@ def zip_signals(read_core, vector_state):
     raise netlist.NetlistError(f"no vector labelled {vector_state.label}")
 
 
-def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
-    """The two virtual-ground currents of the core deck, after its m check."""
+def written_registers(read_core, vector_state, corner, temperature, folder):
+    """{instance: written node fractions} of the vector's flip-flops and latches."""
     from . import register
 
-    folder.mkdir(parents=True, exist_ok=True)
     vdd = leakage.supply(read_core.kit, corner)
     written, by_state = {}, {}
     for name, instance_state in sorted(vector_state.instances.items()):
@@ -352,11 +401,25 @@ def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
             by_state[state] = register.hold_state(read_core.kit, corner, vdd, temperature, state, [],
                                                   folder / f"write{len(by_state)}")[0]
         written[name] = by_state[state]
-    deck = folder / "core.sp"
-    deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts, written))
-    figures = spice.run(deck, folder, read_core.kit)
+    return written
+
+
+def checked_run(deck, folder, kit_name):
+    """The printed figures of a core deck whose m check holds and that fell
+    back to no transient operating point."""
+    figures = spice.run(deck, folder, kit_name, refuse=leakage.FALLBACK)
     for name in ("check_low", "check_high"):
         if name not in figures or abs(figures[name] - 2) > 2e-3:
             raise leakage.LeakageError(f"{deck}: {name} is {figures.get(name)}, not 2 within 0.1%, "
                                        "so ngspice dropped m on a cell")
+    return figures
+
+
+def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
+    """The two virtual-ground currents of the core deck, after its m check."""
+    folder.mkdir(parents=True, exist_ok=True)
+    written = written_registers(read_core, vector_state, corner, temperature, folder)
+    deck = folder / "core.sp"
+    deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts, written))
+    figures = checked_run(deck, folder, read_core.kit)
     return {"L": figures["left_a"], "R": figures["right_a"]}

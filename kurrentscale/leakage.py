@@ -574,6 +574,25 @@ class StateTable:
             return float(numpy.sinh(self.curves[name]([point])[0]) * SCALE)
         return float(numpy.sinh(self.curves[name](point[0])) * SCALE)
 
+    def currents(self, own_volts, other_volts=None):
+        """Signed ground currents at arrays of points, A; every point inside the table."""
+        own_grid, other_grid = self.axes()
+        own_volts = numpy.asarray(own_volts, float)
+        where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"
+        if (own_volts < -SLACK).any() or (own_volts > own_grid[-1] + SLACK).any():
+            raise LeakageError(f"{where} a VG lies outside 0 to {own_grid[-1]:g} V")
+        if self.swept_other:
+            other_volts = numpy.broadcast_to(numpy.asarray(other_volts, float), own_volts.shape)
+            if (other_volts < -SLACK).any() or (other_volts > other_grid[-1] + SLACK).any():
+                raise LeakageError(f"{where} a VO lies outside 0 to {other_grid[-1]:g} V")
+        self.lookup("ground", self.ground, 0.0, 0.0 if self.swept_other else None)
+        curve = self.curves["ground"]
+        if self.swept_other:
+            points = numpy.stack([numpy.clip(own_volts, 0, own_grid[-1]), numpy.clip(other_volts, 0, other_grid[-1])],
+                                 axis=-1)
+            return numpy.sinh(curve(points)) * SCALE
+        return numpy.sinh(curve(numpy.clip(own_volts, 0, own_grid[-1]))) * SCALE
+
     def current(self, own_volts, other_volts=None):
         """Signed current into VG, A, positive out of the ground pin."""
         return self.lookup("ground", self.ground, own_volts, other_volts)

@@ -61,7 +61,7 @@ HOLD = 1e-3
 FORCE = 1e-3
 RELEASE = 12
 # DC runs of one state, each keeping its columns below the last run's losses
-ATTEMPTS = 3
+ATTEMPTS = 4
 
 
 @dataclasses.dataclass(frozen=True)
@@ -428,8 +428,9 @@ def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN)
         first = {}
         for row, column in failed:
             first.setdefault(column, row)
+        # each further run cuts deeper, for a loss that follows the top down
         for column, row in first.items():
-            caps[column] = min(caps[column], row - 1)
+            caps[column] = min(caps[column], row - 1 - 2 * attempt)
         if caps[0] < own_cap:
             dc_lost = float(own_grid[caps[0] + 1]) if dc_lost is None else min(dc_lost, float(own_grid[caps[0] + 1]))
         chosen = largest_rectangle(caps, own_grid, other_grid if swept else None)

@@ -46,13 +46,18 @@ def spiceinit(kit_name):
     return lines + ["set num_threads=1"]
 
 
-def run(deck, folder, kit_name=None):
-    """Runs deck (a path) in folder with one thread; returns the printed figures."""
+def run(deck, folder, kit_name=None, refuse=None):
+    """Runs deck (a path) in folder with one thread; returns the printed figures.
+
+    refuse, a compiled pattern, fails the run where ngspice's output matches it.
+    """
     folder = Path(folder)
     (folder / ".spiceinit").write_text("\n".join(spiceinit(kit_name)) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise SpiceError(f"{deck}: ngspice failed\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    if refuse is not None and refuse.search(result.stdout + result.stderr):
+        raise SpiceError(f"{deck}: ngspice printed {refuse.pattern!r}")
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
