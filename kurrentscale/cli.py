@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------------
 # cli.py : kurrentscale command line
 # ------------------------------------------------------------------------------
-"""kurrentscale netlist | bench | characterise | junctions | fit: the steps of this stage."""
+"""kurrentscale netlist | bench | characterise | junctions | fit | predict | simulate."""
 
 import argparse
 import sys
 import tempfile
 from pathlib import Path
 
-from . import characterise, design, fit, junction, kits, leakage, netlist
+from . import characterise, design, fit, junction, kits, leakage, model, netlist, spice
 
 
 def main(argv=None):
@@ -45,6 +45,19 @@ def main(argv=None):
     step.add_argument("--temp", type=float, help="one temperature, C; default 0, 27 and 85")
     step.add_argument("--workers", type=int, default=1, help="ngspice runs at a time, one thread each")
     step.add_argument("--write", action="store_true", help="write the committed table of fits")
+    for name, text in (("predict", "both virtual grounds of every vector from the model"),
+                       ("simulate", "both virtual grounds of every vector from a whole-core ngspice deck")):
+        step = steps.add_parser(name, parents=[core], help=text)
+        step.add_argument("--point", required=True, help="design point TOML")
+        step.add_argument("--code", required=True, help="selected injection and bias units, I/B")
+        step.add_argument("--tested", required=True, choices=netlist.HALVES, help="tested half")
+        step.add_argument("--temp", type=float, help="one temperature, C; default 0, 27 and 85")
+        step.add_argument("--labels", help="comma-separated vector labels; default every vector")
+        if name == "predict":
+            step.add_argument("--tables", help="table folder; default build/KIT/leakage")
+        else:
+            step.add_argument("--workers", type=int, default=1, help="ngspice runs at a time, one thread each")
+            step.add_argument("--work", help="run folder; default a temporary one")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "netlist":
@@ -53,14 +66,16 @@ def main(argv=None):
             design.bench(arguments.bench, arguments.design_point, ".", arguments.output)
         elif arguments.step == "junctions":
             split_core(arguments)
+        elif arguments.step in ("predict", "simulate"):
+            sensor_grounds(arguments)
         elif arguments.step == "fit":
             temperatures = [arguments.temp] if arguments.temp is not None else list(leakage.TEMPERATURES)
             corners = characterise.corners_of(arguments.kit, arguments.corner)
             fit.run(arguments.kit, corners, temperatures, arguments.workers, arguments.write)
         else:
             characterise_core(arguments)
-    except (design.DesignError, fit.FitError, kits.KitError, netlist.NetlistError,
-            leakage.LeakageError) as error:
+    except (design.DesignError, fit.FitError, kits.KitError, model.ModelError, netlist.NetlistError,
+            leakage.LeakageError, spice.SpiceError) as error:
         print(f"kurrentscale: {error}", file=sys.stderr)
         return 2
     return 0
@@ -85,6 +100,31 @@ def characterise_core(arguments):
         held = characterise.crossing_retention(read_core, temperatures, Path(scratch), arguments.workers)
     for line in characterise.limits_report(read_core, tables, corners, temperatures, held):
         print(line)
+
+
+def sensor_grounds(arguments):
+    """predict or simulate: one line a vector at every corner and temperature asked for."""
+    kits.kit(arguments.kit)
+    read_core = characterise.read(arguments.core, arguments.partition, arguments.vectors, arguments.kit)
+    corners = characterise.corners_of(arguments.kit, arguments.corner)
+    temperatures = [arguments.temp] if arguments.temp is not None else list(characterise.TEMPERATURES)
+    labels = arguments.labels.split(",") if arguments.labels else None
+    for corner in corners:
+        vdd = leakage.supply(arguments.kit, corner)
+        for temperature in temperatures:
+            print(f"{arguments.kit} {corner} {vdd:g} V {temperature:g} C, code {arguments.code}, tested half "
+                  f"{arguments.tested}, {arguments.step}")
+            if arguments.step == "predict":
+                tables = leakage.Tables(arguments.tables or f"build/{arguments.kit}/leakage", arguments.kit)
+                found = model.predict(read_core, tables, arguments.point, arguments.code, arguments.tested, corner,
+                                      temperature, labels)
+            else:
+                with tempfile.TemporaryDirectory() as scratch:
+                    folder = Path(arguments.work or scratch) / f"{corner}_{temperature:g}C"
+                    found = model.simulate(read_core, arguments.point, arguments.code, arguments.tested, corner,
+                                           temperature, folder, labels, arguments.workers)
+            for prediction in found:
+                print(prediction.line())
 
 
 def split_core(arguments):

@@ -8,21 +8,25 @@ The seed paper's equation 1 gives the weak-inversion current
     I = k' (W/L) VT^2 e^1.8 exp((VGS - Vth0 + eta VDS + gamma VBS) / (n VT))
         (1 - exp(-VDS / VT))
 
-and its equation 3 the strong-inversion current (k'/2)(W/L)(VGS - Vth)^2.
-The fitted form is an EKV-type interpolation between the two, with
+and its equation 3 the strong-inversion current (k'/2)(W/L)(VGS - Vth)^2,
+with the threshold of its equation 4. The fitted form is an EKV-type
+interpolation between the two, with the body term of equation 4 and
+2 Phi held at 0.8 V, in place of the linear gamma VBS of equation 1,
+because a bias switch's well sits up to the whole supply above its source:
 
-    Vth = Vth0 - eta VDS - gamma VBS
+    Vth = Vth0 - eta VDS + gamma (sqrt(2 Phi - VBS) - sqrt(2 Phi))
     I   = (k'/2)(W/L)(2 n VT)^2 [F((VGS - Vth)/(n VT)) - F((VGS - Vth)/(n VT) - VDS/VT)]
     F(x) = ln^2(1 + c exp(x/2)),  c = e^0.9 / (n sqrt 2)
 
-which is equation 1 exactly where both F are small and tends to equation 3
+which is equation 1 with that threshold where both F are small and tends to equation 3
 (without channel-length modulation) where the forward one is large. A pMOS
 is fitted on magnitudes: VGS, VDS and VBS stand for VSG, VSD and VSB.
 
 The sweep is one ngspice run a device, geometry, corner and temperature:
 VGS from 0 to the corner's supply in 10 mV steps, at VDS of 50 mV, half
-the supply and the supply, each with the body on the source and 0.3 and
-0.6 V of reverse bias. The fit takes the points at which the channel
+the supply and the supply, each with the body on the source and at a
+quarter, a half, three quarters and the whole of the supply of reverse
+bias. The fit takes the points at which the channel
 carries the drain current, a hundred times the body current (junctions and
 gate-induced drain leakage), up to 10 uA; it minimises the error of ln I
 over them, and its worst relative error over the same points is reported.
@@ -44,7 +48,9 @@ from . import design, kits, leakage, spice
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
 STEP = 0.01
-BODY = (0.0, 0.3, 0.6)
+# reverse body bias as fractions of the supply: a bias switch's well on VDD
+# sits up to the whole supply above its source
+BODY = (0.0, 0.25, 0.5, 0.75, 1.0)
 DRAIN_LOW = 0.05
 # cell sizes: the nMOS and pMOS of each kit's inv_1, um
 CELL = {"sky130": {"nmos": (0.65, 0.15), "pmos": (1.0, 0.15)},
@@ -52,6 +58,8 @@ CELL = {"sky130": {"nmos": (0.65, 0.15), "pmos": (1.0, 0.15)},
 GEOMETRIES = ("unit", "cell")
 TYPES = ("nmos", "pmos")
 PARAMETERS = ("vth0", "n", "eta", "gamma", "kprime")
+# twice the Fermi potential of the body term, V, held fixed
+SURFACE = 0.8
 JUNCTION_RATIO = 100
 CEILING = 10e-6          # A, the gain bench's largest branch current
 MINIMUM_POINTS = 20
@@ -78,7 +86,7 @@ class Fit:
     vth0: float              # V
     n: float
     eta: float               # DIBL coefficient
-    gamma: float             # linearised body coefficient
+    gamma: float             # body coefficient of equation 4, V^0.5
     kprime: float            # A/V^2
     worst: float             # worst relative error over the sweep
 
@@ -105,22 +113,43 @@ def interpolation(x, n):
     return numpy.logaddexp(0.0, math.log(c) + x / 2.0) ** 2
 
 
+def threshold(vth0, eta, gamma, vds, vbs):
+    """Vth0 lowered by DIBL and raised by the body as in the seed paper's equation 4, V."""
+    return vth0 - eta * vds + gamma * (numpy.sqrt(numpy.maximum(SURFACE - vbs, 0.0)) - math.sqrt(SURFACE))
+
+
 def current(parameters, vgs, vds, vbs, temperature, aspect):
     """Drain current magnitude of the fitted form, A."""
     vth0, n, eta, gamma, kprime = parameters
     vt = thermal_voltage(temperature)
     vgs, vds, vbs = (numpy.asarray(value, float) for value in (vgs, vds, vbs))
-    forward = (vgs - (vth0 - eta * vds - gamma * vbs)) / (n * vt)
+    forward = (vgs - threshold(vth0, eta, gamma, vds, vbs)) / (n * vt)
     return 0.5 * kprime * aspect * (2.0 * n * vt) ** 2 * (interpolation(forward, n) -
                                                           interpolation(forward - vds / vt, n))
 
 
+def scalar_current(parameters, vgs, vds, vbs, temperature, aspect):
+    """current() of one point, with math in place of numpy for speed, A."""
+    vth0, n, eta, gamma, kprime = parameters
+    vt = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    vth = vth0 - eta * vds + gamma * (math.sqrt(max(SURFACE - vbs, 0.0)) - math.sqrt(SURFACE))
+    forward = (vgs - vth) / (n * vt)
+    offset = math.log(math.exp(0.9) / (n * math.sqrt(2.0)))
+
+    def interpolated(x):
+        a = offset + x / 2.0
+        softplus = a + math.log1p(math.exp(-a)) if a > 0 else math.log1p(math.exp(a))
+        return softplus * softplus
+
+    return 0.5 * kprime * aspect * (2.0 * n * vt) ** 2 * (interpolated(forward) - interpolated(forward - vds / vt))
+
+
 def weak_inversion(parameters, vgs, vds, vbs, temperature, aspect):
-    """The seed paper's equation 1 with the same parameters, A."""
+    """The seed paper's equation 1 with the same parameters and threshold, A."""
     vth0, n, eta, gamma, kprime = parameters
     vt = thermal_voltage(temperature)
-    return (kprime * aspect * vt ** 2 * math.exp(1.8) *
-            numpy.exp((numpy.asarray(vgs) - vth0 + eta * numpy.asarray(vds) + gamma * numpy.asarray(vbs)) / (n * vt)) *
+    vth = threshold(vth0, eta, gamma, numpy.asarray(vds, float), numpy.asarray(vbs, float))
+    return (kprime * aspect * vt ** 2 * math.exp(1.8) * numpy.exp((numpy.asarray(vgs) - vth) / (n * vt)) *
             (1.0 - numpy.exp(-numpy.asarray(vds) / vt)))
 
 
@@ -132,6 +161,10 @@ def geometry(kit_name, device, name, point=None):
         raise FitError(f"no geometry {name!r}: choose one of {', '.join(GEOMETRIES)}")
     tcma = design.load_point(point or ROOT / "designs" / kit_name / "ref3u.toml")["tcma"]
     return float(tcma["unit_w"]), float(tcma["unit_l"])
+
+
+def bodies(vdd):
+    return tuple(round(fraction * vdd, 4) for fraction in BODY)
 
 
 def drains(vdd):
@@ -151,7 +184,7 @@ def deck(kit_name, device, width, length, corner, temperature, vdd):
              "Vd d 0 0", "Vg g 0 0", "Vb b 0 0",
              f"X1 d g 0 b {model} w={kit.size(width)} l={kit.size(length)}{extra}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for body_index, body in enumerate(BODY):
+    for body_index, body in enumerate(bodies(vdd)):
         for drain_index, drain in enumerate(drains(vdd)):
             lines += [f"alter vb dc = {-sign * body:g}", f"alter vd dc = {sign * drain:g}",
                       f"dc vg 0 {sign * vdd:g} {sign * STEP:g}",
@@ -200,7 +233,7 @@ def sweep(kit_name, device, width, length, corner, temperature, folder):
         raise FitError(str(error)) from None
     sign = 1 if device == "nmos" else -1
     columns = [[], [], [], [], []]
-    for body_index, body in enumerate(BODY):
+    for body_index, body in enumerate(bodies(vdd)):
         for drain_index, drain in enumerate(drains(vdd)):
             gate, flowing, body_current = read_sweep(folder / f"sweep_{body_index}_{drain_index}.txt", sign)
             columns[0].append(gate)
