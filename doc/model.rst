@@ -25,33 +25,41 @@ and 85 C. It prints one line a fit with its parameters and its worst
 relative error over its sweep. With --write it replaces the committed table
 of the kit (kurrentscale/fits/KIT.csv), which the model reads.
 
-The model of both virtual grounds, the ``predict`` and ``simulate``
-commands and the acceptance run against ngspice are not built in this
-stage (section 4).
+The model (kurrentscale/model.py) solves both virtual grounds of one
+vector, tested half, code, corner and temperature from the core's leakage
+tables and these fits (section 4). ``kurrentscale predict`` prints them
+from the model and ``kurrentscale simulate`` from a whole-core ngspice
+deck with the sensor (section 5); the acceptance compares the two
+(section 6).
 
 2. Fitted form
 ==============
 
 Equation 1 of the seed paper holds in weak inversion only, and its k' and
 Vth0 enter there as one product. The fitted form is therefore an EKV-type
-interpolation (kurrentscale/fit.py) that is equation 1 exactly where the
-channel is weakly inverted and tends to the paper's equation 3, without
-channel-length modulation, in strong inversion. With the threshold
-Vth = Vth0 - eta VDS - gamma VBS, the forward variable
-x = (VGS - Vth) / (n VT) and F(x) = ln^2(1 + c exp(x/2)), where
-c = e^0.9 / (n sqrt 2), the drain current is
+interpolation (kurrentscale/fit.py) that is equation 1 where the channel is
+weakly inverted and tends to the paper's equation 3, without channel-length
+modulation, in strong inversion. Its threshold carries the body term of
+the paper's equation 4 with 2 Phi held at 0.8 V, in place of the linear
+term of equation 1, because a bias switch's well sits up to the whole
+supply above its source, far beyond the range where a linear term holds.
+With the threshold Vth = Vth0 - eta VDS + gamma (sqrt(0.8 - VBS) -
+sqrt(0.8)), the forward variable x = (VGS - Vth) / (n VT) and
+F(x) = ln^2(1 + c exp(x/2)), where c = e^0.9 / (n sqrt 2), the drain
+current is
 
     I = (k'/2) (W/L) (2 n VT)^2 [F(x) - F(x - VDS/VT)].
 
 Where both F terms are small this is
 k' (W/L) VT^2 e^1.8 exp((VGS - Vth)/(n VT)) (1 - exp(-VDS/VT)), the
-paper's equation 1. A pMOS is fitted on magnitudes, so that VGS, VDS and
-VBS stand for VSG, VSD and VSB.
+paper's equation 1 with that threshold. A pMOS is fitted on magnitudes, so
+that VGS, VDS and VBS stand for VSG, VSD and VSB.
 
 The sweep is one ngspice run a device, geometry, corner and temperature, at
 the corner's supply from the specification's limits. VGS runs from 0 V to
 the supply in 10 mV steps at VDS of 50 mV, half the supply and the supply,
-each with the body on the source and at 0.3 and 0.6 V of reverse bias. The
+each with the body on the source and at a quarter, a half, three quarters
+and the whole of the supply of reverse bias. The
 fit keeps the points at which the channel carries the drain current: a
 hundred times the body current, which holds the junction leakage and the
 gate-induced drain leakage, and at most 10 uA, the largest branch current
@@ -82,94 +90,94 @@ tt and 27 C and the range over the 15 corners and temperatures.
      - Vth0 (V)
      - n
      - eta
-     - gamma
+     - gamma (V^0.5)
      - k' (A/V2)
      - Worst error at tt, 27 C
      - Worst error, all
    * - SKY130
      - nfet_01v8
      - 8/1
-     - 0.603
-     - 1.381
+     - 0.590
+     - 1.326
      - 0.0056
-     - 0.234
-     - 2.37e-4
-     - 26%
-     - 28% (tt, 85 C)
+     - 0.460
+     - 2.20e-4
+     - 48%
+     - 51% (ff, 27 C)
    * - SKY130
      - nfet_01v8
      - 0.65/0.15
-     - 0.720
-     - 1.429
-     - 0.0513
-     - 0.167
-     - 1.37e-4
-     - 64%
-     - 68% (ff, 27 C)
+     - 0.731
+     - 1.400
+     - 0.0597
+     - 0.269
+     - 1.39e-4
+     - 137%
+     - 191% (ff, 0 C)
    * - SKY130
      - pfet_01v8
      - 8/1
-     - 0.953
-     - 1.497
-     - 0.0011
-     - 0.243
-     - 3.22e-5
-     - 84%
-     - 109% (ss, 0 C)
+     - 0.952
+     - 1.483
+     - 0.0021
+     - 0.498
+     - 3.23e-5
+     - 99%
+     - 119% (ff, 0 C)
    * - SKY130
      - pfet_01v8
      - 1/0.15
-     - 0.682
-     - 2.196
+     - 0.692
+     - 2.118
      - 0.1283
-     - 0.218
-     - 2.35e-5
-     - 138%
-     - 189% (sf, 85 C)
+     - 0.323
+     - 2.54e-5
+     - 172%
+     - 233% (sf, 85 C)
    * - SG13G2
      - sg13_lv_nmos
      - 2/0.13
-     - 0.501
-     - 1.350
-     - 0.0585
-     - 0.113
-     - 2.54e-4
-     - 35%
-     - 79% (ss, 0 C)
+     - 0.502
+     - 1.339
+     - 0.0637
+     - 0.230
+     - 2.62e-4
+     - 45%
+     - 93% (ss, 0 C)
    * - SG13G2
      - sg13_lv_nmos
      - 0.74/0.13
-     - 0.495
-     - 1.348
-     - 0.0560
-     - 0.118
-     - 1.68e-4
-     - 35%
-     - 87% (ss, 0 C)
+     - 0.496
+     - 1.337
+     - 0.0611
+     - 0.239
+     - 1.69e-4
+     - 58%
+     - 96% (ss, 0 C)
    * - SG13G2
      - sg13_lv_pmos
      - 2/0.13
-     - 0.458
-     - 1.382
-     - 0.0471
-     - 0.148
-     - 8.90e-5
-     - 35%
-     - 61% (fs, 0 C)
+     - 0.456
+     - 1.365
+     - 0.0529
+     - 0.304
+     - 8.73e-5
+     - 44%
+     - 83% (tt, 0 C)
    * - SG13G2
      - sg13_lv_pmos
      - 1.12/0.13
-     - 0.453
-     - 1.392
-     - 0.0472
-     - 0.148
-     - 7.83e-5
-     - 37%
-     - 59% (fs, 0 C)
+     - 0.452
+     - 1.374
+     - 0.0529
+     - 0.304
+     - 7.74e-5
+     - 47%
+     - 81% (tt, 0 C)
 
-Over all corners and temperatures, n lies between 1.36 and 1.38 for the
-SKY130 unit nMOS, 1.40 and 1.49 for its cell nMOS, 1.38 and 1.58 for the
-unit pMOS and 1.99 and 2.34 for the cell pMOS, and between 1.21 and 1.49
+Over all corners and temperatures, n lies between 1.29 and 1.34 for the
+SKY130 unit nMOS, 1.37 and 1.46 for its cell nMOS, 1.36 and 1.57 for the
+unit pMOS and 1.90 and 2.23 for the cell pMOS, and between 1.20 and 1.48
 for every SG13G2 device.
 
 The worst errors are large because one n cannot follow a slope that changes
@@ -177,7 +185,7 @@ with the gate voltage. The run ``python3 doc/studies/fit_slope.py sky130
 pmos cell tt 27`` reads the local slope factor over 50 mV steps of the
 curve at a VSD of 1.8 V with no body bias: on pfet_01v8 at 1/0.15 um it is
 2.26 at VSG = 0 V, 2.6 to 2.8 from 0.1 to 0.5 V and 3.50 at 0.6 V, where
-the device leaves weak inversion, and the fit's n of 2.2 cannot follow both.
+the device leaves weak inversion, and the fit's n of 2.12 cannot follow both.
 The same run for the unit geometry (``... sky130 pmos unit tt 27``) gives a
 current that falls from 91 fA to 29 fA as VSG rises from 0 to 0.2 V, where
 gate-induced drain leakage outweighs the channel, and a local n of 1.30,

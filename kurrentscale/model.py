@@ -352,8 +352,28 @@ class Sensor:
             if settled:
                 break
         else:
-            raise ModelError(f"the two grounds did not settle within {ROUNDS} rounds")
+            # strong coupling through the inputs that cross the halves makes
+            # the rounds swing: X is then settled inside a search on the tested ground
+            x, vr = self.nested(x_top, vr_top)
+            y = self.node_y(x)
         return float(x), float(vr), float(y), float(self.injecting.current(x, vr)), vr
+
+    def nested(self, x_top, vr_top):
+        """(X, tested ground) with X settled for every tested ground tried."""
+        from scipy import optimize
+
+        def excess(vr):
+            x = self.settle_x(vr, x_top)
+            return self.scale_tested * self.tested.current(vr, x) - self.sink("b", vr, x, self.node_y(x))
+
+        low = 1e-3
+        if excess(low) <= 0:
+            return self.settle_x(low, x_top), low
+        if excess(vr_top) > 0:
+            raise ModelError(f"the tested ground would lie above {vr_top:.3f} V, the top of the tables that "
+                             "it reaches")
+        vr = optimize.brentq(excess, low, vr_top, xtol=1e-6)
+        return self.settle_x(vr, x_top), vr
 
 
 def predict_vector(read_core, vector_state, tables, devices, mirror, tested):
