@@ -202,21 +202,93 @@ checks the fitted form against equation 1 in weak inversion within 0.5%
 and against equation 3 at 1.5 V of overdrive within 5%, and recovers known
 parameters from points of the form with one point raised by 20%.
 
-4. Open items
+4. Model
+========
+
+The model (kurrentscale/model.py) takes one vector, a tested half, a code
+I/B (I injection units and B bias units selected, each 1 to 31, for a gain
+of B/I) and a corner and temperature. The injecting half's ground is the
+mirror's injection port X and the tested half's ground its bias port; the
+switch box is taken as direct wires, since it is not built yet.
+
+Each half's current into its ground is the sum of its instances' table
+entries with their m, with the other half's ground on the inputs that it
+drives ("kurrentscale architecture", section 3.3). The sum is formed once
+a vector on a grid of 5 mV on the half's own ground and 10 mV on the other
+half's, each state interpolated as its table interpolates (pchip of
+arcsinh(I / 10 fA), one axis after the other), and is read between those
+grid points bilinearly in the same scale. Summing first on the tables'
+own grid, of 50 mV steps above 0.1 V, put a cliff into each half's current
+where it changes sign, and the first runs of the 3 uA SKY130 core
+predicted the tested ground 43 mV below ngspice; on the 5 mV grid the same
+points came within 4 mV.
+
+The mirror follows the committed schematic ("tcma, tunable current mirror
+amplifier", section 1). The output stack of four tops over diode bottoms
+sets node Y from X; every selected unit is one path of its pMOS switch,
+its cascode and top with their gates on X and its bottom with its gate on
+Y, solved from the bottom up for its current and its nodes M, C and D;
+every deselected unit leaks through its off switch from the port; the
+injection switches have their well on X and the bias switches on VDD. The
+devices are the fits of section 3: the nMOS unit fit for the mirror's
+nMOS, whose cascodes take it at their own W/L although their channel is
+shorter (SKY130) or longer (SG13G2) than the unit's, and the pMOS cell fit
+for the switches. The footers are off nMOS of the plan's size, 24/0.15 um
+on SKY130 and 21/0.13 um on SG13G2 ("kurrentscale architecture", section
+2.4), from the cell fit, until the footer cell exists. The n-well junction
+of the injection switches and gate tunnelling on X are not counted: the
+schematic deck that the model is compared with has neither (the SKY130
+models set igcmod to 0, and a schematic has no well diode).
+
+The solve alternates two one-dimensional searches, X where the injecting
+half's current meets what the injection units, off switches and footer
+draw, and the tested ground where the tested half's current meets what the
+bias units draw, until neither moves by 10 uV. Where the two swing, as
+they did at ss and 85 C, X is settled inside a search on the tested
+ground. A vector is reported, not solved, where the injecting half sends
+less than the mirror draws at 1 mV on X, where a ground would rise above
+the highest voltage that its tables reach (its own tables' tops, and the
+other-half axis of the other half's states with an input from it), or
+where a ground lies above its half's retention ceiling. The model also
+gives the tested ground's rise for 1% more tested-half current
+("Design review of the architecture", DR7).
+
+5. Commands
+===========
+
+The commands below print both grounds of every vector, one line a vector
+with its label and the tokens VGNDL= and VGNDR=, or the reason that the
+vector cannot be served.
+
+    kurrentscale predict CORE.json --partition P --vectors V --kit KIT
+        --point DESIGN.toml --code I/B --tested L|R [--corner C] [--temp T]
+        [--labels A,B,...] [--tables DIR]
+    kurrentscale simulate CORE.json --partition P --vectors V --kit KIT
+        --point DESIGN.toml --code I/B --tested L|R [--corner C] [--temp T]
+        [--labels A,B,...] [--workers N] [--work DIR]
+
+``predict`` reads the tables of ``kurrentscale characterise`` and stops on
+a missing one. ``simulate`` netlists the tcma of the design point, writes
+each register state of the vectors once (register.hold_state), and runs
+one ngspice operating point a vector: the whole core with its m factors
+and the m check of the core datasheet, section 6.2, the tcma with its
+selects from the code, two off footers, and direct wires for the switch
+box. The written nodes of the registers are nodesets, and the deck prints
+every register output; a register whose output has left its stored value
+at the operating point is the vector's reason, and a run that falls back
+to a transient operating point fails. A first form of the deck, the DC
+path of the core datasheet's second simulation with the grounds released
+from 0 V after the registers, took 108 s a vector on the SKY130 3 uA core
+and ended 5 mV from the operating point, which took 17 s.
+
+6. Acceptance
 =============
 
-The items below are in signoff/pending and are not built in this stage.
+ACCEPTANCE
 
-.. list-table:: Open items of the model
-   :header-rows: 1
-   :widths: 30 70
+7. Open items
+=============
 
-   * - Row
-     - What is missing
-   * - sizing:parameter_fit
-     - The fits exist for both kits; they are not yet used by a model, so
-       their worst errors (up to 189% on the SKY130 pfet_01v8 cell
-       geometry) are not yet shown to be small enough.
-   * - sizing:reference_cores
-     - The model of both virtual grounds, ``predict``, ``simulate`` and the
-       acceptance of the six reference cores against ngspice.
+The items below are in signoff/pending.
+
+OPENITEMS

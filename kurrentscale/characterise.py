@@ -355,6 +355,46 @@ def register_outputs(read_core, vector_state):
     return found
 
 
+def release_deck(read_core, vector_state, corner, temperature, written, sensor):
+    """The core with the sensor lines, from its written registers by continuation.
+
+    At the first point the supply is on, a conductance of register.FORCE
+    holds every written register node and ties both grounds to 0 V; the
+    holds then fall a decade a step to exactly zero, and then the ties. The
+    deck prints what sensor_deck prints, at the last point.
+    """
+    from . import register
+
+    vdd = leakage.supply(read_core.kit, corner)
+    lines = core_lines(read_core, vector_state, corner, temperature) + [f"Vsupply vdd 0 {vdd}", *sensor]
+    release = [register.FORCE * 10.0 ** -decade if decade < register.RELEASE else 0.0
+               for decade in range(1, register.RELEASE + 1)]
+    settle = 3
+    force_path = [register.FORCE] + release + [0.0] * (len(release) + settle)
+    tie_path = [register.FORCE] * (1 + len(release)) + release + [0.0] * settle
+    lines += ["Vstep x 0 0", leakage.source("Bforce", "force", force_path), leakage.source("Btie", "tie", tie_path),
+              "Btie_left vgl 0 I=v(tie)*v(vgl)", "Btie_right vgr 0 I=v(tie)*v(vgr)"]
+    # with the supply on from the first point, a hold must outdrive the
+    # instance's m parallel copies, so it carries the m
+    for name in sorted(written):
+        copies = read_core.core.instances[name].multiplier
+        for index, (node, fraction) in enumerate(sorted(written[name].items())):
+            local = node.split(".", 1)[1]
+            lines.append(f"Bhold_{name}_{index} x{name.lower()}.{local} 0 "
+                         f"I={copies}*v(force)*(v(x{name.lower()}.{local})-{fraction:.9g}*v(vdd))")
+    last = len(force_path) - 1
+    lines += [".control", "option numdgt=9", f"dc Vstep 0 {last + 0.5:g} 1",
+              f"let left = v(vgl)[{last}]", f"let right = v(vgr)[{last}]",
+              "echo left_v = $&left", "echo right_v = $&right",
+              f"let low = i(Vcheck_low_2)[{last}] / i(Vcheck_low_1)[{last}]",
+              f"let high = i(Vcheck_high_2)[{last}] / i(Vcheck_high_1)[{last}]",
+              "echo check_low = $&low", "echo check_high = $&high"]
+    for index, (name, pin) in enumerate(sorted(register_outputs(read_core, vector_state))):
+        lines += [f"let output{index} = v(o_{name}_{pin})[{last}]", f"echo register_{name}_{pin} = $&output{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
     """An operating point of the whole core with the sensor lines on vgl and vgr.
 

@@ -451,26 +451,37 @@ def simulate_vector(read_core, vector_state, point_path, code, tested, corner, t
     point = design.load_point(point_path)
     mirror = Mirror.of(point, code)
     lines = sensor_lines(read_core.kit, point, mirror, tested, Path(netlist_path).resolve())
-    deck = folder / "sensor.sp"
-    deck.write_text(characterise.sensor_deck(read_core, vector_state, corner, temperature, written, lines))
-    try:
-        figures = characterise.checked_run(deck, folder, read_core.kit)
-    except (spice.SpiceError, leakage.LeakageError) as error:
-        raise ModelError(str(error)) from None
-    for name in ("left_v", "right_v"):
-        if name not in figures:
-            raise ModelError(f"{deck}: ngspice printed no {name}")
-    grounds = {"L": figures["left_v"], "R": figures["right_v"]}
     vdd = leakage.supply(read_core.kit, corner)
+    lost = None
+    # an operating point from nodesets first; where a register lost its
+    # value there, the slower release from held nodes
+    for name, builder in (("sensor", characterise.sensor_deck), ("release", characterise.release_deck)):
+        deck = folder / f"{name}.sp"
+        deck.write_text(builder(read_core, vector_state, corner, temperature, written, lines))
+        try:
+            figures = characterise.checked_run(deck, folder, read_core.kit)
+        except (spice.SpiceError, leakage.LeakageError) as error:
+            raise ModelError(str(error)) from None
+        for wanted in ("left_v", "right_v"):
+            if wanted not in figures:
+                raise ModelError(f"{deck}: ngspice printed no {wanted}")
+        grounds = {"L": figures["left_v"], "R": figures["right_v"]}
+        lost = lost_value(read_core, vector_state, figures, grounds, vdd, deck)
+        if lost is None:
+            return Prediction(vector_state.label, grounds)
+    return Prediction(vector_state.label, {}, lost)
+
+
+def lost_value(read_core, vector_state, figures, grounds, vdd, deck):
+    """The first register output that has left its stored value, as a reason, or None."""
     for (name, pin), value in characterise.register_outputs(read_core, vector_state).items():
         printed = figures.get(f"register_{name}_{pin}")
         if printed is None:
             raise ModelError(f"{deck}: ngspice printed no output {pin} of {name}")
         ground = grounds[read_core.halves[name]]
         if (printed > (vdd + ground) / 2) != bool(value):
-            return Prediction(vector_state.label, {}, f"{name} lost its stored value: {pin} at {printed:.3f} V, "
-                                                      f"expected {value}")
-    return Prediction(vector_state.label, grounds)
+            return f"{name} lost its stored value: {pin} at {printed:.3f} V, expected {value}"
+    return None
 
 
 def chosen_states(read_core, labels):
@@ -581,9 +592,11 @@ class Comparison:
         difference = self.difference
         verdict = "agrees" if self.agrees else "MISS"
         figure = "-" if difference is None else f"{difference * 1e3:.1f} mV"
+        slope = "-" if self.predicted.slope is None else f"{self.predicted.slope:.2f} mV"
         return (f"{kit_name} {core} {self.label} tested {self.tested} code {self.code} {self.corner} "
                 f"{self.temperature:g} C: predicted {grounds(self.predicted)}; simulated "
-                f"{grounds(self.simulated)}; difference {figure}; {verdict}")
+                f"{grounds(self.simulated)}; difference {figure}; {verdict}; node rise for 1% more tested "
+                f"current {slope}")
 
 
 def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, temperatures=TEMPERATURES, workers=1):
