@@ -384,15 +384,16 @@ its totals per cell.
      - 167.5
 
 A state with an input on the other half's ground writes its nodes again for
-each of 35 VO columns and takes 8 to 21 s; a state without one takes 1 to
-13 s. One corner and temperature of the SKY130 3 uA core, ss and 0 C, from
-empty tables, took 162 s of wall time and 456 core-seconds on four workers
-(``kurrentscale characterise ... --corner ss --temp 0 --workers 4``), with
-its 120 cell states. The whole characterisation of that core at every
-locked corner and temperature on eight workers was not run in this stage;
-at 15 such points it would take of the order of 6,800 core-seconds, about
-15 minutes on eight workers, an estimate. Registers therefore do not change
-the decision of this section: continuous integration builds only the tables
+each of 35 VO columns and takes 8 to 27 s; a state without one takes 1 to
+20 s. The whole characterisation of the 3 uA core from empty tables, at
+every locked corner at 0, 27 and 85 C with the holds at the two crossings,
+took 693 s of wall time and 4,614 core-seconds on SKY130 and 192 s and
+1,123 core-seconds on SG13G2 (``kurrentscale characterise ... --workers 7``
+on seven processor cores, commit e3b9926; core datasheet, section 4.1,
+gives all six cores). Eight workers were not used for these figures, since
+one processor core ran other work. Registers therefore do not change the
+decision of this section: continuous integration builds only the tables
 that its tests use. The register tests (tests/test_register.py) and the
-whole-core test with its four flip-flops (tests/test_characterise.py) add
-about five minutes of one pytest process.
+whole-core test with its four flip-flops (tests/test_characterise.py) took
+pytest from 124 s (176 tests) to 540 s (189 tests and two listed misses) in
+the run of ``.ci/run`` on commit e0a3189.

@@ -191,6 +191,21 @@ the state's retention limit, and the level below it the last level held.
      - None: the Liberty reader stops with the cell's name and the group
        that it cannot model (sky130_fd_sc_hd__dlclkp_1, sg13g2_lgcp_1).
 
+The run ``python3 doc/studies/register_families.py KIT DIR 2`` took up to
+eight states of every ordinary flip-flop and latch family of each kit, with
+inputs low on their own ground and stored values that the inputs do not
+force otherwise, at tt and 27 C. Every family characterised: 14 SKY130
+cells with 106 states in 535 s on two workers (dfxtp_1, dfxbp_1, dfrtp_1,
+dfrtn_1, dfrbp_1, dfstp_1, dfbbp_1, edfxtp_1, sdfxtp_1, sdfrtp_1, dlxtp_1,
+dlxtn_1, dlxbp_1 and dlrtp_1) and 10 SG13G2 cells with 78 states in 32 s
+(dfrbp_1, dfrbpq_1, sdfbbp_1, sdfrbp_1, sdfrbpq_1, dlhq_1, dlhr_1, dlhrq_1,
+dllr_1 and dllrq_1). Every state held its value to 1.600 V on SKY130 and
+to 1.069 V or more on SG13G2; the lowest table top was 0.300 V, a state of
+sky130_fd_sc_hd__dfxtp_1 whose DC solution loses the value there, and 1.35
+V or more for every other SKY130 state and 1.037 V or more on SG13G2. The
+clock gates sky130_fd_sc_hd__dlclkp_1 and sg13g2_lgcp_1 were refused with
+their names.
+
 The second deck is a DC sweep, as for a combinational state, that starts
 from the written nodes instead of a cold point. While the supply ramps, a
 conductance of 1e-3 S holds every node of the cell at its written level as
@@ -369,6 +384,99 @@ tests/test_junction.py), and ``kurrentscale characterise`` builds the rest
 when it is run. The decision and its figures are also in the run-time budget
 document.
 
+4.1 Cores with registers
+------------------------
+
+The six reference cores with their registers were characterised from empty
+tables at every locked corner at 0, 27 and 85 C, with the holds at the two
+crossings, by ``/usr/bin/time -v taskset -c 0-6 kurrentscale characterise
+CORE.json --partition P --vectors V --kit KIT --workers 7 --tables DIR``
+on commit e3b9926, one core after another on seven of the machine's eight
+processor cores; a single-thread job of other work ran on the eighth for
+most of the time. The table below gives the runs, the wall time, the
+core-seconds (user and system time) and the tables on disk.
+
+.. list-table:: Full characterisation of the six cores on seven workers
+   :header-rows: 1
+   :widths: 12 12 22 14 16 14
+
+   * - Kit
+     - Core
+     - Runs and holds
+     - Wall time
+     - Core-seconds
+     - Tables on disk
+   * - SKY130
+     - ref0p3u
+     - 285 and 90
+     - 489 s
+     - 3,304
+     - 33 MB
+   * - SKY130
+     - ref3u
+     - 480 and 90
+     - 693 s
+     - 4,614
+     - 76 MB
+   * - SKY130
+     - ref30u
+     - 765 and 144
+     - 1,182 s
+     - 7,750
+     - 165 MB
+   * - SG13G2
+     - ref0p3u
+     - 360 and 78
+     - 138 s
+     - 864
+     - 35 MB
+   * - SG13G2
+     - ref3u
+     - 450 and 90
+     - 192 s
+     - 1,123
+     - 67 MB
+   * - SG13G2
+     - ref30u
+     - 660 and 156
+     - 347 s
+     - 2,046
+     - 102 MB
+
+The largest resident set of the runs was 1.6 GB on SKY130 and 2.5 GB on
+SG13G2. Every run completed and printed each half's lowest table top and
+retention ceiling for every vector. The lowest retention ceiling of the
+locked corners is 1.150 V on SKY130 (fs, 1.8 V, 85 C) and 0.925 V on SG13G2
+(ss, 1.08 V, 85 C); at the crossings it is 0.987 V on SKY130 (fs, 1.62 V,
+85 C) and 0.843 V on SG13G2 (sf, 1.08 V, 0 C), the same on every core of a
+kit, since every core of a kit uses the same flip-flop.
+
+Every table reaches its own top except the register states of section 3.2
+and sky130_fd_sc_hd__nor2b_1 at ss and 0 C. A register state with an input
+low on the other half's ground also ends on that axis, where the DC
+solution loses the value or the two sweep directions part as the input
+nears mid-rail: the other-half axis of sky130_fd_sc_hd__dfrtp_1 states ends
+at 0.75 V at sf and tt, 0 C, that of sky130_fd_sc_hd__dlxtp_1 at 0.65 V
+(sf, 0 C), and that of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at 0.519 V at ss at every
+temperature; one dfrtp_1 state ends on its own axis at 0.712 V (ff, 85 C).
+Since such a state bounds the other half's ground, ``kurrentscale
+characterise`` prints as a half's top the lowest of its own states' tops
+and of the other half's cross-half states' other axis, and its report of
+the currents at the node voltage says where the node lies above a
+register's held top. The ends were listed by ``python3
+doc/studies/table_ends.py KIT CORE DIR 0.85`` on the tables of these runs.
+
+The first runs of this stage ended two ways that were then repaired. On
+SKY130 the 30 uA core stopped at ss and 27 C, where a
+sky130_fd_sc_hd__dlxtp_1 state still lost its value below each new top
+after three DC runs; each further run now cuts two rows deeper than the
+last, up to four runs. At sf and 0 C a dfrtp_1 state's table ended at
+0.15 V, because the largest rectangle of held grid points was taken by
+area, which favoured the full other-half axis; the rectangle is now the one
+whose corner reaches the highest voltage on both axes (tests of
+register.largest_rectangle). The figures above are from the repaired
+module.
+
 5. Reference cores
 ==================
 
@@ -439,6 +547,11 @@ committed files (tests/cases/cores/README.txt gives the command whole).
      - 3,000
      - 29.6 uA
      - 27.0 to 31.8 uA
+
+Section 4.1 gives the runs of all six cores at every locked corner and
+temperature. The SG13G2 cores' lowest retention ceiling, 0.843 V (sf,
+1.08 V, 0 C), lies 43 mV above the design point's VREF of 0.8 V, while the
+other-half axis of their register states ends at 0.519 V at ss, below it.
 
 With 1 ns edges in the write, the run of the SG13G2 30 uA core printed its
 currents and then stopped in the holds at the sf crossing (1.08 V, 27 C):
@@ -727,9 +840,9 @@ The following items of this step stay on the pending list.
    * - Pending row
      - Reason
    * - misses:sequential_leakage
-     - The register tables are built and the six cores characterise at tt
-       and 27 C; a run of all six at every locked corner and temperature
-       was not made in this stage.
+     - The register tables are built and the six cores characterise at
+       every locked corner and temperature (section 4.1); clock gates and
+       cells with a statetable are refused by name (section 3.2).
    * - misses:sg13g2_latch_write_edge
      - sg13g2_dlhq_1 storing 1 loses the value when D falls with a 1 ns
        edge after GATE has closed, at sf and 1.08 V (section 5.1).
@@ -748,4 +861,6 @@ The following items of this step stay on the pending list.
        tables end where the DC solution loses the value, down to 1.121 V
        for dfrtp_1 at ss and 0 C (section 3), below the highest injection
        port of the SKY130 schematic, 1.536 V at ss, 0 C, 10 uA and one
-       injection unit.
+       injection unit. The other-half axis of cross-half register states
+       ends as low as 0.519 V on SG13G2 (section 4.1), below the design
+       point's VREF.

@@ -88,14 +88,17 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        The signed tables are built (core datasheet, section 3); they stop
        at VDD - 0.3 V, below the highest injection port at ss and 0 C,
        because ngspice cannot solve the cells above it there
-       (misses:leakage_sweep_top). The model and the report of a half that
-       cannot supply the mirror are not built.
+       (misses:leakage_sweep_top). The model solves both grounds from the
+       tables and reports a vector whose injecting half sends less than the
+       mirror draws at 1 mV on X (model datasheet, section 4).
      - Partly covered. tests/test_leakage.py requires the SKY130 inv_1 table
        with its input high at tt and 27 C to be negative at 0.75 V and
        positive at 0 V, and the gmin sensitivity run is in the core
-       datasheet. The 0.3 uA reference core at ss, 1.62 V and 0 C against
-       ngspice within 50 mV and the sense bench at that point are not
-       covered yet.
+       datasheet. tests/test_acceptance.py compares the 0.3 uA SKY130 core
+       at ss, 1.62 V and 0 C with ngspice: all eight points (four vectors,
+       both tested halves) agree within 50 mV, the worst by 6.2 mV in the
+       run of the model datasheet, section 6. The sense bench at that point
+       is not built.
    * - DR4
      - In test mode the two virtual grounds differ by a few hundred mV, and a
        cell whose input is driven from the other half draws thousands of
@@ -163,7 +166,10 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        and the sense bench are not built yet.
      - Not covered yet. The review asks for a margin of at least 20 mV from
        the sense bench at all ten points on the extracted netlist, which is
-       the fault_free_margin row.
+       the fault_free_margin row. The model prints the node's rise for 1%
+       more tested-half current at every acceptance point: 0 to 6.5 mV on
+       SKY130 and 1.5 to 9.4 mV on SG13G2 over the 0.3 and 3 uA cores
+       (model datasheet, section 6).
    * - DR8
      - With 3 and 5 bits the gains next to unity were 6/7, 1 and 8/7, so a
        vector just above unity took a gain about 13% higher than it needed.

@@ -284,11 +284,148 @@ and ended 5 mV from the operating point, which took 17 s.
 6. Acceptance
 =============
 
-ACCEPTANCE
+The acceptance compares ``predict`` with ``simulate`` for the first four
+vectors of a core, both tested halves, the code nearest the halves'
+current ratio at tt, 27 C and 0 V (the gain B/I nearest the tested half's
+current over the injecting half's on a log scale), at ss and ff and at 0
+and 85 C, with the kit's 3 uA design point; both grounds must agree within
+the specification's 50 mV. The runs ``python3 doc/studies/acceptance.py
+KIT CORE DIR WORK 1``, on commit 8cfa397 with the tables of the core
+datasheet's section 4.1, gave the figures below, 32 points a core. A point
+that is not served is one where the model puts a ground above the
+highest voltage that its tables reach, or where the whole-core deck loses
+a register's stored value.
 
-7. Open items
+.. list-table:: Acceptance of the six reference cores
+   :header-rows: 1
+   :widths: 10 10 10 14 14 14 14 14
+
+   * - Kit
+     - Core
+     - Agree
+     - Worst of those
+     - Beyond the tables
+     - Register lost in ngspice
+     - Differ by more than 50 mV
+     - Wall time, one worker
+   * - SKY130
+     - ref0p3u
+     - 30
+     - 20.3 mV
+     - 2
+     - 0
+     - 0
+     - 725 s
+   * - SKY130
+     - ref3u
+     - 26
+     - 26.3 mV
+     - 5
+     - 1
+     - 0
+     - 710 s
+   * - SKY130
+     - ref30u
+     - 18
+     - 7.3 mV
+     - 13
+     - 1
+     - 0
+     - 1,354 s
+   * - SG13G2
+     - ref0p3u
+     - 17
+     - 49.9 mV
+     - 0
+     - 13
+     - 2
+     - 185 s
+   * - SG13G2
+     - ref3u
+     - 25
+     - 41.2 mV
+     - 4
+     - 3
+     - 0
+     - 560 s
+   * - SG13G2
+     - ref30u
+     - 9
+     - 47.2 mV
+     - 22
+     - 0
+     - 1
+     - 1,548 s
+
+A point with a ground beyond the tables and a register lost in ngspice is
+counted once, as beyond the tables. Where both sides give grounds the
+model follows ngspice within 26.3 mV at every such point on SKY130, within
+6.2 mV at ss and 0 C on the 0.3 uA core, and within 49.9 mV at the SG13G2
+points that agree. The wall times are of one worker with five other studies
+on the machine. The points beyond the tables are at ff and 85 C on
+SKY130 and at ss or ff and 85 C on SG13G2, where ngspice puts a ground at
+0.7 to 1.2 V and the other-half axis of a register state with an input from
+the other half ends at 0.52 to 0.99 V (core datasheet, section 4.1); the
+model reports them and gives no number. On SG13G2 the whole-core deck loses
+the stored value of gate_20, gate_21 or gate_22 of the 0.3 uA core and
+gate_33 or gate_35 of the 3 uA core as its grounds rise, from the operating
+point and from the release of held nodes alike, while each register's own
+tables hold the value above 0.9 V; the cause was not found in this stage.
+The three SG13G2 points that differ by more than 50 mV, by 74.4, 65.2 and
+53.5 mV, are the 0.3 uA core's v04 and v03 and the 30 uA core's v03, each
+with the left half tested at ss and 0 C, where the model's X lies below
+ngspice's. On SKY130 the 30 uA core's gate_60 loses its value in ngspice at
+ss for v04 with the right half tested.
+
+The node's rise for 1% more tested-half current ("Design review of the
+architecture", DR7) was 0 to 6.5 mV on SKY130 and 1.5 to 9.4 mV on SG13G2
+at the agreeing points of the 0.3 and 3 uA cores; 0 mV marks a tested
+ground held by its bias switch near the switch's threshold, where the
+tested half's current no longer moves it.
+
+Continuous integration runs the 0.3 uA cores of both kits in
+tests/test_acceptance.py, which builds their tables for the four vectors
+and lists every point that does not agree as misses:model_acceptance_sky130
+or misses:model_acceptance_sg13g2. The 3 and 30 uA cores run in the study
+only, for the run-time budget.
+
+
+7. Performance
+==============
+
+Predicting one vector takes 1 to 4 s where the two alternating searches
+settle and about 15 s where the nested search takes over (SKY130 3 uA core
+at ss and 85 C), each including a second solve for the node's slope, in
+the ``kurrentscale predict`` runs of section 4 on one processor core. The
+sizing needs well under a second a vector; the searches solve each unit
+anew at every step, which a table of unit currents against Y and the port
+would avoid. This is listed under sizing:reference_cores. ``simulate``
+takes about 17 s a vector on the SKY130 3 uA core from the operating point
+and about 100 s more where it falls back to the release deck.
+
+8. Open items
 =============
 
 The items below are in signoff/pending.
 
-OPENITEMS
+.. list-table:: Open items of the fit and the model
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - What is missing
+   * - sizing:parameter_fit
+     - The fits exist for both kits; their worst errors reach 233% on the
+       SKY130 pfet_01v8 at 1/0.15 um, and how much of the acceptance
+       difference they cause is not separated.
+   * - sizing:reference_cores
+     - Continuous integration runs the 0.3 uA cores only; the DR12 print of
+       channel supply and junction sink beside the node and the DR6 model
+       gain error are not built; prediction is slower than the sizing
+       needs (section 7).
+   * - misses:model_acceptance_sky130, misses:model_acceptance_sg13g2
+     - The points of the 0.3 uA cores that do not agree (section 6).
+   * - misses:leakage_sweep_top
+     - The other-half axis of cross-half register states ends below the
+       grounds that ngspice reaches at ff and 85 C (core datasheet,
+       section 4.1).

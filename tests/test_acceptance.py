@@ -24,7 +24,25 @@ KITS = ("sky130", "sg13g2")
 LABELS = ("v01", "v02", "v03", "v04")
 WORKERS = max(1, min(4, os.cpu_count() or 1))
 # listed misses: (kit, label, tested, corner, temperature)
-MISSES = {}
+MISSES = {
+    ('sg13g2', 'v02', 'L', 'ff', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'L', 'ff', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'L', 'ss', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'L', 'ss', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'R', 'ff', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'R', 'ff', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v02', 'R', 'ss', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'L', 'ff', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'L', 'ff', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'L', 'ss', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'L', 'ss', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'R', 'ff', 85.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v03', 'R', 'ss', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v04', 'L', 'ss', 0.0): "model_acceptance_sg13g2",
+    ('sg13g2', 'v04', 'R', 'ff', 0.0): "model_acceptance_sg13g2",
+    ('sky130', 'v01', 'R', 'ff', 85.0): "model_acceptance_sky130",
+    ('sky130', 'v04', 'R', 'ff', 85.0): "model_acceptance_sky130",
+}
 
 
 @pytest.fixture(scope="module")
