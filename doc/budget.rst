@@ -121,6 +121,19 @@ README's test command on cores 0 and 1.
      - Cores
      - Wall time
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit f3a12f3, with the registers, the fit, the model and the
+       acceptance test)
+     - 6
+     - 2298 s (38 minutes), exit 0; pytest 1708 s (301 tests and 20 listed
+       misses), SKY130 spec 94 s and faults 80 s, SG13G2 spec 304 s and
+       faults 95 s
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit f3a12f3)
+     - 2
+     - 3553 s (59 minutes), exit 0; pytest 2201 s, SKY130 spec 183 s and faults
+       161 s, SG13G2 spec 745 s and faults 250 s, with the run above on the other cores for its first
+       38 minutes
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit 2644b96, with the separated Wilson and the SG13G2 half-width
        fault)
      - 6
@@ -227,6 +240,21 @@ from section 3.
        signals took one run on the schematic at ss, 85 C and 100 nA from
        9.3 s to 6.2 s, and bypass one extracted run at tt, 85 C and 100 nA
        from 9.6 s to 7.8 s, with figures within 0.0001 points
+
+5.1 The model's acceptance
+--------------------------
+
+The acceptance test (tests/test_acceptance.py) builds the tables of the
+0.3 uA cores' first four vectors at tt, 27 C and at ss and ff at 0 and
+85 C, and runs 64 whole-core ngspice decks with the sensor and 64
+predictions, on four workers. On its own on six processor cores it took
+709 s; inside the run of ``.ci/run`` on commit f3a12f3 it took most of
+pytest's 1708 s, and it now holds the larger part of the budget of both
+rows above. The 3 and 30 uA cores stay in the study, whose six runs on
+one worker each took 185 to 1,548 s (model datasheet, section 6); in
+continuous integration they would add about two hours of core time. A
+``simulate`` deck takes about 17 s from its operating point on the SKY130
+3 uA core and about 100 s more where it falls back to the release deck.
 
 6. Projection of the finished project
 =====================================

@@ -339,7 +339,12 @@ class Sensor:
         return optimize.brentq(excess, low, vr_top, xtol=1e-6)
 
     def solve(self, guess=None):
-        """(x, vr, y, injected current, None) at the solution, or raises ModelError with the reason."""
+        """(X, tested ground, Y, injected current, tested ground again as the start of a
+        further solve) at the solution, or raises ModelError with the reason.
+
+        A tested half that sends less than the bias units draw even at 1 mV
+        leaves its ground at 1 mV, the search's floor.
+        """
         x_top, vr_top = self.limits()
         vr = guess if guess is not None else 0.25 * vr_top
         x = None
