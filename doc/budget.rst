@@ -245,16 +245,38 @@ from section 3.
 --------------------------
 
 The acceptance test (tests/test_acceptance.py) builds the tables of the
-0.3 uA cores' first four vectors at tt, 27 C and at ss and ff at 0 and
-85 C, and runs 64 whole-core ngspice decks with the sensor and 64
-predictions, on four workers. On its own on six processor cores it took
-709 s; inside the run of ``.ci/run`` on commit f3a12f3 it took most of
-pytest's 1708 s, and it now holds the larger part of the budget of both
-rows above. The 3 and 30 uA cores stay in the study, whose six runs on
-one worker each took 185 to 1,548 s (model datasheet, section 6); in
-continuous integration they would add about two hours of core time. A
-``simulate`` deck takes about 17 s from its operating point on the SKY130
-3 uA core and about 100 s more where it falls back to the release deck.
+first four vectors of the 0.3 and 3 uA cores at tt, 27 C and at ss and ff
+at 0 and 85 C, and runs 128 whole-core ngspice decks with the sensor and
+128 predictions. Until this issue it ran the 0.3 uA cores alone, 709 s on
+six processor cores and most of pytest's 1708 s in the run of ``.ci/run``
+on commit f3a12f3. Each code group then wrote its own register states and
+ran its one or two decks, so the workers stood idle for most of it; the
+acceptance now writes each register state once a corner and temperature
+and runs every deck of a core in one pool. With that, the 3 uA cores of
+both kits took 1,004 s of wall time and 3,830 s of processor time on six
+processor cores with four workers (``taskset -c 2-7 python3 -m pytest -q
+tests/test_acceptance.py -k ref3u``). The test now takes as many workers
+as the processor cores it may use, up to six.
+
+The 30 uA cores stay in the study (model datasheet, section 6), whose runs
+on one worker took 1,354 and 1,548 s before the change. Their four vectors
+use 12 and 16 register states against 9 and 8 on the 3 uA cores, and the
+tables of all their vectors at the five points took about 6,000 and 1,600
+core-seconds on this machine, so in continuous integration they would add
+about two hours of core time, near an hour to the 2-core ``make check``.
+
+5.2 Prediction time
+-------------------
+
+The sizing calls the model for every width, code, corner and temperature,
+so it needs well under a second a vector. The run ``taskset -c 7 python3 doc/studies/predict_time.py KIT
+ref30u TABLES CORNER TEMP 7/7,22/18,1/31`` on the 30 uA cores, which have
+14 vectors, took at most 0.215 s a vector on SKY130 and 0.373 s on SG13G2
+at a fresh code, and 0.017 to 0.146 s at a code whose draw grids are
+filled, including the second solve for the node's slope (model datasheet,
+section 7). Reading the tables and summing the halves took 6.5 to 14.7 s
+a corner and temperature, once for all codes. Before the shared grids a
+vector took 1 to 15 s.
 
 6. Projection of the finished project
 =====================================

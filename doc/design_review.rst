@@ -153,7 +153,11 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        schematic meets the gain row at all 30 points, worst 4.357% at ff,
        85 C and 100 nA (tcma datasheet, section 8.8), against 537.6% for
        the earlier topology. The full test, on an extracted SG13G2 netlist,
-       is not covered yet, since SG13G2 has no layout.
+       is not covered yet, since SG13G2 has no layout. The model's gain
+       error at that point is 6.90% at both 1/31 and 1/1, where the bench
+       gives 0.545% and 0.790% (model datasheet, section 6.2); the model's
+       output runs high, and the case is listed as
+       misses:model_gain_sg13g2.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the
@@ -237,8 +241,13 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        (core datasheet, section 7). On the 0.3 uA SKY130 core at 0 C the
        sink exceeds the channels at 0.3 V in 27 of 28 halves at ss and in
        none at the other corners; tests/test_junction.py checks the split
-       against the device current of a second simulation. The defect bench
-       at fs and ss at 0 C on the 3 uA core is not built.
+       against the device current of a second simulation. Beside the
+       model's predicted grounds on that core at ss, 1.62 V and 0 C the
+       sink exceeds the combinational cells' channel supply in seven of
+       eight halves (0.765 to 0.945 nA against 0.069 to 0.585 nA), and the
+       grounds sit at 0.27 to 0.30 V on the current of the flip-flops,
+       which the split leaves out (model datasheet, section 6.1). The
+       defect bench at fs and ss at 0 C on the 3 uA core is not built.
    * - DR13
      - With the steering switches of the plan, a transmission gate to the
        port and a switch to VDD, a deselected bias-side unit has its drain

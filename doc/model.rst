@@ -253,6 +253,23 @@ where a ground lies above its half's retention ceiling. The model also
 gives the tested ground's rise for 1% more tested-half current
 ("Design review of the architecture", DR7).
 
+What the mirror's ports draw does not depend on the vector: the injection
+port's draw is a function of X alone and the bias port's of its own
+voltage and X, at one code, corner and temperature. The solve therefore
+reads both from grids that are shared by every vector at that code and
+filled as the searches reach them: ln of the draw on steps of 10 mV in X
+and 5 mV in the bias port's voltage, interpolated linearly, with points
+below one step solved exactly. The grids of the 16 most recent codes,
+corners and temperatures are kept. The run ``taskset -c 7 python3
+doc/studies/draw_grids.py KIT ref30u TABLES CORNER TEMP`` solved the first
+four vectors of the 30 uA cores, both tested halves and the codes 7/7,
+22/18, 1/31 and 31/1 on the grids and exactly, with the tables of
+section 7. On SKY130 the grounds agreed within 0.0003 mV at tt, 27 C and
+0.0002 mV at ss, 0 C (32 solved points each; none is served at ff and
+85 C), and on SG13G2 within 0.0037 mV at ss, 0 C (12 points) and 0.016 mV
+at ff, 85 C (one point); no point was served one way and not the other.
+tests/test_model.py holds the grids to 0.2 mV of the exact solve on made-up halves.
+
 5. Commands
 ===========
 
@@ -377,31 +394,211 @@ with the left half tested at ss and 0 C, where the model's X lies below
 ngspice's. On SKY130 the 30 uA core's gate_60 loses its value in ngspice at
 ss for v04 with the right half tested.
 
+Over all six cores, the worst difference where both sides give grounds is
+26.3 mV on SKY130 (3 uA core) and 74.4 mV on SG13G2 (0.3 uA core, v04 with
+the left half tested at ss and 0 C), from the runs of the table above.
+
 The node's rise for 1% more tested-half current ("Design review of the
 architecture", DR7) was 0 to 6.5 mV on SKY130 and 1.5 to 9.4 mV on SG13G2
 at the agreeing points of the 0.3 and 3 uA cores; 0 mV marks a tested
 ground held by its bias switch near the switch's threshold, where the
 tested half's current no longer moves it.
 
-Continuous integration runs the 0.3 uA cores of both kits in
+Continuous integration runs the 0.3 and 3 uA cores of both kits in
 tests/test_acceptance.py, which builds their tables for the four vectors
 and lists every point that does not agree as misses:model_acceptance_sky130
-or misses:model_acceptance_sg13g2. The 3 and 30 uA cores run in the study
-only, for the run-time budget.
+or misses:model_acceptance_sg13g2. Its run of the 3 uA cores alone
+(``taskset -c 2-7 python3 -m pytest -q tests/test_acceptance.py -k
+ref3u``, four workers) failed at 13 points, six on SKY130 and seven on
+SG13G2, as many as the study found beyond the tables, with a register
+lost or apart by more than 50 mV, in 1,004 s of wall time and 3,830 s of
+processor time. The acceptance writes each register state once a corner
+and temperature and runs all its whole-core decks in one pool of workers.
+The 30 uA cores run in the study only, for the run-time budget (section 7
+and the budget datasheet).
 
+
+6.1 Channel supply and junction sink at the predicted node
+-----------------------------------------------------------
+
+"Design review of the architecture", DR12, asks for each half's channel
+supply and junction sink beside the predicted node on the 0.3 uA SKY130
+core at ss, 1.62 V and 0 C. The run ``taskset -c 1 python3
+doc/studies/dr12_split.py TABLES WORK``, with the core's tables at ss, 0 C
+and tt, 27 C, split each half at the 5 mV step nearest its predicted
+ground with ``kurrentscale junctions`` and printed the lines below, in
+nA, one a vector and tested half. The two tested halves of a vector take
+mirrored codes and predict the same grounds within 1 mV, so the table
+gives the left half tested.
+
+.. list-table:: Channel supply and junction sink at ss, 1.62 V and 0 C
+   :header-rows: 1
+   :widths: 10 10 12 12 12 12 12 12
+
+   * - Vector
+     - Code
+     - VGNDL, V
+     - L supply
+     - L sink
+     - VGNDR, V
+     - R supply
+     - R sink
+   * - v01
+     - 17/15
+     - 0.2804
+     - 0.402
+     - 0.945
+     - 0.2952
+     - 0.372
+     - 0.765
+   * - v02
+     - 20/21
+     - 0.2699
+     - 0.534
+     - 0.945
+     - 0.3026
+     - 0.240
+     - 0.765
+   * - v03
+     - 26/21
+     - 0.2655
+     - 0.077
+     - 0.945
+     - 0.2954
+     - 0.585
+     - 0.765
+   * - v04
+     - 15/23
+     - 0.2954
+     - 1.087
+     - 0.945
+     - 0.2757
+     - 0.069
+     - 0.765
+
+The junction sink exceeds the channel supply of the combinational cells
+in seven of the eight halves, so those cells draw current out of their
+ground, and the grounds sit near 0.27 to 0.30 V only because the four
+flip-flops (dfrtp_1, m 4,500, two a half) supply 0.04 to 1.0 nA, which
+the split leaves out (misses:junction_split_registers). The split puts
+both grounds on one node; moving each to its predicted value changes the
+combinational ground current by at most 0.011 nA. At the same step the
+split's summed ground current differs from the tables' by up to 0.109 nA
+(0.142 against 0.033 nA, v04, left half), of a net current that is the
+small difference of supply and sink; the two decks were not compared
+further.
+
+6.2 Mirror gain against the gain bench
+--------------------------------------
+
+"Design review of the architecture", DR6, asks for the model's gain error
+of the SG13G2 mirror at ff, 85 C and 100 nA at the codes 1/31 and 1/1
+beside the gain bench on the schematic. kurrentscale/mirror_gain.py
+solves the model's mirror as the bench drives it: X where the selected
+injection units and the off switches draw the input current, the bias
+port held at VREF, and the error |(output / input) / (B / I) - 1|. The
+run ``taskset -c 1 python3 doc/studies/model_gain.py sg13g2 ff 85 100e-9
+1/31,1/1,31/1,7/7 WORK`` gave the figures below at 1.32 V; the bench's
+worst over all 961 codes in the same run was 4.337% at 31/31.
+
+.. list-table:: Gain error of the SG13G2 mirror at ff, 1.32 V, 85 C and 100 nA
+   :header-rows: 1
+   :widths: 14 20 20 20
+
+   * - Code
+     - Gain bench
+     - Model
+     - Model X, V
+   * - 1/31
+     - 0.545%
+     - 6.901%
+     - 0.427
+   * - 1/1
+     - 0.790%
+     - 6.901%
+     - 0.427
+   * - 7/7
+     - 0.267%
+     - 20.365%
+     - 0.268
+   * - 31/1
+     - 0.483%
+     - 59.520%
+     - 0.175
+
+The model's output is always high, by the same 6.9% at 1/31 and 1/1,
+whose injection side is the same single unit; the off bias switches add
+nothing visible at either code. The error grows as X falls with more
+injection units. A run of mirror_gain.solve alone, at the codes 1/1, 7/7
+and 31/31 and the currents 100 nA, 1 uA and 10 uA, gave 1.5 to 5.7% at
+tt, 27 C and at ss, 0 C, where the bench's worst over all codes is below
+3%. The
+model therefore does not reproduce the bench where the injection units
+run deep in weak inversion; the fits that it uses for the cascodes (the
+unit fit at the cascode's W/L) and for the switches (the cell fit) are
+the first suspects, and the cause is not found. The case is
+tests/test_mirror_gain.py, which requires the model within one point of
+the bench at both codes and is listed as misses:model_gain_sg13g2. The
+virtual grounds of section 6 are far less sensitive: a 7% error of
+current moves a node by about n Vt ln 1.07, near 2.5 mV.
 
 7. Performance
 ==============
 
-Predicting one vector takes 1 to 4 s where the two alternating searches
-settle and about 15 s where the nested search takes over (SKY130 3 uA core
-at ss and 85 C), each including a second solve for the node's slope, in
-the ``kurrentscale predict`` runs of section 4 on one processor core. The
-sizing needs well under a second a vector; the searches solve each unit
-anew at every step, which a table of unit currents against Y and the port
-would avoid. This is listed under sizing:reference_cores. ``simulate``
-takes about 17 s a vector on the SKY130 3 uA core from the operating point
-and about 100 s more where it falls back to the release deck.
+The run ``taskset -c 7 python3 doc/studies/predict_time.py KIT ref30u
+TABLES CORNER TEMP 7/7,22/18,1/31``, with the tables of the 30 uA core
+built by ``kurrentscale characterise`` at that corner and temperature,
+timed ``predict`` on every one of the core's 14 vectors at three codes and
+both tested halves, and then at the first code again, on one processor
+core with five characterisation runs on others. Each time includes the
+second solve for the node's slope. The table below gives the slowest time
+a vector at a fresh code, whose call fills the shared grids, and the time
+at the repeated code, whose grids are filled.
+
+.. list-table:: Prediction time a vector on the 30 uA cores
+   :header-rows: 1
+   :widths: 14 18 16 18 18
+
+   * - Kit
+     - Corner
+     - Vectors served
+     - Fresh code, slowest
+     - Repeated code
+   * - SKY130
+     - tt, 27 C
+     - 14 of 14
+     - 0.215 s
+     - 0.064 s
+   * - SKY130
+     - ss, 0 C
+     - 14 of 14
+     - 0.214 s
+     - 0.058 to 0.060 s
+   * - SKY130
+     - ff, 85 C
+     - 1 or 2 of 14
+     - 0.213 s
+     - 0.032 to 0.035 s
+   * - SG13G2
+     - ss, 0 C
+     - 5 of 14
+     - 0.373 s
+     - 0.038 to 0.146 s
+   * - SG13G2
+     - ff, 85 C
+     - 0 to 3 of 14
+     - 0.112 s
+     - 0.017 to 0.018 s
+
+Reading the tables and summing both halves of all 14 vectors on their
+grids took 6.5 to 14.7 s a corner and temperature before the first
+prediction. Before the shared grids, one vector took 1 to 4 s where the
+alternating searches settle and about 15 s where the nested search takes
+over (SKY130 3 uA core at ss and 85 C). A vector that is not served stops
+at its first search and is fast. ``simulate`` takes 12 to 42 s a vector on
+the 30 uA SKY130 core from the operating point, most of it in ngspice's
+setup of the core's devices, and about 100 s more where it falls back to
+the release deck.
 
 8. Open items
 =============
@@ -419,12 +616,13 @@ The items below are in signoff/pending.
        SKY130 pfet_01v8 at 1/0.15 um, and how much of the acceptance
        difference they cause is not separated.
    * - sizing:reference_cores
-     - Continuous integration runs the 0.3 uA cores only; the DR12 print of
-       channel supply and junction sink beside the node and the DR6 model
-       gain error are not built; prediction is slower than the sizing
-       needs (section 7).
+     - Continuous integration runs the 0.3 and 3 uA cores only; the 30 uA
+       cores run in the study, for the run-time budget.
+   * - misses:model_gain_sg13g2
+     - The model's mirror gain at ff, 85 C and 100 nA against the gain
+       bench on the SG13G2 schematic (section 6.2).
    * - misses:model_acceptance_sky130, misses:model_acceptance_sg13g2
-     - The points of the 0.3 uA cores that do not agree (section 6).
+     - The points of the 0.3 and 3 uA cores that do not agree (section 6).
    * - misses:leakage_sweep_top
      - The other-half axis of cross-half register states ends below the
        grounds that ngspice reaches at ff and 85 C (core datasheet,

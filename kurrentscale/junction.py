@@ -203,6 +203,35 @@ def format_current(value):
     return f"{value:.3e}"
 
 
+def half_sum(read_core, vector_state, half, parts, volts):
+    """(Split, left-out instance names) of one half of one vector at one node
+    voltage, m factors counted.
+
+    parts is {state: {volts: Split}}. A flip-flop or latch instance whose
+    state has no split is left out; a combinational one fails.
+    """
+    if half not in netlist.HALVES:
+        raise JunctionError(f"no half {half!r}: choose {' or '.join(netlist.HALVES)}")
+    ground = sink = 0.0
+    left_out = []
+    for name, instance_state in vector_state.instances.items():
+        if instance_state.half != half:
+            continue
+        state = characterise.state_of(instance_state)
+        if state not in parts:
+            if not leakage.cell(read_core.kit, state[0]).stored:
+                raise JunctionError(f"{vector_state.label} {name}: no split of its state {state!r}")
+            left_out.append(name)
+            continue
+        if volts not in parts[state]:
+            raise JunctionError(f"{vector_state.label} {name}: no split at {volts:g} V")
+        part = parts[state][volts]
+        multiplier = read_core.core.instances[name].multiplier
+        ground += multiplier * part.ground
+        sink += multiplier * part.sink
+    return Split(ground, sink), left_out
+
+
 def report(read_core, splits, volts):
     """Lines of the split per state, and per vector and half, at each node voltage.
 
@@ -225,18 +254,8 @@ def report(read_core, splits, volts):
         for vector_state in read_core.states:
             for half in netlist.HALVES:
                 for value in volts:
-                    ground = sink = 0.0
-                    for name, instance_state in vector_state.instances.items():
-                        if instance_state.half != half:
-                            continue
-                        if characterise.state_of(instance_state) not in states:
-                            left_out.add(name)
-                            continue
-                        part = states[characterise.state_of(instance_state)][value]
-                        multiplier = read_core.core.instances[name].multiplier
-                        ground += multiplier * part.ground
-                        sink += multiplier * part.sink
-                    total = Split(ground, sink)
+                    total, names = half_sum(read_core, vector_state, half, states, value)
+                    left_out.update(names)
                     lines.append(f"{vector_state.label} {half} {value:g} {format_current(total.ground)} "
                                  f"{format_current(total.sink)} {format_current(total.channel)} "
                                  f"{total.ratio:.3g}")

@@ -188,6 +188,77 @@ def half_of(read_core, vector_state, tables, corner, temperature, half):
     return Half(own_grid, other_grid, interpolate, float(top), float(other_top), ceiling)
 
 
+# steps of the shared draw grids, V, and the number of grids kept; ln of
+# the bias draw is nearly straight in X, the gate voltage of every unit
+DRAW_STEP = 0.005
+DRAW_X_STEP = 0.01
+DRAWS_KEPT = 16
+
+
+class Draws:
+    """What the mirror's two ports draw, on grids filled as the solves ask.
+
+    The injection port's draw depends on X alone and the bias port's on its
+    own voltage and X, the same for every vector at one code, corner and
+    temperature, so each grid point is solved once and shared by all of
+    them. Between points ln of the draw is interpolated linearly; below one
+    step a point is solved exactly.
+    """
+    kept = {}
+
+    def __init__(self, sensor):
+        self.sensor = sensor
+        self.injection_points, self.bias_points, self.nodes_y = {}, {}, {}
+
+    @classmethod
+    def shared(cls, sensor):
+        devices, mirror = sensor.devices, sensor.mirror
+        key = (devices.kit, devices.corner, devices.temperature, tuple(devices.nmos.parameters()),
+               tuple(devices.switch.parameters()), tuple(devices.footer.parameters()), mirror.injection,
+               mirror.bias, repr(sorted(mirror.sizes.items())), tuple(sensor.footer))
+        if key not in cls.kept:
+            if len(cls.kept) >= DRAWS_KEPT:
+                cls.kept.pop(next(iter(cls.kept)))
+            cls.kept[key] = cls(sensor)
+        return cls.kept[key]
+
+    def injection_point(self, k):
+        if k not in self.injection_points:
+            x = k * DRAW_X_STEP
+            self.injection_points[k] = math.log(self.sensor.exact_sink("i", x, x, self.sensor.node_y(x)))
+        return self.injection_points[k]
+
+    def bias_point(self, j, k):
+        if (j, k) not in self.bias_points:
+            x = k * DRAW_X_STEP
+            if k not in self.nodes_y:
+                self.nodes_y[k] = self.sensor.node_y(x)
+            self.bias_points[(j, k)] = math.log(self.sensor.exact_sink("b", j * DRAW_STEP, x, self.nodes_y[k]))
+        return self.bias_points[(j, k)]
+
+    def injection(self, x):
+        if x < DRAW_X_STEP:
+            return self.sensor.exact_sink("i", x, x, self.sensor.node_y(x))
+        k, t = divmod(x / DRAW_X_STEP, 1.0)
+        k = int(k)
+        low = self.injection_point(k)
+        return math.exp(low + t * (self.injection_point(k + 1) - low) if t else low)
+
+    def bias(self, port, x):
+        if port < DRAW_STEP or x < DRAW_X_STEP:
+            return self.sensor.exact_sink("b", port, x, self.sensor.node_y(x))
+        j, s = divmod(port / DRAW_STEP, 1.0)
+        k, t = divmod(x / DRAW_X_STEP, 1.0)
+        j, k = int(j), int(k)
+
+        def along(row):
+            low = self.bias_point(row, k)
+            return low + t * (self.bias_point(row, k + 1) - low) if t else low
+
+        low = along(j)
+        return math.exp(low + s * (along(j + 1) - low) if s else low)
+
+
 @dataclasses.dataclass
 class Prediction:
     """Both grounds of one vector, or the reason the vector cannot be served."""
@@ -215,10 +286,11 @@ class Sensor:
     is solved in turn from its bottom up (current, then M, C and D).
     """
 
-    def __init__(self, devices, mirror, injecting, tested, footer=None, scale_tested=1.0):
+    def __init__(self, devices, mirror, injecting, tested, footer=None, scale_tested=1.0, exact=False):
         self.devices, self.mirror, self.injecting, self.tested = devices, mirror, injecting, tested
         self.footer = footer or FOOTER[devices.kit]
         self.scale_tested = scale_tested
+        self.draws = None if exact else Draws.shared(self)
         self.chains = [("i", units, width) for units, width in mirror.chains("i")] + \
                       [("b", units, width) for units, width in mirror.chains("b")]
         sizes = mirror.sizes
@@ -298,8 +370,16 @@ class Sensor:
             # the root sits where the unit runs out of headroom: its drain at the port
             return (current, math.nan, math.nan, port)
 
-    def sink(self, side, port, x, y):
-        """What the port's selected units, off switches and footer draw, A."""
+    def sink(self, side, port, x, y=None):
+        """What the port's selected units, off switches and footer draw, A,
+        from the shared grids unless the Sensor is exact; y, node Y at X,
+        is solved when it is not given and the solve is exact."""
+        if self.draws is not None:
+            return self.draws.injection(x) if side == "i" else self.draws.bias(port, x)
+        return self.exact_sink(side, port, x, self.node_y(x) if y is None else y)
+
+    def exact_sink(self, side, port, x, y):
+        """sink() solved at the point itself, A."""
         total = self.leak(side, port)
         for chain_side, units, width in self.chains:
             if chain_side == side:
@@ -314,7 +394,7 @@ class Sensor:
         from scipy import optimize
 
         def excess(x):
-            return self.injecting.current(x, vr) - self.sink("i", x, x, self.node_y(x))
+            return self.injecting.current(x, vr) - self.sink("i", x, x)
 
         low = 1e-3
         if excess(low) <= 0:
@@ -369,7 +449,7 @@ class Sensor:
 
         def excess(vr):
             x = self.settle_x(vr, x_top)
-            return self.scale_tested * self.tested.current(vr, x) - self.sink("b", vr, x, self.node_y(x))
+            return self.scale_tested * self.tested.current(vr, x) - self.sink("b", vr, x)
 
         low = 1e-3
         if excess(low) <= 0:
@@ -507,6 +587,23 @@ def write_register(kit_name, corner, temperature, state, folder):
     return register.hold_state(kit_name, corner, vdd, temperature, state, [], folder)[0]
 
 
+def submit_writes(pool, read_core, states, corner, temperature, folder):
+    """{register state: future of its written node fractions} of the states'
+    flip-flops and latches, each written once."""
+    from pathlib import Path
+
+    registers = sorted({characterise.state_of(instance_state) for state in states
+                        for instance_state in state.instances.values() if instance_state.stored})
+    return {state: pool.submit(write_register, read_core.kit, corner, temperature, state, Path(folder) / f"write{index}")
+            for index, state in enumerate(registers)}
+
+
+def written_of(vector_state, writes):
+    """{instance: written node fractions} of one vector from finished writes."""
+    return {name: writes[characterise.state_of(instance_state)].result()
+            for name, instance_state in vector_state.instances.items() if instance_state.stored}
+
+
 def simulate(read_core, point_path, code, tested, corner, temperature, folder, labels=None, workers=1):
     """Predictions of every vector, or the labelled ones, from ngspice.
 
@@ -524,18 +621,11 @@ def simulate(read_core, point_path, code, tested, corner, temperature, folder, l
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / "tcma.sp"
     design.netlist("tcma", point_path, Path(__file__).resolve().parents[1], netlist_path)
-    registers = sorted({characterise.state_of(instance_state) for state in states
-                        for instance_state in state.instances.values() if instance_state.stored})
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        writes = [pool.submit(write_register, read_core.kit, corner, temperature, state, folder / f"write{index}")
-                  for index, state in enumerate(registers)]
-        fractions = {state: future.result() for state, future in zip(registers, writes)}
-        futures = []
-        for state in states:
-            written = {name: fractions[characterise.state_of(instance_state)]
-                       for name, instance_state in state.instances.items() if instance_state.stored}
-            futures.append(pool.submit(simulate_vector, read_core, state, point_path, code, tested, corner,
-                                       temperature, folder / state.label, netlist_path, written))
+        writes = submit_writes(pool, read_core, states, corner, temperature, folder)
+        futures = [pool.submit(simulate_vector, read_core, state, point_path, code, tested, corner, temperature,
+                               folder / state.label, netlist_path, written_of(state, writes))
+                   for state in states]
         return [future.result() for future in futures]
 
 
@@ -605,23 +695,36 @@ class Comparison:
 
 
 def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, temperatures=TEMPERATURES, workers=1):
-    """Comparisons of every labelled vector and tested half at the corners and temperatures."""
+    """Comparisons of every labelled vector and tested half at the corners and temperatures.
+
+    The register states are written once a corner and temperature, and every
+    whole-core deck of the run shares one pool of workers.
+    """
+    import concurrent.futures
     from pathlib import Path
 
     codes = tt_codes(read_core, tables, labels)
-    found = []
-    for corner in corners:
-        for temperature in temperatures:
+    states = chosen_states(read_core, labels)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / "tcma.sp"
+    design.netlist("tcma", point_path, Path(__file__).resolve().parents[1], netlist_path)
+    points = [(corner, temperature) for corner in corners for temperature in temperatures]
+    jobs = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        writes = {(corner, temperature): submit_writes(pool, read_core, states, corner, temperature,
+                                                       folder / f"{corner}_{temperature:g}C_writes")
+                  for corner, temperature in points}
+        for corner, temperature in points:
             for tested in netlist.HALVES:
-                # one simulate call a code keeps each register write to one run
-                by_code = {}
-                for label in labels:
-                    by_code.setdefault(codes[(label, tested)], []).append(label)
-                for code, chosen in sorted(by_code.items()):
-                    predicted = predict(read_core, tables, point_path, code, tested, corner, temperature, chosen)
-                    simulated = simulate(read_core, point_path, code, tested, corner, temperature,
-                                         Path(folder) / f"{corner}_{temperature:g}C_{tested}_{code.replace('/', '_')}",
-                                         chosen, workers)
-                    for one, two in zip(predicted, simulated):
-                        found.append(Comparison(one.label, tested, code, corner, float(temperature), one, two))
-    return found
+                for state in states:
+                    code = codes[(state.label, tested)]
+                    predicted = predict(read_core, tables, point_path, code, tested, corner, temperature,
+                                        [state.label])[0]
+                    run = folder / f"{corner}_{temperature:g}C_{tested}_{code.replace('/', '_')}" / state.label
+                    simulated = pool.submit(simulate_vector, read_core, state, point_path, code, tested, corner,
+                                            temperature, run, netlist_path,
+                                            written_of(state, writes[(corner, temperature)]))
+                    jobs.append((state.label, tested, code, corner, temperature, predicted, simulated))
+        return [Comparison(label, tested, code, corner, float(temperature), predicted, simulated.result())
+                for label, tested, code, corner, temperature, predicted, simulated in jobs]

@@ -92,7 +92,7 @@ def unit_current(sensor, side, port, x, y, width):
 def test_solve_balances_both_grounds(devices, point, scales):
     injecting = made_up_half(falling(scales[0]))
     tested = made_up_half(falling(scales[1]))
-    sensor = model.Sensor(devices, model.Mirror.of(point, "7/7"), injecting, tested)
+    sensor = model.Sensor(devices, model.Mirror.of(point, "7/7"), injecting, tested, exact=True)
     x, vr, y, injected, values = sensor.solve()
     top, bottom = sensor.stack(x, y)
     assert float(top) == pytest.approx(float(bottom), rel=1e-5)
@@ -100,6 +100,27 @@ def test_solve_balances_both_grounds(devices, point, scales):
     by_hand = {side: unit_current(sensor, side, port, x, y, width) for side, port in (("i", x), ("b", vr))}
     assert injected == pytest.approx(7 * by_hand["i"] + sensor.leak("i", x), rel=1e-4)
     assert tested.current(vr, x) == pytest.approx(7 * by_hand["b"] + sensor.leak("b", vr), rel=1e-4)
+
+
+@pytest.mark.parametrize("code", ["7/7", "1/31", "31/1"])
+def test_shared_draw_grids_match_the_exact_solve(devices, point, code):
+    injecting = made_up_half(falling(2e-6))
+    tested = made_up_half(falling(1e-6))
+    mirror = model.Mirror.of(point, code)
+    gridded = model.Sensor(devices, mirror, injecting, tested).solve()
+    exact = model.Sensor(devices, mirror, injecting, tested, exact=True).solve()
+    # 0.2 mV, a 250th of the 50 mV acceptance
+    assert gridded[:2] == pytest.approx(exact[:2], abs=2e-4)
+
+
+def test_draw_grids_are_shared_by_code_not_by_half(devices, point):
+    first = model.Sensor(devices, model.Mirror.of(point, "7/7"), made_up_half(falling(1e-6)),
+                         made_up_half(falling(2e-6)))
+    second = model.Sensor(devices, model.Mirror.of(point, "7/7"), made_up_half(falling(3e-6)),
+                          made_up_half(falling(1e-6)))
+    other = model.Sensor(devices, model.Mirror.of(point, "7/8"), made_up_half(falling(1e-6)),
+                         made_up_half(falling(2e-6)))
+    assert first.draws is second.draws and other.draws is not first.draws
 
 
 def test_larger_tested_current_raises_its_ground(devices, point):
