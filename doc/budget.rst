@@ -245,18 +245,23 @@ from section 3.
 --------------------------
 
 The acceptance test (tests/test_acceptance.py) builds the tables of the
-first four vectors of the 0.3 and 3 uA cores at tt, 27 C and at ss and ff
-at 0 and 85 C, and runs 128 whole-core ngspice decks with the sensor and
-128 predictions. Until this issue it ran the 0.3 uA cores alone, 709 s on
-six processor cores and most of pytest's 1708 s in the run of ``.ci/run``
-on commit f3a12f3. Each code group then wrote its own register states and
+first four vectors of the 0.3 uA cores at tt, 27 C and at ss and ff at 0
+and 85 C, and runs 64 whole-core ngspice decks with the sensor and 64
+predictions; it took 709 s on six processor cores and most of pytest's
+1708 s in the run of ``.ci/run`` on commit f3a12f3. Each code group then wrote its own register states and
 ran its one or two decks, so the workers stood idle for most of it; the
 acceptance now writes each register state once a corner and temperature
 and runs every deck of a core in one pool. With that, the 3 uA cores of
 both kits took 1,004 s of wall time and 3,830 s of processor time on six
 processor cores with four workers (``taskset -c 2-7 python3 -m pytest -q
-tests/test_acceptance.py -k ref3u``). The test now takes as many workers
-as the processor cores it may use, up to six.
+tests/test_acceptance.py -k ref3u`` with ``ACCEPTANCE_CORES=ref0p3u,ref3u``).
+The test now takes as many workers as the processor cores it may use, up
+to six. With the 3 uA cores in it, the run of ``.ci/run`` on commit
+539e876 on six processor cores, with the 2-core ``make check`` on the
+other two, had finished the SKY130 0.3 uA core after 16 minutes of pytest
+and was still on the SKY130 3 uA core after 30 minutes; at that pace the
+acceptance alone would pass an hour, so the 3 uA cores run on request and
+not in continuous integration.
 
 The 30 uA cores stay in the study (model datasheet, section 6), whose runs
 on one worker took 1,354 and 1,548 s before the change. Their four vectors

@@ -156,8 +156,8 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        is not covered yet, since SG13G2 has no layout. The model's gain
        error at that point is 6.90% at both 1/31 and 1/1, where the bench
        gives 0.545% and 0.790% (model datasheet, section 6.2); the model's
-       output runs high, and the case is listed as
-       misses:model_gain_sg13g2.
+       output runs high, mainly through the fitted DIBL coefficient, and
+       the case is listed as misses:model_gain_sg13g2.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the

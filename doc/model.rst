@@ -404,18 +404,22 @@ at the agreeing points of the 0.3 and 3 uA cores; 0 mV marks a tested
 ground held by its bias switch near the switch's threshold, where the
 tested half's current no longer moves it.
 
-Continuous integration runs the 0.3 and 3 uA cores of both kits in
+Continuous integration runs the 0.3 uA cores of both kits in
 tests/test_acceptance.py, which builds their tables for the four vectors
 and lists every point that does not agree as misses:model_acceptance_sky130
-or misses:model_acceptance_sg13g2. Its run of the 3 uA cores alone
-(``taskset -c 2-7 python3 -m pytest -q tests/test_acceptance.py -k
-ref3u``, four workers) failed at 13 points, six on SKY130 and seven on
+or misses:model_acceptance_sg13g2. The same test takes the 3 uA cores as
+well with ``ACCEPTANCE_CORES=ref0p3u,ref3u``, and its run of the 3 uA
+cores alone (``taskset -c 2-7 python3 -m pytest -q
+tests/test_acceptance.py -k ref3u`` with both cores named, four workers)
+failed at 13 points, six on SKY130 and seven on
 SG13G2, as many as the study found beyond the tables, with a register
 lost or apart by more than 50 mV, in 1,004 s of wall time and 3,830 s of
 processor time. The acceptance writes each register state once a corner
 and temperature and runs all its whole-core decks in one pool of workers.
-The 30 uA cores run in the study only, for the run-time budget (section 7
-and the budget datasheet).
+The 3 and 30 uA cores stay out of continuous integration for the run-time
+budget (budget datasheet, section 5.1): with the 3 uA cores, the run of
+``.ci/run`` on commit 539e876 on six processor cores had spent 30 minutes
+on the acceptance of the SKY130 cores alone and was stopped.
 
 
 6.1 Channel supply and junction sink at the predicted node
@@ -534,9 +538,17 @@ and 31/31 and the currents 100 nA, 1 uA and 10 uA, gave 1.5 to 5.7% at
 tt, 27 C and at ss, 0 C, where the bench's worst over all codes is below
 3%. The
 model therefore does not reproduce the bench where the injection units
-run deep in weak inversion; the fits that it uses for the cascodes (the
-unit fit at the cascode's W/L) and for the switches (the cell fit) are
-the first suspects, and the cause is not found. The case is
+run deep in weak inversion. Two further runs of mirror_gain.solve at
+1/1, 7/7 and 31/1, made from the command line with one term of the model
+replaced in the running process, point at the cause. With every switch
+taken as 1 kOhm the errors stayed at 6.90%, 20.34% and 59.52%, so the
+switch fit is not the cause. With the DIBL coefficient of every fitted
+device set to zero they fell to 0.18%, 1.91% and 9.94%. The fitted
+threshold of the SG13G2 nMOS falls linearly with the drain voltage at about 0.06 V/V at tt and 27 C
+(section 3), and in the model the bias units' cascodes, whose drains sit
+at VREF and not at X, pass that drop down the stack to the units; the
+bench's units, whose drain dependence is not linear in this way, hold
+the gain within 0.8%. The case is
 tests/test_mirror_gain.py, which requires the model within one point of
 the bench at both codes and is listed as misses:model_gain_sg13g2. The
 virtual grounds of section 6 are far less sensitive: a 7% error of
@@ -616,8 +628,9 @@ The items below are in signoff/pending.
        SKY130 pfet_01v8 at 1/0.15 um, and how much of the acceptance
        difference they cause is not separated.
    * - sizing:reference_cores
-     - Continuous integration runs the 0.3 and 3 uA cores only; the 30 uA
-       cores run in the study, for the run-time budget.
+     - Continuous integration runs the 0.3 uA cores only; the 3 uA cores
+       run in the same test on request and the 30 uA cores in the study,
+       for the run-time budget.
    * - misses:model_gain_sg13g2
      - The model's mirror gain at ff, 85 C and 100 nA against the gain
        bench on the SG13G2 schematic (section 6.2).

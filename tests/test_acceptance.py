@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------------------
 # test_acceptance.py : predicted against simulated virtual grounds
 # ------------------------------------------------------------------------------
-"""The model's acceptance on the 0.3 and 3 uA reference cores of each kit.
+"""The model's acceptance on the 0.3 uA reference core of each kit.
 
 The second simulation is ``simulate``: the whole core with its m factors
 and stored values, the tcma netlist of the kit's 3 uA design point, two
 off footers and direct wires for the switch box, in one ngspice operating
 point a vector. The first four vectors, both tested halves, the code
 nearest the halves' current ratio at tt and 27 C, at ss and ff and at 0 and
-85 C; the grounds must agree within 50 mV. The 30 uA cores run in the
-study doc/studies/acceptance.py only, for the run-time budget (model
-datasheet, section 6).
+85 C; the grounds must agree within 50 mV. The 3 uA cores run here with
+``ACCEPTANCE_CORES=ref0p3u,ref3u``, and the 3 and 30 uA cores run in the
+study doc/studies/acceptance.py; continuous integration leaves them out
+for the run-time budget (model datasheet, section 6).
 """
 
 import os
@@ -22,7 +23,8 @@ from kurrentscale import characterise, leakage, model
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
-CORES = ("ref0p3u", "ref3u")
+# cores the test runs; the 3 uA points of MISSES stand for that run
+CORES = tuple(os.environ.get("ACCEPTANCE_CORES", "ref0p3u").split(","))
 LABELS = ("v01", "v02", "v03", "v04")
 # the cores this process may use, at most six whole-core decks of about 1 GB
 WORKERS = max(1, min(6, len(os.sched_getaffinity(0))))
