@@ -244,31 +244,50 @@ from section 3.
 5.1 The model's acceptance
 --------------------------
 
-The acceptance test (tests/test_acceptance.py) builds the tables of the
-first four vectors of the 0.3 uA cores at tt, 27 C and at ss and ff at 0
-and 85 C, and runs 64 whole-core ngspice decks with the sensor and 64
+The acceptance test (tests/test_acceptance.py) first built the tables of
+the first four vectors of the 0.3 uA cores at tt, 27 C and at ss and ff at
+0 and 85 C, and ran 64 whole-core ngspice decks with the sensor and 64
 predictions; it took 709 s on six processor cores and most of pytest's
-1708 s in the run of ``.ci/run`` on commit f3a12f3. Each code group then wrote its own register states and
-ran its one or two decks, so the workers stood idle for most of it; the
-acceptance now writes each register state once a corner and temperature
-and runs every deck of a core in one pool. With that, the 3 uA cores of
-both kits took 1,004 s of wall time and 3,830 s of processor time on six
-processor cores with four workers (``taskset -c 2-7 python3 -m pytest -q
-tests/test_acceptance.py -k ref3u`` with ``ACCEPTANCE_CORES=ref0p3u,ref3u``).
-The test now takes as many workers as the processor cores it may use, up
-to six. With the 3 uA cores in it, the run of ``.ci/run`` on commit
-539e876 on six processor cores, with the 2-core ``make check`` on the
-other two, had finished the SKY130 0.3 uA core after 16 minutes of pytest
-and was still on the SKY130 3 uA core after 30 minutes; at that pace the
-acceptance alone would pass an hour, so the 3 uA cores run on request and
-not in continuous integration.
+1708 s in the run of ``.ci/run`` on commit f3a12f3. With the 3 uA cores
+added, the run of ``.ci/run`` on commit 539e876 was still on the SKY130 3
+uA core after 30 minutes, and the 3 and 30 uA cores were left out.
 
-The 30 uA cores stay in the study (model datasheet, section 6), whose runs
-on one worker took 1,354 and 1,548 s before the change. Their four vectors
-use 12 and 16 register states against 9 and 8 on the 3 uA cores, and the
-tables of all their vectors at the five points took about 6,000 and 1,600
-core-seconds on this machine, so in continuous integration they would add
-about two hours of core time, near an hour to the 2-core ``make check``.
+Two changes brought all six cores in. Each register state is written once
+a corner and temperature and every deck of a core runs in one pool of
+workers (commit 539e876), and the SKY130 decks read a model library
+narrowed to their own fets and sizes (section 5.3). The test now builds
+each core's tables for the states of all its vectors, as ``kurrentscale
+characterise`` does, because a smaller set left one cell without a table
+(model datasheet, section 6). The run ``python3
+doc/studies/acceptance_points.py WORK KIT``, one kit on four processor
+cores and the other kit on the other four at the same time, took the wall
+times below, tables included.
+
+.. list-table:: Wall time of the acceptance of each core, four workers
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Kit
+     - 0.3 uA core
+     - 3 uA core
+     - 30 uA core
+   * - SKY130
+     - 493 s
+     - 251 s
+     - 870 s
+   * - SG13G2
+     - 284 s
+     - 583 s
+     - 2,267 s
+
+Together the six cores took 1,614 s of wall time on SKY130 and 3,134 s on
+SG13G2, at most 19,000 core-seconds, which on two processor cores would be
+more than two hours. The SG13G2 30 uA core alone took 2,267 s, most of it
+in whole-core decks whose operating point fails ngspice's gmin stepping
+before source stepping finds it (section 5.3). Continuous integration
+therefore runs the 0.3 and 3 uA cores, 1,611 s of the table's wall time,
+and the 30 uA cores run on request with
+``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u``.
 
 5.2 Prediction time
 -------------------
@@ -282,6 +301,73 @@ filled, including the second solve for the node's slope (model datasheet,
 section 7). Reading the tables and summing the halves took 6.5 to 14.7 s
 a corner and temperature, once for all codes. Before the shared grids a
 vector took 1 to 15 s.
+
+5.3 SKY130 model library narrowed to the deck
+---------------------------------------------
+
+Most of the time of a small SKY130 deck was spent reading the kit's
+combined model library. A deck of one resistor and a .lib line for tt
+took 14.9 s of ngspice's "netlist loading time" on one busy processor core
+of this machine (``ngspice -b`` with ``rusage all``), nearly all of it in
+models_fet.spice, whose subcircuits of the 5, 10, 16 and 20 V devices no
+deck here calls. The same corner's lines with that file narrowed to the
+five 1.8 V fets loaded in 0.54 s. A larger deck has a second cost: each
+instance of a kit fet copies every size bin of its subcircuit, 108 cards
+for sky130_fd_pr__nfet_01v8, so that a whole-core deck of the 30 uA core
+with the tcma spent 29.3 s of its 39.6 s expanding subcircuits.
+
+The project's own decks (not the sign-off command's) therefore take the
+corner's section of the library with models_fet.spice narrowed to the fets
+that the deck's X lines call and to the bins that hold their sizes
+(kurrentscale/spice.py, header). The narrowed copy is written at run time
+in the temporary folder, outside the repository, once for each set of
+fets and sizes. The table below gives single runs on one processor core,
+each with the whole library and with the narrowed one, while other runs
+used the rest of the machine.
+
+.. list-table:: Runs with the whole and the narrowed SKY130 library
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Deck
+     - Whole library
+     - Narrowed
+     - Figures
+   * - One resistor and the models, tt
+     - 17.7 s
+     - 0.58 s
+     - no devices
+   * - Leakage deck of sky130_fd_sc_hd__a21oi_1, four states, ss, 0 C
+       (``leakage.run``)
+     - 20.5 s
+     - 1.45 s
+     - every table entry equal
+   * - Whole-core deck of the 30 uA core with the tcma, v04 with the left
+       half tested, code 31/30, ss, 0 C
+     - 39.6 s
+     - 13.9 s
+     - grounds 0.249839 and 0.248981 V in both
+
+Two tests keep the narrowing honest (tests/test_spice.py): a leakage deck
+and a whole-core deck of the 0.3 uA core with the tcma run through both
+libraries and must print the same figures to the last digit, and a fet
+left out of the narrowed file must stop ngspice. pytest without the
+acceptance test then took 286 s on two processor cores (``taskset -c 0,1
+python3 -m pytest -q tests --deselect tests/test_acceptance.py``); in the
+run of all tests on commit 057f4f9 on six cores the same tests had taken
+about 1,120 s, the whole-core test of tests/test_characterise.py 327 s of
+it against 38 s now.
+
+Two other savings were tried and not taken. A tighter relative tolerance
+(``.option reltol=1e-5``) on the leakage deck of sky130_fd_sc_hd__o21bai_1
+at ss and 0 C, which finds no top with the states of the 30 uA core's
+first four vectors alone, had not finished after 15 minutes, against 34 s
+for the deck as it is. On SG13G2 whole-core decks, where ngspice's gmin
+stepping fails and source stepping then succeeds, ``.option gminsteps=0``
+cut three decks of the 30 uA core from 85.6, 22.4 and 18.5 s to 14.7, 20.2
+and 13.4 s with the same grounds to 1 uV, but the same option on a SKY130
+whole-core deck had not finished after ten minutes; it is left for a later
+issue.
 
 6. Projection of the finished project
 =====================================

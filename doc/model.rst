@@ -404,155 +404,88 @@ at the agreeing points of the 0.3 and 3 uA cores; 0 mV marks a tested
 ground held by its bias switch near the switch's threshold, where the
 tested half's current no longer moves it.
 
-Continuous integration runs the 0.3 uA cores of both kits in
-tests/test_acceptance.py, which builds their tables for the four vectors
-and lists every point that does not agree as misses:model_acceptance_sky130
-or misses:model_acceptance_sg13g2. The same test takes the 3 uA cores as
-well with ``ACCEPTANCE_CORES=ref0p3u,ref3u``, and its run of the 3 uA
-cores alone (``taskset -c 2-7 python3 -m pytest -q
-tests/test_acceptance.py -k ref3u`` with both cores named, four workers)
-failed at 13 points, six on SKY130 and seven on
-SG13G2, as many as the study found beyond the tables, with a register
-lost or apart by more than 50 mV, in 1,004 s of wall time and 3,830 s of
-processor time. The acceptance writes each register state once a corner
-and temperature and runs all its whole-core decks in one pool of workers.
-The 3 and 30 uA cores stay out of continuous integration for the run-time
-budget (budget datasheet, section 5.1): with the 3 uA cores, the run of
-``.ci/run`` on commit 539e876 on six processor cores had spent 30 minutes
-on the acceptance of the SKY130 cores alone and was stopped.
+The acceptance test, tests/test_acceptance.py, builds each core's tables
+for every state that the core uses in any of its 14 vectors, as ``kurrentscale characterise`` builds them, and lists
+every point that does not agree as misses:model_acceptance_sky130 or
+misses:model_acceptance_sg13g2. Tables of the four vectors' states alone
+were tried first and were cheaper, but a cell's deck holds all its states,
+and with that smaller set sky130_fd_sc_hd__o21bai_1 found no top at ss and
+0 C on the 30 uA core (its two sweep directions differ by 8% at 45 fA).
+The test's own comparison of all six cores, run as ``python3
+doc/studies/acceptance_points.py WORK KIT`` for each kit on four processor
+cores, gave the table below on the code of this section's commit.
 
-
-6.1 Channel supply and junction sink at the predicted node
------------------------------------------------------------
-
-"Design review of the architecture", DR12, asks for each half's channel
-supply and junction sink beside the predicted node on the 0.3 uA SKY130
-core at ss, 1.62 V and 0 C. The run ``taskset -c 1 python3
-doc/studies/dr12_split.py TABLES WORK``, with the core's tables at ss, 0 C
-and tt, 27 C, split each half at the 5 mV step nearest its predicted
-ground with ``kurrentscale junctions`` and printed the lines below, in
-nA, one a vector and tested half. The two tested halves of a vector take
-mirrored codes and predict the same grounds within 1 mV, so the table
-gives the left half tested.
-
-.. list-table:: Channel supply and junction sink at ss, 1.62 V and 0 C
+.. list-table:: Acceptance in continuous integration, tables of all vectors
    :header-rows: 1
-   :widths: 10 10 12 12 12 12 12 12
+   :widths: 10 10 10 14 14 14 14 14
 
-   * - Vector
-     - Code
-     - VGNDL, V
-     - L supply
-     - L sink
-     - VGNDR, V
-     - R supply
-     - R sink
-   * - v01
-     - 17/15
-     - 0.2804
-     - 0.402
-     - 0.945
-     - 0.2952
-     - 0.372
-     - 0.765
-   * - v02
-     - 20/21
-     - 0.2699
-     - 0.534
-     - 0.945
-     - 0.3026
-     - 0.240
-     - 0.765
-   * - v03
-     - 26/21
-     - 0.2655
-     - 0.077
-     - 0.945
-     - 0.2954
-     - 0.585
-     - 0.765
-   * - v04
-     - 15/23
-     - 0.2954
-     - 1.087
-     - 0.945
-     - 0.2757
-     - 0.069
-     - 0.765
+   * - Kit
+     - Core
+     - Agree
+     - Worst of those
+     - Beyond the tables
+     - Register lost in ngspice
+     - Differ by more than 50 mV
+     - Wall time, four workers
+   * - SKY130
+     - ref0p3u
+     - 30
+     - 20.3 mV
+     - 2
+     - 0
+     - 0
+     - 493 s
+   * - SKY130
+     - ref3u
+     - 26
+     - 26.3 mV
+     - 5
+     - 1
+     - 0
+     - 251 s
+   * - SKY130
+     - ref30u
+     - 18
+     - 7.3 mV
+     - 13
+     - 1
+     - 0
+     - 870 s
+   * - SG13G2
+     - ref0p3u
+     - 17
+     - 49.9 mV
+     - 0
+     - 13
+     - 2
+     - 284 s
+   * - SG13G2
+     - ref3u
+     - 25
+     - 41.2 mV
+     - 4
+     - 3
+     - 0
+     - 583 s
+   * - SG13G2
+     - ref30u
+     - 9
+     - 47.2 mV
+     - 22
+     - 0
+     - 1
+     - 2,267 s
 
-The junction sink exceeds the channel supply of the combinational cells
-in seven of the eight halves, so those cells draw current out of their
-ground, and the grounds sit near 0.27 to 0.30 V only because the four
-flip-flops (dfrtp_1, m 4,500, two a half) supply 0.04 to 1.0 nA, which
-the split leaves out (misses:junction_split_registers). The split puts
-both grounds on one node; moving each to its predicted value changes the
-combinational ground current by at most 0.011 nA. At the same step the
-split's summed ground current differs from the tables' by up to 0.109 nA
-(0.142 against 0.033 nA, v04, left half), of a net current that is the
-small difference of supply and sink; the two decks were not compared
-further.
-
-6.2 Mirror gain against the gain bench
---------------------------------------
-
-"Design review of the architecture", DR6, asks for the model's gain error
-of the SG13G2 mirror at ff, 85 C and 100 nA at the codes 1/31 and 1/1
-beside the gain bench on the schematic. kurrentscale/mirror_gain.py
-solves the model's mirror as the bench drives it: X where the selected
-injection units and the off switches draw the input current, the bias
-port held at VREF, and the error |(output / input) / (B / I) - 1|. The
-run ``taskset -c 1 python3 doc/studies/model_gain.py sg13g2 ff 85 100e-9
-1/31,1/1,31/1,7/7 WORK`` gave the figures below at 1.32 V; the bench's
-worst over all 961 codes in the same run was 4.337% at 31/31.
-
-.. list-table:: Gain error of the SG13G2 mirror at ff, 1.32 V, 85 C and 100 nA
-   :header-rows: 1
-   :widths: 14 20 20 20
-
-   * - Code
-     - Gain bench
-     - Model
-     - Model X, V
-   * - 1/31
-     - 0.545%
-     - 6.901%
-     - 0.427
-   * - 1/1
-     - 0.790%
-     - 6.901%
-     - 0.427
-   * - 7/7
-     - 0.267%
-     - 20.365%
-     - 0.268
-   * - 31/1
-     - 0.483%
-     - 59.520%
-     - 0.175
-
-The model's output is always high, by the same 6.9% at 1/31 and 1/1,
-whose injection side is the same single unit; the off bias switches add
-nothing visible at either code. The error grows as X falls with more
-injection units. A run of mirror_gain.solve alone, at the codes 1/1, 7/7
-and 31/31 and the currents 100 nA, 1 uA and 10 uA, gave 1.5 to 5.7% at
-tt, 27 C and at ss, 0 C, where the bench's worst over all codes is below
-3%. The
-model therefore does not reproduce the bench where the injection units
-run deep in weak inversion. Two further runs of mirror_gain.solve at
-1/1, 7/7 and 31/1, made from the command line with one term of the model
-replaced in the running process, point at the cause. With every switch
-taken as 1 kOhm the errors stayed at 6.90%, 20.34% and 59.52%, so the
-switch fit is not the cause. With the DIBL coefficient of every fitted
-device set to zero they fell to 0.18%, 1.91% and 9.94%. The fitted
-threshold of the SG13G2 nMOS falls linearly with the drain voltage at about 0.06 V/V at tt and 27 C
-(section 3), and in the model the bias units' cascodes, whose drains sit
-at VREF and not at X, pass that drop down the stack to the units; the
-bench's units, whose drain dependence is not linear in this way, hold
-the gain within 0.8%. The case is
-tests/test_mirror_gain.py, which requires the model within one point of
-the bench at both codes and is listed as misses:model_gain_sg13g2. The
-virtual grounds of section 6 are far less sensitive: a 7% error of
-current moves a node by about n Vt ln 1.07, near 2.5 mV.
+The wall times include building the core's tables at the five points; the
+two kits ran at the same time, each on four of the machine's eight
+processor cores. Every core has the counts and the worst figure of the
+study above. The lines of every point are in doc/acceptance_points.txt.
+Continuous integration runs the 0.3 and 3 uA cores, 128 points of which
+30 are listed misses; the 30 uA cores take 870 and 2,267 s of the table's
+wall time, and with them the acceptance would take most of an hour of
+four processor cores of this machine, so they run with
+``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u`` on request (budget datasheet,
+section 5.1).
 
 7. Performance
 ==============
@@ -607,10 +540,11 @@ grids took 6.5 to 14.7 s a corner and temperature before the first
 prediction. Before the shared grids, one vector took 1 to 4 s where the
 alternating searches settle and about 15 s where the nested search takes
 over (SKY130 3 uA core at ss and 85 C). A vector that is not served stops
-at its first search and is fast. ``simulate`` takes 12 to 42 s a vector on
+at its first search and is fast. ``simulate`` took 12 to 42 s a vector on
 the 30 uA SKY130 core from the operating point, most of it in ngspice's
-setup of the core's devices, and about 100 s more where it falls back to
-the release deck.
+setup of the core's devices, and about 100 s more where it fell back to
+the release deck; with the narrowed SKY130 model library (budget
+datasheet, section 5.3) one such deck took 13.9 s instead of 39.6 s.
 
 8. Open items
 =============
@@ -628,14 +562,14 @@ The items below are in signoff/pending.
        SKY130 pfet_01v8 at 1/0.15 um, and how much of the acceptance
        difference they cause is not separated.
    * - sizing:reference_cores
-     - Continuous integration runs the 0.3 uA cores only; the 3 uA cores
-       run in the same test on request and the 30 uA cores in the study,
-       for the run-time budget.
+     - Continuous integration runs the 0.3 and 3 uA cores; the 30 uA
+       cores run in the same test on request, for the run-time budget
+       (section 6).
    * - misses:model_gain_sg13g2
      - The model's mirror gain at ff, 85 C and 100 nA against the gain
        bench on the SG13G2 schematic (section 6.2).
    * - misses:model_acceptance_sky130, misses:model_acceptance_sg13g2
-     - The points of the 0.3 and 3 uA cores that do not agree (section 6).
+     - The points of the six reference cores that do not agree (section 6).
    * - misses:leakage_sweep_top
      - The other-half axis of cross-half register states ends below the
        grounds that ngspice reaches at ff and 85 C (core datasheet,

@@ -231,11 +231,12 @@ def sentinel_lines(kit_name, models, texts):
     return lines
 
 
-def core_lines(read_core, vector_state, corner, temperature):
+def core_lines(read_core, vector_state, corner, temperature, sensor=()):
     """The deck lines of the whole core in one vector, grounds on vgl and vgr,
     supply on vdd, and the m check: an m = 2 instance of the first
     combinational cell against an m = 1 instance, all inputs low and all
-    high, on ammeters Vcheck_LEVEL_COPIES."""
+    high, on ammeters Vcheck_LEVEL_COPIES; then the sensor lines, whose
+    devices and included netlists the model header takes in."""
     kit_name = read_core.kit
     library = leakage.library(kit_name)
     vdd = leakage.supply(kit_name, corner)
@@ -247,7 +248,8 @@ def core_lines(read_core, vector_state, corner, temperature):
     for text in texts:
         defined |= {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
     lines = [f"* core {core.module}, vector {vector_state.label}, {kit_name} {corner} {vdd} V {temperature} C",
-             *spice.header(kit_name, corner, temperature, {}), ".option gmin=1e-18", *texts,
+             *spice.header(kit_name, corner, temperature, {}, texts=texts + spice.included(sensor)),
+             ".option gmin=1e-18", *texts,
              *sentinel_lines(kit_name, device_models(texts, defined), texts)]
     grounds = {"L": "vgl", "R": "vgr"}
     vector = {bit: value for bit, value in zip_signals(read_core, vector_state)}
@@ -293,7 +295,7 @@ def core_lines(read_core, vector_state, corner, temperature):
                     nodes.append(f"check_{level}_{copies}_{pin}")
             lines.append(f"Xcheck_{level}_{copies} {' '.join(nodes)} {first.name} m={copies}")
             lines.append(f"Vcheck_{level}_{copies} check_{level}_{copies} 0 0")
-    return lines
+    return lines + list(sensor)
 
 
 def core_deck(read_core, vector_state, corner, temperature, volts, written=None):
@@ -366,7 +368,7 @@ def release_deck(read_core, vector_state, corner, temperature, written, sensor):
     from . import register
 
     vdd = leakage.supply(read_core.kit, corner)
-    lines = core_lines(read_core, vector_state, corner, temperature) + [f"Vsupply vdd 0 {vdd}", *sensor]
+    lines = core_lines(read_core, vector_state, corner, temperature, sensor) + [f"Vsupply vdd 0 {vdd}"]
     release = [register.FORCE * 10.0 ** -decade if decade < register.RELEASE else 0.0
                for decade in range(1, register.RELEASE + 1)]
     settle = 3
@@ -404,7 +406,7 @@ def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
     the m check.
     """
     vdd = leakage.supply(read_core.kit, corner)
-    lines = core_lines(read_core, vector_state, corner, temperature) + [f"Vsupply vdd 0 {vdd}", *sensor]
+    lines = core_lines(read_core, vector_state, corner, temperature, sensor) + [f"Vsupply vdd 0 {vdd}"]
     for name in sorted(written):
         for node, fraction in sorted(written[name].items()):
             local = node.split(".", 1)[1]

@@ -177,12 +177,13 @@ def deck(kit_name, device, width, length, corner, temperature, vdd):
     model = kit.nmos if device == "nmos" else kit.pmos
     sign = 1 if device == "nmos" else -1
     extra = " ng=1" if kit_name == "sg13g2" else ""
+    device = f"X1 d g 0 b {model} w={kit.size(width)} l={kit.size(length)}{extra}"
     lines = [f"* fit sweep: {kit_name} {corner} {temperature} C {model} W={width} L={length}",
-             *spice.header(kit_name, corner, temperature, {}),
+             *spice.header(kit_name, corner, temperature, {}, texts=[device]),
              f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
              f"itl2={leakage.ITERATIONS}",
              "Vd d 0 0", "Vg g 0 0", "Vb b 0 0",
-             f"X1 d g 0 b {model} w={kit.size(width)} l={kit.size(length)}{extra}",
+             device,
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for body_index, body in enumerate(bodies(vdd)):
         for drain_index, drain in enumerate(drains(vdd)):

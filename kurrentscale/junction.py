@@ -115,7 +115,7 @@ def deck(kit_name, corner, temperature, states, top):
     if not 0 < top <= vdd - leakage.HEADROOMS[0] + leakage.SLACK:
         raise JunctionError(f"{top} V is outside 0 to {vdd - leakage.HEADROOMS[0]:g} V")
     lines = [f"* channel and junction split of {name}, {kit_name} {corner} {vdd} V {temperature} C",
-             *spice.header(kit_name, corner, temperature, {}),
+             *spice.header(kit_name, corner, temperature, {}, texts=[found.text]),
              f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
              f"itl2={leakage.ITERATIONS}",
              found.text]

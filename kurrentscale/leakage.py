@@ -381,7 +381,7 @@ def deck(kit_name, corner, temperature, states, gmin=GMIN, headroom=HEADROOMS[0]
     kit_library = library(kit_name)
     vdd = supply(kit_name, corner)
     lines = [f"* leakage of {found.name}, {kit_name} {corner} {vdd} V {temperature} C",
-             *spice.header(kit_name, corner, temperature, {}),
+             *spice.header(kit_name, corner, temperature, {}, texts=[found.text]),
              f".option gmin={gmin:g} abstol={ABSTOL[kit_name]:g} itl1={ITERATIONS} itl2={ITERATIONS}",
              found.text]
     saved = ["v(vg)", "v(vo)"]

@@ -60,20 +60,9 @@ class MirrorGain:
         return abs(self.signed_error)
 
 
-def off_switches(sensor, side, port):
-    """What the deselected units' switches draw from the port, A."""
-    vdd = sensor.devices.vdd
-    # well on X (injection) or on VDD (bias)
-    well = 0.0 if side == "i" else vdd - port
-    units = sensor.mirror.off_units(side)
-    return units * sensor.switch(side, port - vdd, port, -well) if units else 0.0
-
-
 def draw(sensor, side, port, x, y):
     """(selected units, off switches) drawn from the port, A."""
-    selected = sum(units * sensor.chain(side, port, x, y, width)[0]
-                   for chain_side, units, width in sensor.chains if chain_side == side)
-    return selected, off_switches(sensor, side, port)
+    return sensor.selected(side, port, x, y), sensor.off_switches(side, port)
 
 
 def solve(point_path, kit_name, corner, temperature, current, code):
@@ -90,7 +79,7 @@ def solve(point_path, kit_name, corner, temperature, current, code):
     devices = model.Devices.load(kit_name, corner, temperature)
     mirror = model.Mirror.of(point, code)
     # no halves: the vector solve alone reads them
-    sensor = model.Sensor(devices, mirror, None, None)
+    sensor = model.Sensor(devices, mirror, None, None, exact=True)
     vref = float(point["sense"]["vref"])
 
     def excess(x):

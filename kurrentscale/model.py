@@ -321,14 +321,21 @@ class Sensor:
         """Reverse bias of a switch's well over its source: the injection well is on X, the bias well on VDD."""
         return 0.0 if side == "i" else self.devices.vdd - port
 
+    def off_switches(self, side, port):
+        """What the deselected units' switches draw from the port, A."""
+        vdd = self.devices.vdd
+        units = self.mirror.off_units(side)
+        return units * self.switch(side, port - vdd, port, -self.well(side, port)) if units else 0.0
+
+    def footer_leak(self, port):
+        """The off footer's drain current at the port, A."""
+        width, length = self.footer
+        return fit.scalar_current(self.devices.footer.parameters(), 0.0, port, 0.0, self.devices.temperature,
+                                  width / length)
+
     def leak(self, side, port):
         """Off switches of the deselected units and the footer, from the port, A."""
-        vdd = self.devices.vdd
-        off = self.mirror.off_units(side) * self.switch(side, port - vdd, port, -self.well(side, port))
-        width, length = self.footer
-        footer = fit.scalar_current(self.devices.footer.parameters(), 0.0, port, 0.0, self.devices.temperature,
-                                    width / length)
-        return off + footer
+        return self.off_switches(side, port) + self.footer_leak(port)
 
     def node_y(self, x):
         """Node Y of the output stack at X, V."""
@@ -380,11 +387,12 @@ class Sensor:
 
     def exact_sink(self, side, port, x, y):
         """sink() solved at the point itself, A."""
-        total = self.leak(side, port)
-        for chain_side, units, width in self.chains:
-            if chain_side == side:
-                total += units * self.chain(side, port, x, y, width)[0]
-        return total
+        return self.leak(side, port) + self.selected(side, port, x, y)
+
+    def selected(self, side, port, x, y):
+        """What the port's selected units draw, A, solved at the point."""
+        return sum(units * self.chain(side, port, x, y, width)[0]
+                   for chain_side, units, width in self.chains if chain_side == side)
 
     def limits(self):
         """(highest X, highest tested ground) that the tables allow."""

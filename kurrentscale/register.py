@@ -180,7 +180,7 @@ def input_lines(pin, low, logic):
 
 def header_lines(kit_name, corner, vdd, temperature, cell_name, gmin, what):
     return [f"* {what} of {cell_name}, {kit_name} {corner} {vdd:g} V {temperature} C",
-            *spice.header(kit_name, corner, temperature, {}),
+            *spice.header(kit_name, corner, temperature, {}, texts=[leakage.cell(kit_name, cell_name).text]),
             f".option gmin={gmin:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
             f"itl2={leakage.ITERATIONS}"]
 

@@ -8,23 +8,21 @@ one operating point a code, at the two codes the bench names, on the real
 SKY130 schematic at the typical corner, and the two must agree.
 """
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kurrentscale import design
+from kurrentscale import design, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "sky130" / "ref3u.toml"
 CORNER, VDD, TEMPERATURE, CURRENT = "tt", 1.8, 27, "1u"
 
 
-def header():
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return [f".lib {library} {CORNER}", f".temp {TEMPERATURE}", f".param vdd={VDD} iin={CURRENT}"]
+def header(netlist):
+    return spice.header("sky130", CORNER, TEMPERATURE, {"vdd": VDD, "iin": CURRENT}, texts=[netlist.read_text()])
 
 
 def ngspice(path):
@@ -43,7 +41,7 @@ def netlist(tmp_path_factory):
 
 def plain_errors(netlist, folder):
     """Errors at gains 1/31 and 1/1 with the current source alone."""
-    lines = ["* plain current source", *header(), f".include {netlist}", ".option gmin=1e-18",
+    lines = ["* plain current source", *header(netlist), f".include {netlist}", ".option gmin=1e-18",
              "VSUPPLY VDD 0 {vdd}", "IINPUT VDD INJM {iin}", "VINPUT INJM INJ 0",
              f"VOUTPUT BIAS 0 {design.load_point(POINT)['sense']['vref']}"]
     lines += [f"VSEL{side}{bit} SEL{side}{bit} 0 0" for side in "IB" for bit in range(5)]
@@ -66,7 +64,7 @@ def bench_errors(netlist, folder, shunt=True):
     if not shunt:
         assert ".option gmin=1e-18 rshunt=1e15 bypass=1" in text
         text = [line.replace(" rshunt=1e15", "") for line in text]
-    text[1:1] = header() + [f".include {netlist}"]
+    text[1:1] = header(netlist) + [f".include {netlist}"]
     deck.write_text("\n".join(text) + "\n")
     return ngspice(deck)
 

@@ -5,7 +5,7 @@
 
 kurrentscale sizes a built-in IDDQ current sensor for a digital core and builds the sensor's xschem schematics, klayout.db layouts and ngspice benches, on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The sensor follows the partitioned scheme of "A current monitoring technique for IDDQ testing in digital integrated circuits".
 
-At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, the gain bench, which composes all 961 codes from eight solved bias states an injection count, and the full sweep of all codes as that bench's second simulation. The first step of the sizing tool is there too: `kurrentscale characterise` reads a core's Yosys gate netlist with its partition and test vectors, characterises the cell states it uses as signed leakage tables in ngspice, and prints each half's current into its virtual ground for every vector (doc/core.rst); flip-flops and latches are characterised with their stored values and retention; `kurrentscale junctions` splits a SKY130 core's ground currents into channel supply and junction sink; three reference cores a kit, each with its registers, are in tests/cases/cores. `kurrentscale fit` fits the seed paper's leakage equation to single kit devices, and the sensor's model on those fits predicts both virtual grounds of every vector: `kurrentscale predict` prints them from the model and `kurrentscale simulate` from a whole-core ngspice deck with the mirror, and the tests compare the two on the 0.3 uA reference cores of both kits, and on the 3 uA cores with `ACCEPTANCE_CORES=ref0p3u,ref3u` (doc/model.rst). The rest of the sensor (comparator, footers, switch box) and the sizing are not built yet.
+At this stage the repository holds the tunable Wilson current-mirror amplifier (`tcma`): its schematic for both kits, its SKY130 layout with a guard-ring check, the gain bench, which composes all 961 codes from eight solved bias states an injection count, and the full sweep of all codes as that bench's second simulation. The first step of the sizing tool is there too: `kurrentscale characterise` reads a core's Yosys gate netlist with its partition and test vectors, characterises the cell states it uses as signed leakage tables in ngspice, and prints each half's current into its virtual ground for every vector (doc/core.rst); flip-flops and latches are characterised with their stored values and retention; `kurrentscale junctions` splits a SKY130 core's ground currents into channel supply and junction sink; three reference cores a kit, each with its registers, are in tests/cases/cores. `kurrentscale fit` fits the seed paper's leakage equation to single kit devices, and the sensor's model on those fits predicts both virtual grounds of every vector: `kurrentscale predict` prints them from the model and `kurrentscale simulate` from a whole-core ngspice deck with the mirror, and the tests compare the two on all three reference cores of both kits (doc/model.rst). The rest of the sensor (comparator, footers, switch box) and the sizing are not built yet.
 
 ## 1. Set-up and the two commands
 
