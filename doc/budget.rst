@@ -121,6 +121,26 @@ README's test command on cores 0 and 1.
      - Cores
      - Wall time
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit a5041cd, with the narrowed SKY130 library and the
+       acceptance of the 0.3 and 3 uA cores)
+     - 6
+     - 3075 s (51 minutes), exit 0; pytest 1777 s (390 tests and 35 listed
+       misses), SKY130 spec 200 s and faults 169 s, SG13G2 spec 671 s and
+       faults 228 s, with the 2-core run below on the other cores
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit a5041cd, TMPDIR an empty folder)
+     - 2
+     - not finished when this row was written: pytest took 2944 s (49
+       minutes; 390 tests and 35 listed misses) and SKY130 spec 425 s, with
+       the run above on the other cores for most of it
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit 057f4f9, with shared draw grids, 0.3 uA cores)
+     - 6
+     - 4002 s (67 minutes), exit 0; pytest 1799 s (311 tests and 22 listed
+       misses), SKY130 spec 362 s and faults 288 s, SG13G2 spec 1121 s and
+       faults 397 s, with a 2-core ``make check`` on the other cores that
+       was stopped unfinished after 60 minutes
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit f3a12f3, with the registers, the fit, the model and the
        acceptance test)
      - 6
@@ -202,9 +222,16 @@ README's test command on cores 0 and 1.
        SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
        in all were estimated
 
-``make check`` on 2 cores now ends in 20 to 29 minutes, within the 60 minutes of
-"kurrentscale architecture", section 8, so the pending row
-misses:ci_two_cores is removed.
+The sign-off segments, whose code has not changed since commit f3a12f3,
+ran 3.6 to 4.2 times longer on commit 057f4f9 and 2.1 to 2.4 times longer
+on commit a5041cd than on f3a12f3, so this machine ran slower on those days
+and the later rows compare with each other better than with the earlier
+ones. Commit a5041cd runs twice the acceptance points of commit 057f4f9
+in about the same pytest time, because the SKY130 decks read the narrowed
+library (section 5.3). On 2 cores pytest alone took 49 minutes on
+commit a5041cd, so ``make check`` there runs past the 60 minutes of
+"kurrentscale architecture", section 8, on this machine as it ran that day;
+the pending row sizing:reference_cores keeps the 30 uA cores out of it.
 
 5. What moved the budget
 ========================

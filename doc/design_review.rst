@@ -172,8 +172,9 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        the sense bench at all ten points on the extracted netlist, which is
        the fault_free_margin row. The model prints the node's rise for 1%
        more tested-half current at every acceptance point: 0 to 6.5 mV on
-       SKY130 and 1.5 to 9.4 mV on SG13G2 over the 0.3 and 3 uA cores
-       (model datasheet, section 6).
+       SKY130 and 1.5 to 9.4 mV on SG13G2 over the 0.3 and 3 uA cores,
+       and 0 to 3.1 mV and 1.9 to 3.9 mV on the 30 uA cores, at the points
+       that agree (doc/acceptance_points.txt, model datasheet, section 6).
    * - DR8
      - With 3 and 5 bits the gains next to unity were 6/7, 1 and 8/7, so a
        vector just above unity took a gain about 13% higher than it needed.
