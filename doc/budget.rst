@@ -230,8 +230,9 @@ ones. Commit a5041cd runs twice the acceptance points of commit 057f4f9
 in about the same pytest time, because the SKY130 decks read the narrowed
 library (section 5.3). On 2 cores pytest alone took 49 minutes on
 commit a5041cd, so ``make check`` there runs past the 60 minutes of
-"kurrentscale architecture", section 8, on this machine as it ran that day;
-the pending row sizing:reference_cores keeps the 30 uA cores out of it.
+"kurrentscale architecture", section 8, on this machine as it ran that day,
+which signoff/pending lists as misses:ci_two_cores; the pending row
+sizing:reference_cores keeps the 30 uA cores out of it.
 
 5. What moved the budget
 ========================
