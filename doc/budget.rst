@@ -130,9 +130,11 @@ README's test command on cores 0 and 1.
    * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
        (commit a5041cd, TMPDIR an empty folder)
      - 2
-     - not finished when this row was written: pytest took 2944 s (49
-       minutes; 390 tests and 35 listed misses) and SKY130 spec 425 s, with
-       the run above on the other cores for most of it
+     - not finished after 87 minutes, when the SG13G2 spec run had gone
+       for 22 minutes and the session ended; pytest took 2944 s (49
+       minutes; 390 tests and 35 listed misses), SKY130 spec 425 s and
+       faults 498 s, with the run above on the other cores for its first
+       54 minutes
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit 057f4f9, with shared draw grids, 0.3 uA cores)
      - 6
