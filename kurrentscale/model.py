@@ -37,6 +37,8 @@ UNITS = tuple(2 ** k for k in range(BRANCHES))
 # alternations of the two ground searches, and the change that ends them, V
 ROUNDS = 20
 SETTLED = 1e-5
+# lowest ground the searches try, V; reached, it is a reason
+FLOOR = 1e-3
 
 
 class ModelError(ValueError):
@@ -268,11 +270,13 @@ class Prediction:
     node_y: float | None = None
     injected: float | None = None    # current the injecting half supplies, A
     slope: float | None = None       # tested ground's rise per percent more tested-half current, mV
+    solve: str | None = None         # alternating or nested; None from ngspice or with a reason
 
     def line(self):
         if self.reason:
             return f"{self.label:>12}  {self.reason}"
-        return f"{self.label:>12}  VGNDL={self.vgnd['L']:.4f} VGNDR={self.vgnd['R']:.4f}"
+        solve = f" solve {self.solve}" if self.solve else ""
+        return f"{self.label:>12}  VGNDL={self.vgnd['L']:.4f} VGNDR={self.vgnd['R']:.4f}{solve}"
 
 
 class Sensor:
@@ -290,6 +294,7 @@ class Sensor:
         self.devices, self.mirror, self.injecting, self.tested = devices, mirror, injecting, tested
         self.footer = footer or FOOTER[devices.kit]
         self.scale_tested = scale_tested
+        self.solved_by = None
         self.draws = None if exact else Draws.shared(self)
         self.chains = [("i", units, width) for units, width in mirror.chains("i")] + \
                       [("b", units, width) for units, width in mirror.chains("b")]
@@ -404,7 +409,7 @@ class Sensor:
         def excess(x):
             return self.injecting.current(x, vr) - self.sink("i", x, x)
 
-        low = 1e-3
+        low = FLOOR
         if excess(low) <= 0:
             raise ModelError("the injecting half cannot supply the mirror: at 1 mV on X it sends less than "
                              "the mirror draws")
@@ -413,25 +418,36 @@ class Sensor:
         return optimize.brentq(excess, low, x_top, xtol=1e-6)
 
     def settle_tested(self, x, y, vr_top):
+        """The tested ground at X, or None where the tested half cannot
+        drive the bias units even at the floor."""
         from scipy import optimize
 
         def excess(vr):
             return self.scale_tested * self.tested.current(vr, x) - self.sink("b", vr, x, y)
 
-        low = 1e-3
+        low = FLOOR
         if excess(low) <= 0:
-            return low
+            return None
         if excess(vr_top) > 0:
             raise ModelError(f"the tested ground would lie above {vr_top:.3f} V, the top of the tables that "
                              "it reaches")
         return optimize.brentq(excess, low, vr_top, xtol=1e-6)
 
+    def undriven(self, low, x, y=None):
+        """The reason a tested half cannot drive the bias units, never a voltage."""
+        sent = self.scale_tested * self.tested.current(low, x)
+        drawn = self.sink("b", low, x, y)
+        return (f"the tested half cannot drive the bias units: at {low * 1e3:g} mV on its ground it sends "
+                f"{sent:.3e} A against {drawn:.3e} A that they draw, with X at {x:.3f} V")
+
     def solve(self, guess=None):
         """(X, tested ground, Y, injected current, tested ground again as the start of a
         further solve) at the solution, or raises ModelError with the reason.
 
-        A tested half that sends less than the bias units draw even at 1 mV
-        leaves its ground at 1 mV, the search's floor.
+        A tested half that sends less than the bias units draw at the
+        search's floor of 1 mV raises its reason; no floor or limit is ever
+        returned as a voltage. solved_by names the solve that gave the
+        result, alternating or nested.
         """
         x_top, vr_top = self.limits()
         vr = guess if guess is not None else 0.25 * vr_top
@@ -440,15 +456,22 @@ class Sensor:
             new_x = self.settle_x(vr, x_top)
             y = self.node_y(new_x)
             new_vr = self.settle_tested(new_x, y, vr_top)
+            # a round may pass the floor on its way; a settled floor is a reason
+            floored = new_vr is None
+            new_vr = FLOOR if floored else new_vr
             settled = x is not None and abs(new_x - x) < SETTLED and abs(new_vr - vr) < SETTLED
             x, vr = new_x, new_vr
             if settled:
+                if floored:
+                    raise ModelError(self.undriven(FLOOR, x, y))
+                self.solved_by = "alternating"
                 break
         else:
             # strong coupling through the inputs that cross the halves makes
             # the rounds swing: X is then settled inside a search on the tested ground
             x, vr = self.nested(x_top, vr_top)
             y = self.node_y(x)
+            self.solved_by = "nested"
         return float(x), float(vr), float(y), float(self.injecting.current(x, vr)), vr
 
     def nested(self, x_top, vr_top):
@@ -459,9 +482,9 @@ class Sensor:
             x = self.settle_x(vr, x_top)
             return self.scale_tested * self.tested.current(vr, x) - self.sink("b", vr, x)
 
-        low = 1e-3
+        low = FLOOR
         if excess(low) <= 0:
-            return self.settle_x(low, x_top), low
+            raise ModelError(self.undriven(low, self.settle_x(low, x_top)))
         if excess(vr_top) > 0:
             raise ModelError(f"the tested ground would lie above {vr_top:.3f} V, the top of the tables that "
                              "it reaches")
@@ -482,6 +505,7 @@ def predict_vector(read_core, vector_state, tables, devices, mirror, tested):
         x, vr, y, injected, values = sensor.solve()
     except ModelError as error:
         return Prediction(label, {}, str(error))
+    solved_by = sensor.solved_by
     for name, volts, half in (("X", x, injecting), ("the tested ground", vr, tested_half)):
         if half.ceiling is not None and volts > half.ceiling + leakage.SLACK:
             return Prediction(label, {}, f"{name} at {volts:.3f} V lies above its half's retention ceiling of "
@@ -493,7 +517,7 @@ def predict_vector(read_core, vector_state, tables, devices, mirror, tested):
         slope = (raised[1] - vr) * 1e3
     except ModelError:
         pass
-    return Prediction(label, {injecting_half: x, tested: vr}, None, y, injected, slope)
+    return Prediction(label, {injecting_half: x, tested: vr}, None, y, injected, slope, solved_by)
 
 
 def predict(read_core, tables, point, code, tested, corner, temperature, labels=None):
@@ -573,7 +597,7 @@ def lost_value(read_core, vector_state, figures, grounds, vdd, deck):
             raise ModelError(f"{deck}: ngspice printed no output {pin} of {name}")
         ground = grounds[read_core.halves[name]]
         if (printed > (vdd + ground) / 2) != bool(value):
-            return f"{name} lost its stored value: {pin} at {printed:.3f} V, expected {value}"
+            return f"{name} {LOST}: {pin} at {printed:.3f} V, expected {value}"
     return None
 
 
@@ -642,6 +666,9 @@ def simulate(read_core, point_path, code, tested, corner, temperature, folder, l
 LIMIT = 0.05
 CORNERS = ("ss", "ff")
 TEMPERATURES = (0, 85)
+# words of the reasons that name a kind of miss
+REACH = "the top of the tables that it reaches"
+LOST = "lost its stored value"
 
 
 def nearest_code(ratio):
@@ -688,6 +715,22 @@ class Comparison:
     def agrees(self):
         return self.difference is not None and self.difference <= LIMIT
 
+    def kinds(self):
+        """What the point shows, as a tuple: ("agrees",), ("difference",), or
+        each way it misses: "reach" (the model puts a ground above the
+        tables' reach), "refused" (another reason of the model), and
+        "lost NAME" (register NAME lost its value in ngspice)."""
+        found = []
+        if self.predicted.reason:
+            found.append("reach" if REACH in self.predicted.reason else "refused")
+        if self.simulated.reason:
+            if LOST not in self.simulated.reason:
+                raise ModelError(f"simulated point with an unknown reason: {self.simulated.reason}")
+            found.append(f"lost {self.simulated.reason.split()[0]}")
+        if not found:
+            found.append("agrees" if self.agrees else "difference")
+        return tuple(found)
+
     def line(self, kit_name, core):
         def grounds(found):
             return found.reason or f"{found.vgnd['L']:.4f} {found.vgnd['R']:.4f}"
@@ -696,17 +739,21 @@ class Comparison:
         verdict = "agrees" if self.agrees else "MISS"
         figure = "-" if difference is None else f"{difference * 1e3:.1f} mV"
         slope = "-" if self.predicted.slope is None else f"{self.predicted.slope:.2f} mV"
+        solve = self.predicted.solve or "-"
         return (f"{kit_name} {core} {self.label} tested {self.tested} code {self.code} {self.corner} "
                 f"{self.temperature:g} C: predicted {grounds(self.predicted)}; simulated "
                 f"{grounds(self.simulated)}; difference {figure}; {verdict}; node rise for 1% more tested "
-                f"current {slope}")
+                f"current {slope}; solve {solve}")
 
 
-def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, temperatures=TEMPERATURES, workers=1):
-    """Comparisons of every labelled vector and tested half at the corners and temperatures.
+def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, temperatures=TEMPERATURES, workers=1,
+           chosen=None):
+    """Comparisons of every labelled vector and tested half at the corners and temperatures,
+    or of the chosen (label, tested half, corner, temperature) points among them.
 
-    The register states are written once a corner and temperature, and every
-    whole-core deck of the run shares one pool of workers.
+    The register states are written once a corner and temperature that a
+    point uses, and every whole-core deck of the run shares one pool of
+    workers.
     """
     import concurrent.futures
     from pathlib import Path
@@ -718,6 +765,19 @@ def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, tempe
     netlist_path = folder / "tcma.sp"
     design.netlist("tcma", point_path, Path(__file__).resolve().parents[1], netlist_path)
     points = [(corner, temperature) for corner in corners for temperature in temperatures]
+    if chosen is not None:
+        chosen = {(label, tested, corner, float(temperature)) for label, tested, corner, temperature in chosen}
+        known = {(state.label, tested, corner, float(temperature)) for state in states
+                 for tested in netlist.HALVES for corner, temperature in points}
+        unknown = sorted(chosen - known)
+        if unknown:
+            raise ModelError(f"no acceptance point {unknown[0]} among the labels, corners and temperatures")
+        points = [(corner, temperature) for corner, temperature in points
+                  if any(point[2:] == (corner, float(temperature)) for point in chosen)]
+
+    def wanted(label, tested, corner, temperature):
+        return chosen is None or (label, tested, corner, float(temperature)) in chosen
+
     jobs = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         writes = {(corner, temperature): submit_writes(pool, read_core, states, corner, temperature,
@@ -726,6 +786,8 @@ def accept(read_core, tables, point_path, labels, folder, corners=CORNERS, tempe
         for corner, temperature in points:
             for tested in netlist.HALVES:
                 for state in states:
+                    if not wanted(state.label, tested, corner, temperature):
+                        continue
                     code = codes[(state.label, tested)]
                     predicted = predict(read_core, tables, point_path, code, tested, corner, temperature,
                                         [state.label])[0]

@@ -4,8 +4,10 @@
 """A missing tool or kit stops the whole run as a failure, never a skip.
 
 A test marked miss(NAME) is a failing case listed as misses:NAME in
-signoff/pending; it runs, must fail, and fails the run if it passes or if
-the row is gone.
+signoff/pending; it runs and must fail by an assertion. It fails the run
+if it passes, if it raises anything else (a crash, a refusal, a changed
+miss), or if the row is gone. A row is the first word of a line that is
+not a comment, so a name inside a comment or a reason is no row.
 """
 
 import os
@@ -31,8 +33,14 @@ def pytest_configure(config):
         pytest.exit(f"the tests need {', '.join(missing)}", returncode=1)
 
 
+def pending_rows(path):
+    """The row names of a pending list: the first word of every line that is not a comment."""
+    return {line.split()[0] for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
 def pytest_collection_modifyitems(config, items):
-    pending = (ROOT / "signoff" / "pending").read_text().split()
+    pending = pending_rows(ROOT / "signoff" / "pending")
     for item in items:
         marker = item.get_closest_marker("miss")
         if marker is None:
@@ -40,4 +48,5 @@ def pytest_collection_modifyitems(config, items):
         name = f"misses:{marker.args[0]}"
         if name not in pending:
             raise pytest.UsageError(f"{item.nodeid} is marked as {name}, which signoff/pending does not list")
-        item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed as {name} in signoff/pending"))
+        item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                          reason=f"listed as {name} in signoff/pending"))

@@ -244,4 +244,12 @@ def test_sg13g2_latch_keeps_its_value_when_data_falls_fast(tmp_path, monkeypatch
     # the tables fall back to 3 ns edges; here only a 1 ns fall on D after GATE closes
     monkeypatch.setattr(register, "EDGES", (1e-9,))
     state = ("sg13g2_dlhq_1", (("D", 0), ("GATE", 0), ("IQ", 1)), (("D", "own"), ("GATE", "true")))
-    register.hold_state("sg13g2", "sf", 1.08, 27, state, [], tmp_path)
+    # the listed miss is the lost write alone; any other error fails the run
+    try:
+        register.hold_state("sg13g2", "sf", 1.08, 27, state, [], tmp_path)
+        lost = None
+    except leakage.LeakageError as error:
+        if "the write left sg13g2_dlhq_1 without the value 1" not in str(error):
+            raise
+        lost = str(error)
+    assert lost is None, lost
