@@ -298,6 +298,26 @@ def core_lines(read_core, vector_state, corner, temperature, sensor=()):
     return lines + list(sensor)
 
 
+def hold_lines(read_core, written, nodeset_vdd=None):
+    """Lines that hold each written register node at its written level.
+
+    A hold is a conductance of v(force) times the instance's m, which must
+    outdrive the instance's m parallel copies (the supply may be on from
+    the first point). With nodeset_vdd the lines are nodesets at that
+    supply instead, which need no m.
+    """
+    lines = []
+    for name in sorted(written):
+        copies = read_core.core.instances[name].multiplier
+        for index, (node, fraction) in enumerate(sorted(written[name].items())):
+            local = f"x{name.lower()}.{node.split('.', 1)[1]}"
+            if nodeset_vdd is not None:
+                lines.append(f".nodeset v({local})={fraction * nodeset_vdd:.9g}")
+            else:
+                lines.append(f"Bhold_{name}_{index} {local} 0 I={copies}*v(force)*(v({local})-{fraction:.9g}*v(vdd))")
+    return lines
+
+
 def core_deck(read_core, vector_state, corner, temperature, volts, written=None):
     """An ngspice deck of the whole core in one vector, both virtual grounds at volts.
 
@@ -306,9 +326,9 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
     first combinational cell to an m = 1 instance with all inputs low and
     all high. written maps each flip-flop and latch instance to its cell's
     node levels after the write of its state, as fractions of the supply
-    (register.hold_state); the deck holds those nodes while the supply
-    ramps, releases them a decade a step to exactly zero, and then moves
-    both grounds to volts, as the register tables do.
+    (write_state); the deck holds those nodes with the instance's m while
+    the supply ramps, releases them a decade a step to exactly zero, and
+    then moves both grounds to volts, as the register tables do.
     """
     from . import register
 
@@ -327,18 +347,17 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
               leakage.source("Bforce", "force", force_path),
               leakage.source("Bgrounds", "grounds", ground_path),
               "Vleft vgl grounds 0", "Vright vgr grounds 0"]
-    for name in sorted(written):
-        for index, (node, fraction) in enumerate(sorted(written[name].items())):
-            local = node.split(".", 1)[1]
-            lines.append(f"Bhold_{name}_{index} x{name.lower()}.{local} 0 "
-                         f"I=v(force)*(v(x{name.lower()}.{local})-{fraction:.9g}*v(vdd))")
+    lines += hold_lines(read_core, written)
     last = len(supply_path) - 1
     lines += [".control", f"dc Vstep 0 {last + 0.5:g} 1", f"let left = i(Vleft)[{last}]",
               f"let right = i(Vright)[{last}]",
               f"let low = i(Vcheck_low_2)[{last}] / i(Vcheck_low_1)[{last}]",
               f"let high = i(Vcheck_high_2)[{last}] / i(Vcheck_high_1)[{last}]",
               "echo left_a = $&left", "echo right_a = $&right", "echo check_low = $&low",
-              "echo check_high = $&high", ".endc", ".end"]
+              "echo check_high = $&high"]
+    for index, (name, pin) in enumerate(sorted(register_outputs(read_core, vector_state))):
+        lines += [f"let output{index} = v(o_{name}_{pin})[{last}]", f"echo register_{name}_{pin} = $&output{index}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -376,14 +395,7 @@ def release_deck(read_core, vector_state, corner, temperature, written, sensor):
     tie_path = [register.FORCE] * (1 + len(release)) + release + [0.0] * settle
     lines += ["Vstep x 0 0", leakage.source("Bforce", "force", force_path), leakage.source("Btie", "tie", tie_path),
               "Btie_left vgl 0 I=v(tie)*v(vgl)", "Btie_right vgr 0 I=v(tie)*v(vgr)"]
-    # with the supply on from the first point, a hold must outdrive the
-    # instance's m parallel copies, so it carries the m
-    for name in sorted(written):
-        copies = read_core.core.instances[name].multiplier
-        for index, (node, fraction) in enumerate(sorted(written[name].items())):
-            local = node.split(".", 1)[1]
-            lines.append(f"Bhold_{name}_{index} x{name.lower()}.{local} 0 "
-                         f"I={copies}*v(force)*(v(x{name.lower()}.{local})-{fraction:.9g}*v(vdd))")
+    lines += hold_lines(read_core, written)
     last = len(force_path) - 1
     lines += [".control", "option numdgt=9", f"dc Vstep 0 {last + 0.5:g} 1",
               f"let left = v(vgl)[{last}]", f"let right = v(vgr)[{last}]",
@@ -407,10 +419,7 @@ def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
     """
     vdd = leakage.supply(read_core.kit, corner)
     lines = core_lines(read_core, vector_state, corner, temperature, sensor) + [f"Vsupply vdd 0 {vdd}"]
-    for name in sorted(written):
-        for node, fraction in sorted(written[name].items()):
-            local = node.split(".", 1)[1]
-            lines.append(f".nodeset v(x{name.lower()}.{local})={fraction * vdd:.9g}")
+    lines += hold_lines(read_core, written, vdd)
     # hazard: ngspice 45 echoed "vgndl = $&left" without its spaces
     lines += [".control", "option numdgt=9", "op", "echo left_v = $&v(vgl)", "echo right_v = $&v(vgr)",
               "let low = i(Vcheck_low_2) / i(Vcheck_low_1)", "let high = i(Vcheck_high_2) / i(Vcheck_high_1)",
@@ -431,19 +440,23 @@ def zip_signals(read_core, vector_state):
 
 def written_registers(read_core, vector_state, corner, temperature, folder):
     """{instance: written node fractions} of the vector's flip-flops and latches."""
-    from . import register
-
-    vdd = leakage.supply(read_core.kit, corner)
     written, by_state = {}, {}
     for name, instance_state in sorted(vector_state.instances.items()):
         if not instance_state.stored:
             continue
         state = state_of(instance_state)
         if state not in by_state:
-            by_state[state] = register.hold_state(read_core.kit, corner, vdd, temperature, state, [],
-                                                  folder / f"write{len(by_state)}")[0]
+            by_state[state] = write_state(read_core.kit, corner, temperature, state, folder / f"write{len(by_state)}")
         written[name] = by_state[state]
     return written
+
+
+def write_state(kit_name, corner, temperature, state, folder):
+    """The written node fractions of one register state, as its tables write it."""
+    from . import register
+
+    vdd = leakage.supply(kit_name, corner)
+    return register.hold_state(kit_name, corner, vdd, temperature, state, [], folder)[0]
 
 
 def checked_run(deck, folder, kit_name):
@@ -458,10 +471,19 @@ def checked_run(deck, folder, kit_name):
 
 
 def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
-    """The two virtual-ground currents of the core deck, after its m check."""
+    """The two virtual-ground currents of the core deck, after its m check
+    and the check that every register kept its stored value."""
     folder.mkdir(parents=True, exist_ok=True)
     written = written_registers(read_core, vector_state, corner, temperature, folder)
     deck = folder / "core.sp"
     deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts, written))
     figures = checked_run(deck, folder, read_core.kit)
+    vdd = leakage.supply(read_core.kit, corner)
+    for (name, pin), value in sorted(register_outputs(read_core, vector_state).items()):
+        printed = figures.get(f"register_{name}_{pin}")
+        if printed is None:
+            raise leakage.LeakageError(f"{deck}: ngspice printed no output {pin} of {name}")
+        if (printed > (vdd + volts) / 2) != bool(value):
+            raise leakage.LeakageError(f"{deck}: {name} lost its stored value: {pin} at {printed:.3f} V, "
+                                       f"expected {value}")
     return {"L": figures["left_a"], "R": figures["right_a"]}

@@ -612,13 +612,6 @@ def chosen_states(read_core, labels):
     return states
 
 
-def write_register(kit_name, corner, temperature, state, folder):
-    from . import register
-
-    vdd = leakage.supply(kit_name, corner)
-    return register.hold_state(kit_name, corner, vdd, temperature, state, [], folder)[0]
-
-
 def submit_writes(pool, read_core, states, corner, temperature, folder):
     """{register state: future of its written node fractions} of the states'
     flip-flops and latches, each written once."""
@@ -626,7 +619,7 @@ def submit_writes(pool, read_core, states, corner, temperature, folder):
 
     registers = sorted({characterise.state_of(instance_state) for state in states
                         for instance_state in state.instances.values() if instance_state.stored})
-    return {state: pool.submit(write_register, read_core.kit, corner, temperature, state, Path(folder) / f"write{index}")
+    return {state: pool.submit(characterise.write_state, read_core.kit, corner, temperature, state, Path(folder) / f"write{index}")
             for index, state in enumerate(registers)}
 
 

@@ -121,3 +121,23 @@ def test_half_ceiling_is_the_lowest_held_level(order):
 def test_unknown_half_is_refused():
     with pytest.raises(netlist.NetlistError, match="no half 'X'"):
         netlist.other_half("X")
+
+
+@pytest.mark.parametrize("builder", ["core", "release"])
+def test_register_holds_carry_the_instance_m(builder):
+    base = CORES / "sky130" / "ref0p3u"
+    read_core = characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", "sky130")
+    state = read_core.states[0]
+    name = next(name for name, instance in sorted(state.instances.items()) if instance.stored)
+    written = {name: {"X.Q": 1.0, "X.QN": 0.0}}
+    if builder == "core":
+        deck = characterise.core_deck(read_core, state, "tt", 27, 0.3, written)
+    else:
+        deck = characterise.release_deck(read_core, state, "tt", 27, written, [])
+    holds = [line for line in deck.splitlines() if line.startswith("Bhold_")]
+    copies = read_core.core.instances[name].multiplier
+    assert copies > 1 and len(holds) == 2
+    assert all(f"I={copies}*v(force)*" in line for line in holds)
+    nodesets = [line for line in characterise.sensor_deck(read_core, state, "tt", 27, written, []).splitlines()
+                if line.startswith(".nodeset")]
+    assert nodesets == [f".nodeset v(x{name.lower()}.Q)=1.8", f".nodeset v(x{name.lower()}.QN)=0"]
