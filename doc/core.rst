@@ -662,15 +662,66 @@ send 0.32 to 0.68 uA (ref3u), about a fifth of their current at 0 V.
 tests/test_characterise.py builds the whole SKY130 0.3 uA core in one
 ngspice deck, every instance a kit cell with its m, the inputs of vector
 v01, and both virtual grounds on sources, and compares the two currents
-with the sums of the tables. Its four flip-flops are written the same way
-as their tables: each flip-flop's state is written in a transient of the
-cell alone, and the core deck holds those nodes while the supply ramps and
-releases them a decade a step to exactly zero before both grounds move to
-the test voltage. The test allows 0.5% at 0 V and 10% at 0.6 V, and it
-passed in the run of ``make test`` that this stage ends with; the figures
-of its earlier run, on the core cut at its registers, were 0.0001% at 0 V
-and 3% to 4% at 0.6 V, where the logic levels of internal nets sit a little
-off the ideal levels of the table decks.
+with the sums of the tables. Its four flip-flops, each of m 4,500, are
+written the same way as their tables: each flip-flop's state is written in
+a transient of the cell alone (``characterise.write_state``, which the
+model's second simulation also calls), and the core deck holds those nodes
+while the supply ramps and releases them a decade a step to exactly zero
+before both grounds move to the test voltage. Each hold is a conductance of
+the instance's m times register.FORCE, so that it outdrives the m parallel
+copies of the cell; one function writes these lines for the core deck and
+for the model's release deck, and the same function writes the model's
+nodesets. The deck prints every register output at the last point, and the
+run stops where a register has left its stored value. The test allows 0.5%
+at 0 V and 10% at 0.6 V.
+
+The holds of commit 75fcc4c carried no m in the core deck. The run
+``taskset -c 2,3 python3 doc/studies/core_holds.py WORK`` on that commit and
+on commit 6c3d925 gave the currents below (tt, 27 C, both grounds at the
+voltage of the row). Both commits keep every stored value, and the currents
+differ by at most 0.005% between them.
+
+.. list-table:: Whole core against the table sum, vector v01
+   :header-rows: 1
+   :widths: 12 8 20 20 20 20
+
+   * - Grounds
+     - Half
+     - Tables
+     - Whole core, holds without m (75fcc4c)
+     - Whole core, holds with m (6c3d925)
+     - Difference with m
+   * - 0 V
+     - L
+     - 137.4338 nA
+     - 137.4340 nA
+     - 137.4340 nA
+     - +0.000%
+   * - 0 V
+     - R
+     - 155.7407 nA
+     - 155.7410 nA
+     - 155.7410 nA
+     - +0.000%
+   * - 0.6 V
+     - L
+     - -1.822437 nA
+     - -1.822930 nA
+     - -1.822850 nA
+     - -0.023%
+   * - 0.6 V
+     - R
+     - -1.527594 nA
+     - -1.527720 nA
+     - -1.527640 nA
+     - -0.003%
+
+The acceptance points of the model do not use the core deck: their second
+simulation (the model datasheet, section on acceptance) runs the sensor
+deck and, where a register lost its value there, the release deck, which
+carried the m since commit 8cfa397, so no acceptance point changes with
+this repair. The earlier figures of 3% to 4% at 0.6 V were measured on the
+core cut at its registers.
 
 6.2 m on cell instances
 -----------------------

@@ -155,9 +155,12 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        the earlier topology. The full test, on an extracted SG13G2 netlist,
        is not covered yet, since SG13G2 has no layout. The model's gain
        error at that point is 6.90% at both 1/31 and 1/1, where the bench
-       gives 0.545% and 0.790% (model datasheet, section 6.2); the model's
-       output runs high, mainly through the fitted DIBL coefficient, and
-       the case is listed as misses:model_gain_sg13g2.
+       gives 0.545% and 0.790% ("Device fit and sensor model", section
+       6.1, Mirror gain against the gain bench). The model's output runs
+       high, mainly through the fitted DIBL coefficient: with it set to
+       zero the model's errors fall from 6.90%, 20.37% and 59.52% to
+       0.18%, 1.91% and 9.94% at 1/1, 7/7 and 31/1. The case is listed as
+       misses:model_gain_sg13g2.
    * - DR7
      - Near the sensing node 1% of current moves the node by 6 to 8 mV, so
        the 20 mV margin is only about 3% of current. That is less than the
@@ -247,8 +250,10 @@ stage. Section numbers in the table are those of "kurrentscale architecture".
        sink exceeds the combinational cells' channel supply in seven of
        eight halves (0.765 to 0.945 nA against 0.069 to 0.585 nA), and the
        grounds sit at 0.27 to 0.30 V on the current of the flip-flops,
-       which the split leaves out (model datasheet, section 6.1). The
-       defect bench at fs and ss at 0 C on the 3 uA core is not built.
+       which the split leaves out (the run ``taskset -c 1 python3
+       doc/studies/dr12_split.py TABLES WORK`` at commit 539e876; the model
+       datasheet dropped its table at commit a5041cd). The defect bench
+       at fs and ss at 0 C on the 3 uA core is not built.
    * - DR13
      - With the steering switches of the plan, a transmission gate to the
        port and a switch to VDD, a deselected bias-side unit has its drain

@@ -411,9 +411,11 @@ misses:model_acceptance_sg13g2. Tables of the four vectors' states alone
 were tried first and were cheaper, but a cell's deck holds all its states,
 and with that smaller set sky130_fd_sc_hd__o21bai_1 found no top at ss and
 0 C on the 30 uA core (its two sweep directions differ by 8% at 45 fA).
-The test's own comparison of all six cores, run as ``python3
+The test's own comparison of all six cores at commit a5041cd, run as
+``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u python3
 doc/studies/acceptance_points.py WORK KIT`` for each kit on four processor
-cores, gave the table below on the code of this section's commit.
+cores, gave the table below; the header of doc/acceptance_points.txt says
+how that run was made.
 
 .. list-table:: Acceptance in continuous integration, tables of all vectors
    :header-rows: 1
@@ -486,6 +488,100 @@ wall time, and with them the acceptance would take most of an hour of
 four processor cores of this machine, so they run with
 ``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u`` on request (budget datasheet,
 section 5.1).
+
+6.1 Mirror gain against the gain bench
+--------------------------------------
+
+The row DR6 of "kurrentscale design review table" gives the gain bench
+on the SG13G2 schematic at ff, 85 C and 100 nA. This section sets the
+model's mirror beside that bench at the codes 1/31, 1/1, 7/7 and 31/1.
+kurrentscale/mirror_gain.py solves the model's mirror as the bench drives
+it. X is solved where the selected injection units and the off switches
+of the deselected ones draw the input current, the bias port is held at
+VREF, and the error is ``|(output / input) / (B / I) - 1|``. The bench has
+no footers, and none are counted.
+
+The run ``taskset -c 6,7 python3 doc/studies/model_gain.py sg13g2 ff 85
+100e-9 1/31,1/1,31/1,7/7 WORK`` at commit 75fcc4c gave the bench and
+model columns of the table below at 1.32 V, the same figures as its first
+run at commit 539e876. The bench's gain error over all 961 codes in the
+same run was 4.357%, which is its worst code, 31/31 at 4.337%, with the
+bench's composition residual added. The run ``taskset -c 6,7 python3
+doc/studies/model_gain_dibl.py sg13g2 ff 85 100e-9 1/1,7/7,31/1,1/31
+WORK`` at the same commit printed the model with the committed fits, the
+same figures again, and then with the DIBL coefficient eta of every fit
+set to zero on a copy of the fit table in memory, which gave the last two
+columns.
+
+.. list-table:: Gain error of the SG13G2 mirror at ff, 1.32 V, 85 C and 100 nA
+   :header-rows: 1
+   :widths: 12 16 16 16 18 18
+
+   * - Code
+     - Gain bench
+     - Model
+     - Model X, V
+     - Model, eta zero
+     - Model X, eta zero, V
+   * - 1/31
+     - 0.545%
+     - 6.901%
+     - 0.4271
+     - 0.180%
+     - 0.5055
+   * - 1/1
+     - 0.790%
+     - 6.901%
+     - 0.4271
+     - 0.180%
+     - 0.5055
+   * - 7/7
+     - 0.267%
+     - 20.365%
+     - 0.2684
+     - 1.908%
+     - 0.3345
+   * - 31/1
+     - 0.483%
+     - 59.520%
+     - 0.1747
+     - 9.939%
+     - 0.2164
+
+The model's output is high at every code, by the same 6.9% at 1/31 and
+1/1, whose injection side is the same single unit. The off bias switches
+carry less than 0.005% of the output at every code of the run. The error
+grows as X falls with more injection units, and with eta set to zero it
+falls to 0.18%, 1.91% and 9.94% at 1/1, 7/7 and 31/1. The fitted DIBL
+coefficient is therefore the main cause. The committed SG13G2 fits put it
+at 0.064 V/V for the unit nMOS at tt and 27 C (section 3) and 0.068 V/V at
+ff and 85 C, so the fitted threshold falls linearly with the drain
+voltage. A reading of the mirror, not separated by any run, is that the
+bias units' cascodes, whose drains sit at VREF and not at X, pass that
+drop down the stack to the units, while the kit's devices on the bench do
+not follow a linear drain term. A run from the command line with every
+switch taken as 1 kOhm, recorded at commit 057f4f9 and not repeated
+since, left the errors at 6.90%, 20.34% and 59.52% at 1/1, 7/7 and 31/1,
+so the switch fit is not the cause. Even without eta, the model is 9.9%
+high at 31/1, where X is lowest; the cause of that remainder is not found.
+
+The same study at commit 6c3d925, at the codes 1/1, 7/7 and 31/31, at tt,
+1.2 V and 27 C and at ss, 1.08 V and 0 C, and at 100 nA, 1 uA and 10 uA,
+ran as ``taskset -c 6 python3 doc/studies/model_gain_dibl.py sg13g2
+CORNER TEMP IIN 1/1,7/7,31/31 WORK``, one run a corner and current, with
+the ss runs on core 7. At ss, 0 C the model finds no X below VDD at 1/1
+for 10 uA with the committed fits, nor at 1/1 for 1 uA or at 1/1 and 7/7
+for 10 uA with eta zero; the script stops at such a code, and those runs
+were repeated at the other codes alone. With the committed fits the
+model's errors were 1.5 to 5.7%, always high, where the bench's worst over
+all codes was 1.08 to 2.93%. With eta zero they were below 0.05%, against
+0.31 to 1.47% on the bench at the same codes.
+
+The case is tests/test_mirror_gain.py, which requires the model within one
+point of the bench at 1/31 and 1/1 and is listed as
+misses:model_gain_sg13g2. The virtual grounds of section 6 are far less
+sensitive: a 7% error of current moves a node by about n VT ln 1.07, near
+2.7 mV with the unit nMOS's n of 1.30 at ff and 85 C.
 
 7. Performance
 ==============
@@ -567,7 +663,7 @@ The items below are in signoff/pending.
        (section 6).
    * - misses:model_gain_sg13g2
      - The model's mirror gain at ff, 85 C and 100 nA against the gain
-       bench on the SG13G2 schematic (section 6.2).
+       bench on the SG13G2 schematic (section 6.1).
    * - misses:model_acceptance_sky130, misses:model_acceptance_sg13g2
      - The points of the six reference cores that do not agree (section 6).
    * - misses:leakage_sweep_top

@@ -941,3 +941,163 @@ The separated Wilson has hazards of its own, none of them simulated yet:
 * Its margin at ff, 85 C and 100 nA is 0.64 points on the SPICE netlist,
   before the junction and well leakage of a layout.
 * The mismatch stretch row was not run on it.
+
+10. Faults that no row sees
+===========================
+
+Two random fault draws on the SKY130 schematic are seen by no row of the
+specification. The first is a 1 ohm short from drain to source of the top
+device of one unit of the 16-unit injection branch (XTI4[0]), and the second
+is one cascode of that branch (XCI4[0]) at half width, 4 um instead of 8 um.
+Each is a patch of the generated schematic netlist, tests/faults/
+tcma_unit_short.patch and tests/faults/tcma_cascode_half_width.patch, and each
+is listed as a miss of its own (misses:tcma_unit_short and
+misses:tcma_cascode_half_width).
+
+10.1 Figures
+------------
+
+The netlist and benches of commit 75fcc4c were built with ``make netlists
+benches KIT=sky130`` in three copies of the project, two of them with one
+fault written into the netlist as its patch writes it. Each copy ran
+``signoff sim signoff/bics_sky130.toml gain --schematic --samples 0 --corner
+CORNER --at temp=TEMP --at iin=IIN`` (signoff 1.6c, ngspice-45, one thread,
+6 to 9 s a run). The table below gives gain_error_pct in percent at the
+three points of the draw.
+
+.. list-table:: gain_error_pct on the schematic with each fault
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Point
+     - Fault-free
+     - Unit short
+     - Cascode at half width
+   * - tt, 1.8 V, 27 C, 1 uA
+     - 0.014831
+     - 0.027513
+     - 0.014830
+   * - ss, 1.62 V, 0 C, 10 uA
+     - 0.086051
+     - 0.086060
+     - 0.086051
+   * - ff, 1.98 V, 85 C, 100 nA
+     - 0.053728
+     - 0.038583
+     - 0.061698
+
+The printed figure is the worst code, and the faults move only the codes
+with the 16-unit branch selected on the injection side. The fault-free worst
+code is one injection and one bias unit at tt and ss, which neither fault
+touches, and 31 injection and 31 bias units at ff, where the short shifts
+the codes with 16 or more injection units against their fault-free error
+and lowers the figure. Nine more runs of the same bench gave the per-code
+tables, through kurrentscale's gain-bench runner with ngbehavior=hsa added
+as signoff sets it (a script under /tmp, not committed); their figures agree
+with those above within 0.00002 points. The table below gives the largest
+change of any code.
+
+.. list-table:: Largest change of one code's error, in points
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Point
+     - Unit short
+     - Cascode at half width
+   * - tt, 1.8 V, 27 C, 1 uA
+     - +0.0257 at 16 and 1 units
+     - +0.0103 at 16 and 31 units
+   * - ss, 1.62 V, 0 C, 10 uA
+     - +0.0277 at 16 and 1 units
+     - -0.0100 at 16 and 7 units
+   * - ff, 1.98 V, 85 C, 100 nA
+     - -0.0388 at 16 and 16 units
+     - +0.0137 at 16 and 11 units
+
+The units are the injection and then the bias units of the code. No code
+with fewer than 16 injection units moved by more than 0.00002 points. The
+full sweep of section 5.2 (benches/gain_sweep.sp.j2, 17 s a run) at tt,
+27 C and 1 uA read 0.014764% fault-free and 0.027468% with the short, at the
+same worst code of 16 injection units and one bias unit, so it sees what the
+composed bench sees and no more.
+
+A probe deck on the schematic measured what each fault does to the units.
+It selects the 16-unit branch on both sides, drives INJ from a current source
+of iin, holds BIAS at VREF, and reads the bottom currents of two units of the
+injection branch and one of the bias branch through 0 V sources added to a
+copy of each netlist. With the short, the shorted unit carries 0.470%, 0.445%
+and 0.624% more than its neighbour at tt, ss and ff, where the fault-free
+units agree within 0.0001%. The bottom sets a unit's current and is in
+saturation, so removing the top only lifts its drain and moves its current
+through its drain conductance; the probe did not print the node voltages.
+The 16 cascodes of a branch share both their nodes, so the half-width one
+leaves every unit's current unchanged within 0.0001%; it raises the port X
+by 9, 9 and 14 uV, and the bias unit's current against an injection unit
+moves by +0.010, +0.010 and +0.014 points.
+
+10.2 Why no row sees them
+-------------------------
+
+The gain_error row of the specification allows 5% on every code. The short
+raises the printed figure by 0.0127 points at most and moves no code by more
+than 0.039 points, and the half-width cascode raises it by 0.0080 points and
+moves no code by more than 0.014 points. The largest of these shifts is
+1/128 of the limit, and the fault-free figures on the extracted netlist
+already reach 1.40% (section 7). The stretch row gain_error_mismatch spreads
+over 2.25% to 11.66% from the mismatch of single units, so a shift of a few
+hundredths of a point is lost in it. The other rows judge the whole sensor,
+whose benches are not built yet, and by reasoning alone the resolution row's
+limit of 10% is far above what a gain shift of this size could move.
+
+10.3 Benches that could see them
+--------------------------------
+
+Any check that could see these faults needs a mismatch-free simulation, since
+a single unit's mismatch moves its current by several percent (section 7).
+None of them is a specification row, because both faults leave the cell
+well inside its performance. They are checks of the schematic against
+itself, which any intended change of sizes would also trip.
+
+* A tighter limit on the printed figure cannot work as one limit. The
+  fault-free figures run up to 0.0861% at these three points, above the
+  faulted 0.0275% and 0.0617% elsewhere, and the half-width cascode does not
+  move the figure at tt and ss by more than 0.000001 points. A limit at each
+  point would see the short at tt and the cascode at ff alone.
+* A comparison of all 961 codes against the fault-free table of the same
+  netlist flow sees both faults at all three points, by 0.010 to 0.039
+  points at the codes with 16 or more injection units. Its tolerance must
+  sit above the spread of the bench itself. The composed bench and the full
+  sweep differ by up to 0.0084 points at a code (section 5.2), and the bench
+  without ngbehavior=hsa reads the fault-free figure 0.0036 points higher at
+  tt, 27 C and 1 uA. A tolerance of 0.005 points would leave the half-width
+  cascode a margin of two. This comparison was not built.
+* A per-unit current check sees the short, by 0.45% to 0.62% on one unit,
+  and not the half-width cascode. The units of a branch share one select, so
+  no code of the cell and no bench at its pins selects a single unit; only
+  a probe inside the simulated netlist reads one.
+* A unit-by-unit code sweep is not possible for the same reason, and the
+  961-code sweep sees the branch sums that the composed bench sees.
+
+Layout against schematic comparison would flag either fault only where one
+view carried it and the other did not; as a defect of a made part, neither
+has a check.
+
+10.4 Test
+---------
+
+The test tests/test_tcma_faults.py applies each patch with ``patch -p1
+--fuzz=0`` to a netlist that it generates in a temporary folder, runs the
+composed gain bench at one point for each fault (the short at tt, 27 C and
+1 uA, the half-width cascode at ff, 85 C and 100 nA), and then asserts that
+the gain_error row fails, which it does not, so each of the two fails by
+that assertion as a failing case of its misses row. A patch that does not
+apply, a missing figure, or a figure more than 0.002 points from the one
+recorded above fails the run in another way. Runs of ``taskset -c 6,7
+python3 -m pytest -q tests/test_tcma_faults.py`` took 8.8 to 10.4 s for the
+file, almost all of it in the two bench runs of 4.2 to 4.7 s of one core
+each; in a copy of the project with both rows listed and both tests marked
+as misses, the two were expected failures and the other 17 tests passed.
+The test's runner reads 0.061678% for the half-width cascode at ff, 0.00002
+points below the figure of signoff sim. The two decks differ in the resistor
+and capacitor corner, in signoff's seed line and in the narrowed model
+library, and no run separated which of them gives the difference.

@@ -4,7 +4,9 @@
 """The fit of the seed paper's leakage equation, its limits and its table.
 
 The second calculation of n is the textbook one: two points of one
-subthreshold curve, n = dVGS / (VT ln(I2 / I1)).
+subthreshold curve, n = dVGS / (VT ln(I2 / I1)). Every committed fit of
+one corner, both device types and geometries at each temperature on both
+kits, is made again and compared as the table writes it.
 """
 
 import math
@@ -12,24 +14,42 @@ import math
 import numpy
 import pytest
 
-from kurrentscale import cli, fit
+from kurrentscale import cli, fit, leakage
 
 TRUE = numpy.array([0.55, 1.4, 0.02, 0.2, 3e-4])
+KITS = ("sky130", "sg13g2")
+# the corner whose committed fits are all made again
+CORNER = "tt"
 
 
 @pytest.fixture(scope="module")
-def sweeps(tmp_path_factory):
-    """The raw sweep and the fit of each kit's nMOS mirror unit at tt and 27 C."""
+def fresh(tmp_path_factory):
+    """Fresh fits of both device types and geometries at CORNER and every
+    temperature of the fit command, on each kit: {kit: (fits, fits as
+    written and read back)}, each keyed as the table reads them."""
     found = {}
-    for kit in ("sky130", "sg13g2"):
-        folder = tmp_path_factory.mktemp(kit)
-        width, length = fit.geometry(kit, "nmos", "unit")
-        found[kit] = (fit.sweep(kit, "nmos", width, length, "tt", 27, folder / "sweep"),
-                      fit.fit(kit, "nmos", "unit", "tt", 27, folder / "fit"))
+    for kit in KITS:
+        folder = tmp_path_factory.mktemp(f"{kit}_fits")
+        fits = fit.fit_all(kit, [CORNER], list(leakage.TEMPERATURES), folder, workers=2,
+                           progress=lambda line: None)
+        fit.write(fits, folder / "fits.csv", "test")
+        found[kit] = ({(one.device, one.geometry, one.corner, one.temperature): one for one in fits},
+                      fit.read(folder / "fits.csv"))
     return found
 
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory, fresh):
+    """The raw sweep and the fresh fit of each kit's nMOS mirror unit at CORNER and 27 C."""
+    found = {}
+    for kit in KITS:
+        width, length = fit.geometry(kit, "nmos", "unit")
+        found[kit] = (fit.sweep(kit, "nmos", width, length, CORNER, 27, tmp_path_factory.mktemp(kit) / "sweep"),
+                      fresh[kit][0][("nmos", "unit", CORNER, 27.0)])
+    return found
+
+
+@pytest.mark.parametrize("kit", KITS)
 def test_fitted_n_against_two_point_slope(sweeps, kit):
     (vgs, vds, vbs, drain, body), result = sweeps[kit]
     curve = (vds == vds.max()) & (vbs == 0)
@@ -40,7 +60,7 @@ def test_fitted_n_against_two_point_slope(sweeps, kit):
     assert result.n == pytest.approx(by_hand, rel=0.10)
 
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("kit", KITS)
 def test_fit_follows_its_sweep(sweeps, kit):
     (vgs, vds, vbs, drain, body), result = sweeps[kit]
     keep = fit.fitted(drain, body)
@@ -49,11 +69,21 @@ def test_fit_follows_its_sweep(sweeps, kit):
     assert result.worst < 0.5
 
 
-def test_committed_table_matches_its_generator(sweeps):
-    committed = fit.load("sky130", "nmos", "unit", "tt", 27)
-    fresh = sweeps["sky130"][1]
-    assert committed.parameters() == pytest.approx(fresh.parameters(), rel=1e-4)
-    assert committed.worst == pytest.approx(fresh.worst, rel=1e-4)
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_fits_of_one_corner_match_a_fresh_fit(fresh, kit):
+    committed = {key: one for key, one in fit.read(fit.table_path(kit)).items() if key[2] == CORNER}
+    expected = {(device, geometry, CORNER, float(temperature)) for device in fit.TYPES for geometry in fit.GEOMETRIES
+                for temperature in leakage.TEMPERATURES}
+    written = fresh[kit][1]
+    assert set(committed) == expected and set(written) == expected
+    # both as the table writes them: five units of the last written digit,
+    # six decimals and seven significant digits of k'
+    for key in sorted(expected):
+        one, again = committed[key], written[key]
+        assert (one.width, one.length) == (again.width, again.length), key
+        assert [one.vth0, one.n, one.eta, one.gamma, one.worst] == \
+            pytest.approx([again.vth0, again.n, again.eta, again.gamma, again.worst], rel=0, abs=5e-6), key
+        assert one.kprime == pytest.approx(again.kprime, rel=5e-6, abs=0), key
 
 
 def test_weak_inversion_is_equation_1():

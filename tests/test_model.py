@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------------------
 """The model's codes, limits and solve, on made-up halves.
 
-The second calculation is written here: at the model's solution, each
-selected unit's current is found again by root searches over its devices
-in turn, and each half's current must equal what its port's units, off
-switches and footer draw. The whole-core ngspice acceptance is in
-tests/test_acceptance.py.
+The second calculation is written here and shares no device term with
+the model. Every device current is the fitted equation, fit.current, at
+gate, drain, source and body voltages written out below from the tcma
+schematic. At the model's solution each selected unit is solved again
+from its port down, and Kirchhoff's current law must hold at node Y, at
+the injection port X and at the tested ground. The whole-core ngspice
+acceptance is in tests/test_acceptance.py.
 """
 
 import math
@@ -17,7 +19,7 @@ import pytest
 from scipy import optimize
 from scipy.interpolate import RectBivariateSpline
 
-from kurrentscale import cli, design, leakage, model
+from kurrentscale import cli, design, fit, leakage, model
 
 POINT = "designs/sky130/ref3u.toml"
 
@@ -72,34 +74,129 @@ def test_chains_group_units_by_width(point):
     assert mirror.off_units("i") == 24 and mirror.off_units("b") == 27
 
 
-def unit_current(sensor, side, port, x, y, width):
-    """One selected unit's current by one-dimensional searches, A."""
-    def switch_excess(current):
+# ---- Second calculation ----------------------------------------------------
+
+KIT, CORNER, TEMPERATURE, VDD = "sky130", "tt", 27.0, 1.8
+# plan's footer, "kurrentscale architecture" section 2.4, W and L in um
+FOOTER = (24.0, 0.15)
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    """The committed fits: unit-geometry nMOS, cell-geometry pMOS and nMOS."""
+    return {"unit": fit.load(KIT, "nmos", "unit", CORNER, TEMPERATURE),
+            "switch": fit.load(KIT, "pmos", "cell", CORNER, TEMPERATURE),
+            "footer": fit.load(KIT, "nmos", "cell", CORNER, TEMPERATURE)}
+
+
+def nmos(device, width, length, gate, drain, source, body):
+    """Current from drain to source, A."""
+    return float(fit.current(device.parameters(), gate - source, drain - source, body - source, TEMPERATURE,
+                             width / length))
+
+
+def pmos(device, width, length, gate, drain, source, body):
+    """Current from source to drain, A; the fit takes VSG, VSD and VSB."""
+    return float(fit.current(device.parameters(), source - gate, source - drain, source - body, TEMPERATURE,
+                             width / length))
+
+
+def unit_current(fitted, sizes, side, port, x, y, width):
+    """One selected unit's current, A, solved from its port down.
+
+    The unit is the schematic's series path from the port to GND: the
+    switch (pMOS, gate on its inverted select at GND, well on X for the
+    injection side and on VDD for the bias side), the cascode and the top
+    (gates on X) and the bottom (gate on Y), all nMOS bodies on GND.
+    """
+    well = port if side == "i" else VDD
+    length = sizes["unit_l"]
+
+    def switch(d):
+        return pmos(fitted["switch"], sizes[f"switch_{side}w"], sizes[f"switch_{side}l"],
+                    gate=0.0, drain=d, source=port, body=well)
+
+    def cascode(d, c):
+        return nmos(fitted["unit"], sizes[f"cascode_{side}w"], sizes[f"cascode_{side}l"],
+                    gate=x, drain=d, source=c, body=0.0)
+
+    def top(c, m):
+        return nmos(fitted["unit"], width, length, gate=x, drain=c, source=m, body=0.0)
+
+    def bottom(m):
+        return nmos(fitted["unit"], width, length, gate=y, drain=m, source=0.0, body=0.0)
+
+    def lower_node(carried, high, current):
+        # each device's current falls as its lower node rises to its upper one
+        if carried(0.0) < current:
+            raise ValueError
+        return optimize.brentq(lambda node: carried(node) - current, 0.0, high, xtol=1e-13)
+
+    def spare(current):
         try:
-            m = optimize.brentq(lambda m: sensor.unit(width, y, m, 0.0) - current, 1e-9, port)
-            c = optimize.brentq(lambda c: sensor.unit(width, x - m, c - m, -m) - current, m, port)
-            d = optimize.brentq(lambda d: sensor.cascode(side, x - c, d - c, -c) - current, c, port)
+            d = lower_node(switch, port, current)
+            c = lower_node(lambda node: cascode(d, node), d, current)
+            m = lower_node(lambda node: top(c, node), c, current)
         except ValueError:
-            # the chain would need its drain above the port
+            # a device above the bottom cannot carry this much
             return -current
-        return sensor.switch(side, port, port - d, -sensor.well(side, port)) - current
+        return bottom(m) - current
 
-    ceiling = float(sensor.unit(width, y, port, 0.0))
-    return optimize.brentq(switch_excess, ceiling * 1e-6, ceiling * (1 - 1e-9), xtol=1e-22, rtol=1e-10)
+    ceiling = bottom(port)
+    assert spare(ceiling * 1e-12) > 0, "the unit carries nothing at this port"
+    return optimize.brentq(spare, ceiling * 1e-12, ceiling * (1 + 1e-6), xtol=ceiling * 1e-16, rtol=1e-12)
 
 
-@pytest.mark.parametrize("scales", [(2e-6, 1e-6), (1e-6, 2e-6)])
-def test_solve_balances_both_grounds(devices, point, scales):
+def port_draw(fitted, sizes, side, port, x, y, count):
+    """(selected units, off switches, footer) that a port draws, A."""
+    selected = sum(2 ** k * unit_current(fitted, sizes, side, port, x, y, sizes[f"w_{side}{k}"])
+                   for k in range(5) if count >> k & 1)
+    # a deselected unit floats: its switch is off, gate on VDD, drain taken at GND
+    well = port if side == "i" else VDD
+    off = (31 - count) * pmos(fitted["switch"], sizes[f"switch_{side}w"], sizes[f"switch_{side}l"],
+                              gate=VDD, drain=0.0, source=port, body=well)
+    footer = nmos(fitted["footer"], *FOOTER, gate=0.0, drain=port, source=0.0, body=0.0)
+    return selected, off, footer
+
+
+def widened(point, injection, bias):
+    return {**point, "tcma": {**point["tcma"], "branch_i": injection, "branch_b": bias}}
+
+
+# unequal half currents in both orders; unequal branch widths on both
+# sides; a weak tested half, whose ground the bias switches set (at the
+# other points their drop is under 3 mV and moves no current)
+@pytest.mark.parametrize("scales, code, branches", [
+    ((2e-6, 1e-6), "7/7", None),
+    ((1e-6, 2e-6), "7/7", None),
+    ((1.5e-6, 1e-6), "6/5", ([1.0, 2.0, 1.0, 1.0, 1.0], [1.0, 1.0, 0.5, 1.0, 1.0])),
+    ((1e-6, 1e-8), "1/31", None)])
+def test_solve_meets_kirchhoff_at_both_grounds(devices, point, fitted, scales, code, branches):
+    point = point if branches is None else widened(point, *branches)
     injecting = made_up_half(falling(scales[0]))
     tested = made_up_half(falling(scales[1]))
-    sensor = model.Sensor(devices, model.Mirror.of(point, "7/7"), injecting, tested, exact=True)
-    x, vr, y, injected, values = sensor.solve()
-    top, bottom = sensor.stack(x, y)
-    assert float(top) == pytest.approx(float(bottom), rel=1e-5)
-    width = point["tcma"]["unit_w"]
-    by_hand = {side: unit_current(sensor, side, port, x, y, width) for side, port in (("i", x), ("b", vr))}
-    assert injected == pytest.approx(7 * by_hand["i"] + sensor.leak("i", x), rel=1e-4)
-    assert tested.current(vr, x) == pytest.approx(7 * by_hand["b"] + sensor.leak("b", vr), rel=1e-4)
+    sensor = model.Sensor(devices, model.Mirror.of(point, code), injecting, tested, exact=True)
+    x, vr, y, injected = sensor.solve()[:4]
+    sizes = design.sizes(point)
+    # node Y: four tops from VDD, four diodes to GND
+    tops = nmos(fitted["unit"], sizes["stack_w"], sizes["stack_l"], gate=x, drain=VDD, source=y, body=0.0)
+    diodes = nmos(fitted["unit"], sizes["unit_w"], sizes["unit_l"], gate=y, drain=y, source=0.0, body=0.0)
+    assert tops == pytest.approx(diodes, rel=1e-8, abs=0)
+    injection, bias = (int(count) for count in code.split("/"))
+    drawn = {side: port_draw(fitted, sizes, side, port, x, y, count)
+             for side, port, count in (("i", x, injection), ("b", vr, bias))}
+    # Kirchhoff at X and at the tested ground; abs=0, since approx's default
+    # absolute tolerance of 1e-12 A is a thousandth of these currents
+    assert injected == pytest.approx(injecting.current(x, vr), rel=1e-9, abs=0)
+    assert injecting.current(x, vr) == pytest.approx(sum(drawn["i"]), rel=1e-4, abs=0)
+    assert tested.current(vr, x) == pytest.approx(sum(drawn["b"]), rel=1e-4, abs=0)
+    # each part of the model's draw; the off switches are below 1e-10 of the
+    # total here, so only this comparison sees a wrong term in them
+    for side, port in (("i", x), ("b", vr)):
+        selected, off, footer = drawn[side]
+        assert sensor.selected(side, port, x, y) == pytest.approx(selected, rel=1e-6, abs=0)
+        assert sensor.off_switches(side, port) == pytest.approx(off, rel=1e-6, abs=0)
+        assert sensor.footer_leak(port) == pytest.approx(footer, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("code", ["7/7", "1/31", "31/1"])
