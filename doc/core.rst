@@ -76,20 +76,40 @@ each, and a case with the made-up kit name nokit.
 3. Leakage tables
 =================
 
-One ngspice deck holds every state of one cell at one corner and
-temperature (kurrentscale/leakage.py). Each state is one instance with its
-own zero-volt ammeter from its ground pin (VGND on SKY130, VSS on SG13G2) to
-a swept node VG, and on SKY130 one from its body pin VNB to true ground.
+Each state of a cell runs in an ngspice deck of its own at one corner and
+temperature (kurrentscale/leakage.py), so that no state's entries or top
+depend on the states run with it. The state is one instance with its own
+zero-volt ammeter from its ground pin (VGND on SKY130, VSS on SG13G2) to a
+swept node VG, and on SKY130 one from its body pin VNB to true ground.
 Inputs at 1 sit on the supply; inputs low on the cell's own ground sit on
 VG, on true ground at 0 V, and on the other half's ground on a second swept
 node VO. VG sweeps from 0 V to a top 0.1 V below the supply, in 5 mV steps
 up to 0.1 V and in 32 steps above; VO, where a state needs it, takes 35
 points over the same range. Where a deck falls back to a transient operating
-point or its two directions disagree, the whole deck runs again with a top
-0.15, 0.2, 0.25 and at last 0.3 V below the supply, and every table records
-its top. The ground current is positive when it leaves the
-cell's ground pin into VG; the current that leaves through VNB never
-reaches the sensor and is kept in its own column.
+point or its two directions disagree, it runs again with a top 0.15, 0.2,
+0.25, 0.3, 0.35 and at last 0.4 V below the supply, and the table records
+each state's top where it differs from the table's. The ground current is
+positive when it leaves the cell's ground pin into VG; the current that
+leaves through VNB never reaches the sensor and is kept in its own column.
+
+A table folder only grows. ``characterise`` reads a cell's table that is
+already in the folder, runs only the states that it does not hold, and
+writes them beside the states that it had; a table whose kit, corner,
+temperature, supply, gmin or abstol differs from the run, or that cannot be
+read, stops the run and is left as it was. tests/test_table_folder.py runs
+two state sets of sky130_fd_sc_hd__inv_1 and clkinv_1 into one folder and
+looks up every state of both.
+
+Until this repair one deck held every state of a cell, and a state's top
+depended on the others. sky130_fd_sc_hd__o21bai_1 at ss and 0 C, in its
+state A1=0 A2=0 B1_N=1 with A1 on the other half's ground, found no top
+with the states of the SKY130 30 uA core's first four vectors (at 0.3 V
+below the supply its two directions differed by 1.11 times the allowance
+of section 3.1) and passed narrowly with the states of all 14 vectors (0.96
+times). Its top row, 1.32 V, scatters by 0.5% to 1% between directions and
+decks, while the rows up to 1.282 V agree within about 0.1%. In a deck of
+its own the state now ends at 1.27 V with either set of states, and its
+other rows are the same in both.
 
 The whole deck is one DC sweep of a step count. Behavioural sources drive
 the supply, VG and VO from that count: the supply first rises from 0 V in 60
@@ -125,7 +145,7 @@ each with the deck that showed it.
        near the top
      - sky130_fd_sc_hd__nor2b_1 at ss and 0 C, whose table stops at
        1.37 V, 0.25 V below the supply
-     - The sweep tries tops from 0.1 V to 0.3 V below the supply and keeps
+     - The sweep tries tops from 0.1 V to 0.4 V below the supply and keeps
        the highest one that runs
    * - At an abstol of 1e-19 A Newton fails at ordinary points, while
        1e-17 A converges and agrees with 1e-19 A wherever both converge

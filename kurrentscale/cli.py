@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import characterise, design, fit, junction, kits, leakage, model, netlist, spice
+from . import characterise, design, fit, junction, kits, leakage, model, netlist, register, spice
 
 
 def main(argv=None):
@@ -92,7 +92,7 @@ def characterise_core(arguments):
     print(f"{arguments.core}: {len(read_core.core.instances)} instances, {len(read_core.states)} vectors, "
           f"{len(read_core.used)} cell states")
     leakage.characterise(arguments.kit, read_core.used, corners, temperatures, folder, progress=print,
-                         workers=arguments.workers)
+                         workers=arguments.workers, register_state=register.table_state)
     tables = leakage.Tables(folder, arguments.kit)
     for line in characterise.report(read_core, tables, corners, temperatures, node):
         print(line)

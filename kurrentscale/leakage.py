@@ -8,9 +8,13 @@ A state is a triple (cell, inputs, lows). inputs is a sorted tuple of
 for the inputs at 0, level being 'own' (the cell's own virtual ground),
 'other' (the other half's virtual ground) or 'true' (0 V).
 
-One ngspice deck holds every state of one cell at one corner and
-temperature: an instance a state, each with a zero-volt ammeter from its
-ground pin to the swept node VG, and on SKY130 one from VNB to 0 V. Inputs
+A deck holds states of one cell at one corner and temperature: an
+instance a state, each with a zero-volt ammeter from its ground pin to the
+swept node VG, and on SKY130 one from VNB to 0 V. characterise gives each
+state a deck of its own, because Newton's tolerance leaves the nodes of a
+cell with a few tenths of a volt across it where the whole circuit's
+iteration stops, so that a state's entries near the top, and whether its
+two directions agree, would depend on the states run with it. Inputs
 at 1 sit at the corner's supply, inputs low on 'own' on VG, on 'other' on
 the second swept node VO, on 'true' at 0 V. VG sweeps from 0 V to the
 supply less HEADROOM in a fixed count of points, 5 mV apart below 0.1 V;
@@ -29,8 +33,10 @@ ground current. The
 current of an input pin is not in the table: it returns through the
 driver.
 
-Flip-flops and latches are refused, because a state does not carry the
-stored value.
+A flip-flop or latch state carries its stored value, and the register
+module runs it; characterise takes that module's runner as an argument,
+so that the register module imports this one and never the reverse. The
+table types and files are in the tables module.
 """
 
 import argparse
@@ -49,30 +55,16 @@ import tomllib
 from pathlib import Path
 
 import numpy
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from . import kits, netlist, spice
+# table types, grids and files, kept reachable here
+from .tables import (ABSTOL, FINE_TOP, HEADROOMS, LEVELS, OTHER_POINTS, SCALE, SLACK, CellTable, LeakageError,
+                     StateTable, Tables, grids, key, load, nearest, read, table_path, write)
 
-# VG grid: 5 mV to 0.1 V, where the junction current saturates within a
-# few thermal voltages, then 32 steps (50 mV on SKY130 at 1.8 V)
-FINE_TOP = 0.1
-FINE_POINTS = 21
-COARSE_POINTS = 33
-OTHER_POINTS = 35
 # supply steps from 0 V before the first grid point
 RAMP_POINTS = 60
 # ngspice's default gmin of 1e-12 S exceeds the channel leakage of most states
 GMIN = 1e-18
-# default abstol (1 pA) accepts unconverged fA currents, up to 88% off on
-# sky130_fd_sc_hd__nand2_1. At 1e-19 the SKY130 decks of o22ai_1 (sf,
-# 27 C), a21oi_1 (ss, 0 C) and others fall back to transient operating
-# points, while 1e-17 runs them and agrees with 1e-19 wherever both run
-# within 0.23 of 1% or 0.1 fA (inv_1, nand2_1, nor2_1 and a21oi_1 at tt
-# 27 C, ss 0 C and ff 85 C, every state). SG13G2's models stall below
-# 1e-15 at gmin 1e-18 (nand2_1, ss, 27 C), so its entries hold to about 1%
-# or 1 fA (0.35 fA against 1e-16 on inv_1, tt, 27 C). A tighter reltol
-# stalls or fails at ss and 0 C.
-ABSTOL = {"sky130": 1e-17, "sg13g2": 1e-15}
 # where Newton stalls, ngspice falls back to gmin and source stepping, which
 # end in a converged solution, and then to a transient operating point, which
 # left the same wrong point sweeping up and down (sg13g2_nand2_1, tt, 27 C,
@@ -86,24 +78,7 @@ ITERATIONS = 500
 AGREEMENT = {"sky130": (0.005, 1e-16), "sg13g2": (0.005, 2.5e-15)}
 FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 TEMPERATURES = (0, 27, 85)
-LEVELS = ("own", "other", "true")
-# sweep top below the supply, tried in turn: with less than about 0.25 V
-# across a cell every device is off, and at ss and 0 C ngspice can fall back
-# to a transient operating point near the top (sky130_fd_sc_hd__a21bo_1);
-# such a run is never accepted, and the next lower top is tried
-HEADROOMS = (0.1, 0.15, 0.2, 0.25, 0.3)
-# monotone cubic on an asinh scale, logarithmic above 10 fA and linear
-# below: the best of five schemes at the midpoints of a grid of twice the
-# density (nand2_1 and inv_1 on SKY130, nand2_1 on SG13G2)
-SCALE = 1e-14
-# voltage tolerance of the grid and of a lookup
-SLACK = 1e-6
-COLUMNS = ("inputs", "lows", "own_v", "other_v", "ground_a", "body_a")
 ROOT = Path(__file__).resolve().parents[1]
-
-
-class LeakageError(RuntimeError):
-    """A state, deck, run or table that cannot be used."""
 
 
 class SweepError(LeakageError):
@@ -166,23 +141,6 @@ def supply(kit_name, corner, limits=None):
     if len(found) != 1 or not isinstance(found[0].get("vdd"), (int, float)):
         raise LeakageError(f"{limits}: no single corner {corner!r} with a vdd")
     return float(found[0]["vdd"])
-
-
-def grids(vdd, headroom=HEADROOMS[0]):
-    """The swept VG and VO voltages of a supply, up to headroom below it."""
-    span = vdd - headroom
-    own = numpy.concatenate([numpy.linspace(0.0, FINE_TOP, FINE_POINTS),
-                             numpy.linspace(FINE_TOP, span, COARSE_POINTS)[1:]])
-    return own, numpy.linspace(0.0, span, OTHER_POINTS)
-
-
-def nearest(values, grid, what):
-    """Grid index of each value; a value off the grid raises."""
-    values = numpy.atleast_1d(numpy.asarray(values, float))
-    index = numpy.abs(values[:, None] - grid[None, :]).argmin(axis=1)
-    if (numpy.abs(values - grid[index]) > SLACK).any():
-        raise LeakageError(f"{what}: a voltage is off the grid of {len(grid)} points to {grid[-1]:g} V")
-    return index
 
 
 @functools.lru_cache(maxsize=None)
@@ -287,12 +245,6 @@ def all_states(kit_name, name, levels=("own",)):
                 inputs = tuple(sorted([*zip(pins, values), *kept]))
                 states.append((name, inputs, tuple(zip(low_pins, chosen))))
     return states
-
-
-def key(inputs, lows):
-    """The inputs and lows columns of a state."""
-    return (" ".join(f"{pin}={value}" for pin, value in inputs) or "-",
-            " ".join(f"{pin}={level}" for pin, level in lows) or "-")
 
 
 # ---- Deck and run --------------------------------------------------------------
@@ -508,340 +460,21 @@ def collect(waves, states, vdd, raw, headroom=HEADROOMS[0]):
     return found
 
 
-# ---- Tables --------------------------------------------------------------------
-
-def within(grid, volts, what, limit="swept"):
-    """A voltage inside the swept range, else an error."""
-    volts = float(volts)
-    if math.isnan(volts) or not -SLACK <= volts <= grid[-1] + SLACK:
-        raise LeakageError(f"{what} {volts} V is outside the {limit} 0 to {grid[-1]:g} V")
-    return min(max(volts, 0.0), grid[-1])
-
-
-@dataclasses.dataclass
-class StateTable:
-    """One state's ground and body current over VG (and VO)."""
-    owner: "CellTable"
-    inputs: tuple
-    lows: tuple
-    ground: numpy.ndarray    # [own] or [own, other], A
-    leaving: numpy.ndarray | None
-    curves: dict = dataclasses.field(default_factory=dict, repr=False)
-
-    @property
-    def swept_other(self):
-        return self.ground.ndim == 2
-
-    @property
-    def retention(self):
-        """The state's Retention, or None for a state that stores nothing."""
-        return self.owner.retention.get((self.inputs, self.lows))
-
-    def axes(self):
-        """The state's own and other grids; a register state's end at its retention."""
-        own_grid, other_grid = grids(self.owner.vdd, self.owner.headroom)
-        own_grid = own_grid[:self.ground.shape[0]]
-        if self.swept_other:
-            other_grid = other_grid[:self.ground.shape[1]]
-        return own_grid, other_grid
-
-    @property
-    def top(self):
-        """The highest virtual-ground voltage of the state's table, V."""
-        return float(self.axes()[0][-1])
-
-    @property
-    def other_top(self):
-        """The highest other-half voltage of the table, V, or None when not swept."""
-        return float(self.axes()[1][-1]) if self.swept_other else None
-
-    def lookup(self, name, values, own_volts, other_volts):
-        own_grid, other_grid = self.axes()
-        where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"
-        limit = "held" if self.retention else "swept"
-        point = [within(own_grid, own_volts, f"{where} VG", limit)]
-        if other_volts is not None:
-            point.append(within(other_grid, other_volts, f"{where} VO", limit))
-        if len(own_grid) < 2 or (self.swept_other and len(other_grid) < 2):
-            raise LeakageError(f"{where} the table holds a single grid line, which cannot be interpolated")
-        if self.swept_other and other_volts is None:
-            raise LeakageError(f"{where} an input is low on the other half's ground, so VO is needed")
-        if name not in self.curves:
-            scaled = numpy.arcsinh(values / SCALE)
-            self.curves[name] = (RegularGridInterpolator((own_grid, other_grid), scaled, method="pchip")
-                                 if self.swept_other else PchipInterpolator(own_grid, scaled))
-        if self.swept_other:
-            return float(numpy.sinh(self.curves[name]([point])[0]) * SCALE)
-        return float(numpy.sinh(self.curves[name](point[0])) * SCALE)
-
-    def currents(self, own_volts, other_volts=None):
-        """Signed ground currents at arrays of points, A; every point inside the table."""
-        own_grid, other_grid = self.axes()
-        own_volts = numpy.asarray(own_volts, float)
-        where = f"{self.owner.describe()} {' / '.join(key(self.inputs, self.lows))}:"
-        if (own_volts < -SLACK).any() or (own_volts > own_grid[-1] + SLACK).any():
-            raise LeakageError(f"{where} a VG lies outside 0 to {own_grid[-1]:g} V")
-        if self.swept_other:
-            other_volts = numpy.broadcast_to(numpy.asarray(other_volts, float), own_volts.shape)
-            if (other_volts < -SLACK).any() or (other_volts > other_grid[-1] + SLACK).any():
-                raise LeakageError(f"{where} a VO lies outside 0 to {other_grid[-1]:g} V")
-        self.lookup("ground", self.ground, 0.0, 0.0 if self.swept_other else None)
-        curve = self.curves["ground"]
-        if self.swept_other:
-            points = numpy.stack([numpy.clip(own_volts, 0, own_grid[-1]), numpy.clip(other_volts, 0, other_grid[-1])],
-                                 axis=-1)
-            return numpy.sinh(curve(points)) * SCALE
-        return numpy.sinh(curve(numpy.clip(own_volts, 0, own_grid[-1]))) * SCALE
-
-    def current(self, own_volts, other_volts=None):
-        """Signed current into VG, A, positive out of the ground pin."""
-        return self.lookup("ground", self.ground, own_volts, other_volts)
-
-    def body(self, own_volts, other_volts=None):
-        """Current leaving through the body pin, A."""
-        if self.leaving is None:
-            raise LeakageError(f"{self.owner.describe()}: the cell has no body pin; its junctions are "
-                               "in the ground current")
-        return self.lookup("body", self.leaving, own_volts, other_volts)
-
-
-@dataclasses.dataclass(frozen=True)
-class Retention:
-    """Where one register state keeps its value, V."""
-    held: float              # last hold level kept
-    lost: float | None       # first hold level lost; None when every level held
-    dc_lost: float | None    # first DC grid point lost below held; None when none
-
-    def line(self, inputs, lows):
-        values = [f"{self.held:.6f}"] + ["-" if value is None else f"{value:.6f}" for value in (self.lost, self.dc_lost)]
-        return f"# retention = {';'.join(key(inputs, lows))};{';'.join(values)}"
-
-
-@dataclasses.dataclass
-class CellTable:
-    """Every characterised state of one cell at one corner and temperature."""
-    kit: str
-    corner: str
-    vdd: float
-    temperature: float
-    cell: str
-    gmin: float
-    states: dict             # {(inputs, lows): StateTable}
-    path: Path | None
-    headroom: float = HEADROOMS[0]   # sweep top below the supply
-    retention: dict = dataclasses.field(default_factory=dict)   # {(inputs, lows): Retention}
-
-    @property
-    def top(self):
-        return grids(self.vdd, self.headroom)[0][-1]
-
-    def describe(self):
-        where = f"{self.path}: " if self.path else ""
-        return f"{where}{self.kit} {self.corner} {self.temperature:g} C {self.cell}"
-
-    def state(self, inputs, lows):
-        found = self.states.get((tuple(inputs), tuple(lows)))
-        if found is None:
-            columns = key(inputs, lows)
-            raise LeakageError(f"{self.describe()}: no state inputs {columns[0]}, lows {columns[1]}")
-        return found
-
-
-def table_path(folder, kit_name, corner, temperature, cell_name):
-    return Path(folder) / kit_name / f"{corner}_{float(temperature):g}C" / f"{cell_name}.csv"
-
-
-def write(table, path):
-    """Writes a CellTable as CSV with a commented header."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    body = any(state.leaving is not None for state in table.states.values())
-    lines = ["# kurrentscale leakage table",
-             f"# kit = {table.kit}", f"# corner = {table.corner}", f"# supply_v = {table.vdd:g}",
-             f"# temperature_c = {table.temperature:g}", f"# cell = {table.cell}", f"# gmin_s = {table.gmin:g}",
-             f"# abstol_a = {ABSTOL[table.kit]:g}",
-             f"# own_points = {FINE_POINTS + COARSE_POINTS - 1}", f"# other_points = {OTHER_POINTS}",
-             f"# top_v = {table.top:.6f}"]
-    lines += [retention.line(*index) for index, retention in sorted(table.retention.items())]
-    lines.append(",".join(COLUMNS if body else COLUMNS[:-1]))
-    own_grid, other_grid = grids(table.vdd, table.headroom)
-    for (inputs, lows), state in sorted(table.states.items()):
-        inputs_column, lows_column = key(inputs, lows)
-        for point in numpy.ndindex(state.ground.shape):
-            second = f"{other_grid[point[1]]:.6f}" if len(point) == 2 else "-"
-            row = [inputs_column, lows_column, f"{own_grid[point[0]]:.6f}", second, f"{state.ground[point]:.7e}"]
-            if body:
-                row.append(f"{state.leaving[point]:.7e}")
-            lines.append(",".join(row))
-    path.write_text("\n".join(lines) + "\n")
-    table.path = path
-    return path
-
-
-def parse_pairs(text, kind, where):
-    if text == "-":
-        return ()
-    pairs = []
-    for word in text.split():
-        pin, _, value = word.partition("=")
-        if not pin or not value:
-            raise LeakageError(f"{where}: unreadable {kind} {text!r}")
-        if kind == "inputs":
-            if value not in ("0", "1"):
-                raise LeakageError(f"{where}: input value {value!r} is not 0 or 1")
-            value = int(value)
-        elif value not in LEVELS:
-            raise LeakageError(f"{where}: low level {value!r} is not one of {', '.join(LEVELS)}")
-        pairs.append((pin, value))
-    return tuple(pairs)
-
-
-def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):
-    """The CellTable in path; given names must match its header."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LeakageError(f"{path}: no such leakage table") from None
-    header, rows, retained = {}, [], {}
-    lines = text.splitlines()
-    for number, line in enumerate(lines, start=1):
-        if line.startswith("# retention = "):
-            fields = line[len("# retention = "):].split(";")
-            where = f"{path}:{number}"
-            if len(fields) != 5:
-                raise LeakageError(f"{where}: unreadable retention line {line!r}")
-            try:
-                held, lost, dc_lost = (None if field == "-" else float(field) for field in fields[2:])
-            except ValueError:
-                raise LeakageError(f"{where}: unreadable retention line {line!r}") from None
-            if held is None:
-                raise LeakageError(f"{where}: a retention line without the level held")
-            index = (parse_pairs(fields[0], "inputs", where), parse_pairs(fields[1], "lows", where))
-            if index in retained:
-                raise LeakageError(f"{where}: repeated retention line")
-            retained[index] = Retention(held, lost, dc_lost)
-        elif line.startswith("# ") and " = " in line:
-            name, _, value = line[2:].partition(" = ")
-            header[name.strip()] = value.strip()
-        elif line.startswith("#"):
-            continue
-        else:
-            rows.append((number, line))
-    needed = ("kit", "corner", "supply_v", "temperature_c", "cell", "gmin_s", "own_points", "other_points",
-              "top_v")
-    if any(name not in header for name in needed):
-        raise LeakageError(f"{path}: header lacks {', '.join(name for name in needed if name not in header)}")
-    try:
-        vdd, temperature_c = float(header["supply_v"]), float(header["temperature_c"])
-        gmin, points = float(header["gmin_s"]), (int(header["own_points"]), int(header["other_points"]))
-        top = float(header["top_v"])
-    except ValueError:
-        raise LeakageError(f"{path}: unreadable number in the header") from None
-    headroom = min(HEADROOMS, key=lambda each: abs(vdd - each - top))
-    if abs(vdd - headroom - top) > SLACK:
-        raise LeakageError(f"{path}: top {top:g} V is not one of the tops this tool sweeps")
-    own_grid, other_grid = grids(vdd, headroom)
-    if points != (len(own_grid), len(other_grid)):
-        raise LeakageError(f"{path}: {points[0]} by {points[1]} points, this tool sweeps {len(own_grid)} by "
-                           f"{len(other_grid)}")
-    for name, given, found in (("kit", kit_name, header["kit"]), ("corner", corner, header["corner"]),
-                               ("cell", cell_name, header["cell"])):
-        if given is not None and given != found:
-            raise LeakageError(f"{path}: {name} is {found!r}, not {given!r}")
-    if temperature is not None and float(temperature) != temperature_c:
-        raise LeakageError(f"{path}: temperature is {temperature_c:g} C, not {temperature} C")
-    if not rows or tuple(rows[0][1].split(",")) not in (COLUMNS, COLUMNS[:-1]):
-        raise LeakageError(f"{path}: the column line is not {','.join(COLUMNS)}")
-    body = len(rows[0][1].split(",")) == len(COLUMNS)
-    table = CellTable(header["kit"], header["corner"], vdd, temperature_c, header["cell"], gmin, {}, path, headroom,
-                      retained)
-    collected = {}
-    for number, line in rows[1:]:
-        where = f"{path}:{number}"
-        words = line.split(",")
-        if len(words) != (6 if body else 5):
-            raise LeakageError(f"{where}: unreadable line {line!r}")
-        inputs, lows = parse_pairs(words[0], "inputs", where), parse_pairs(words[1], "lows", where)
-        try:
-            own = float(words[2])
-            second = None if words[3] == "-" else float(words[3])
-            values = [float(word) for word in words[4:]]
-        except ValueError:
-            raise LeakageError(f"{where}: unreadable line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LeakageError(f"{where}: a current is not finite")
-        swept = any(level == "other" for _, level in lows)
-        if swept != (second is not None):
-            raise LeakageError(f"{where}: other_v must be given exactly for states with an 'other' input")
-        point = (int(nearest(own, own_grid, where)[0]),)
-        if swept:
-            point += (int(nearest(second, other_grid, where)[0]),)
-        state = collected.setdefault((inputs, lows), {})
-        if point in state:
-            raise LeakageError(f"{where}: repeated grid point")
-        state[point] = values
-    for (inputs, lows), entries in collected.items():
-        swept = any(level == "other" for _, level in lows)
-        shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
-        if (inputs, lows) in retained:
-            # a register state ends where it stops holding its value
-            shape = tuple(max(point[axis] for point in entries) + 1 for axis in range(len(shape)))
-            if own_grid[shape[0] - 1] > retained[(inputs, lows)].held + SLACK:
-                raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} runs to "
-                                   f"{own_grid[shape[0] - 1]:g} V, above the {retained[(inputs, lows)].held:g} V held")
-        if len(entries) != math.prod(shape):
-            raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} has {len(entries)} of "
-                               f"{math.prod(shape)} grid points")
-        ground = numpy.empty(shape)
-        leaving = numpy.empty(shape) if body else None
-        for point, values in entries.items():
-            ground[point] = values[0]
-            if body:
-                leaving[point] = values[1]
-        table.states[(inputs, lows)] = StateTable(table, inputs, lows, ground, leaving)
-    if not table.states:
-        raise LeakageError(f"{path}: no rows")
-    if set(retained) - set(table.states):
-        raise LeakageError(f"{path}: a retention line names a state without rows")
-    return table
-
-
-def load(folder, kit_name, corner, temperature, cell_name):
-    """The CellTable of a cell in a table folder."""
-    return read(table_path(folder, kit_name, corner, temperature, cell_name), kit_name, corner, temperature,
-                cell_name)
-
-
-class Tables:
-    """Lookups of states in a table folder, each file read once."""
-
-    def __init__(self, folder, kit_name):
-        kits.kit(kit_name, check_installed=False)
-        self.folder, self.kit = Path(folder), kit_name
-        self.cells = {}
-
-    def state(self, corner, temperature, state):
-        name, inputs, lows = state
-        index = (corner, float(temperature), name)
-        if index not in self.cells:
-            self.cells[index] = load(self.folder, self.kit, corner, temperature, name)
-        return self.cells[index].state(inputs, lows)
-
-
 # ---- Characterisation ------------------------------------------------------------
 
 def characterise(kit_name, states, corners, temperatures, folder, progress=print, workers=1, work=None,
-                 gmin=GMIN):
+                 gmin=GMIN, register_state=None):
     """Runs the decks of the states and writes one table a cell, corner and temperature.
 
-    A combinational cell runs one deck a corner and temperature; a flip-flop
-    or latch runs each state apart (the register module). work keeps the run
-    folders (deck, log, raw); without it they are removed. Returns the table
-    paths.
+    Each state runs in a deck of its own at the highest top of HEADROOMS at
+    which it runs, so that no state's entries or top depend on the states
+    run with it; a flip-flop or latch state runs through register_state
+    (the register module's table_state, passed in so that this module never
+    imports it). A table already in folder keeps its states: only the states
+    it lacks run, and are added to it; a table whose header disagrees with
+    the run stops it. work keeps the run folders (deck, log, raw); without
+    it they are removed. Returns the table paths.
     """
-    from . import register
-
     kits.kit(kit_name)
     if int(workers) < 1:
         raise LeakageError(f"workers must be at least 1, not {workers}")
@@ -850,49 +483,108 @@ def characterise(kit_name, states, corners, temperatures, folder, progress=print
         found = check(kit_name, state)
         by_cell.setdefault(state[0], set()).add(state)
         stores[state[0]] = found.stored is not None
+    if not by_cell:
+        raise LeakageError("no states to characterise")
+    refused = sorted(name for name, stored in stores.items() if stored and register_state is None)
+    if refused:
+        raise LeakageError(f"{', '.join(refused)}: a flip-flop or latch state needs register_state "
+                           "(register.table_state; on the command line, python -m kurrentscale.register)")
     for corner in corners:
         supply(kit_name, corner)
-    jobs = []
+    # tables already in the folder, and the states each lacks
+    kept, jobs = {}, []
     for corner in corners:
         for temperature in temperatures:
             for name in sorted(by_cell):
-                if stores[name]:
-                    jobs += [(name, corner, temperature, state) for state in sorted(by_cell[name])]
-                else:
-                    jobs.append((name, corner, temperature, None))
-    if not jobs:
-        raise LeakageError("no states to characterise")
+                existing = existing_table(kit_name, corner, temperature, name, folder, gmin)
+                present = set(existing.states) if existing else set()
+                kept[(name, corner, temperature)] = existing
+                jobs += [(name, corner, temperature, state) for state in sorted(by_cell[name])
+                         if state[1:] not in present]
     with tempfile.TemporaryDirectory() as scratch:
         base = Path(work) if work else Path(scratch)
 
         def job(name, corner, temperature, state):
-            run_folder = base / f"{kit_name}_{corner}_{float(temperature):g}C_{name}"
-            if state is None:
-                return run(kit_name, corner, temperature, by_cell[name], run_folder, gmin)
-            index = sorted(by_cell[name]).index(state)
-            return register.table_state(kit_name, corner, temperature, state, run_folder / f"state{index}", gmin)
+            run_folder = (base / f"{kit_name}_{corner}_{float(temperature):g}C_{name}" /
+                          f"state{sorted(by_cell[name]).index(state)}")
+            if stores[name]:
+                return register_state(kit_name, corner, temperature, state, run_folder, gmin)
+            table = run(kit_name, corner, temperature, [state], run_folder, gmin)
+            made = table.states[state[1:]]
+            return made.ground, made.leaving, table.headroom
 
-        tables = {}
+        made = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
             futures = {pool.submit(job, *each): each for each in jobs}
             try:
                 for count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-                    result = future.result()
+                    ground, body, result = future.result()
                     name, corner, temperature, state = futures[future]
-                    if state is None:
-                        tables[(name, corner, temperature)] = result
-                    else:
-                        table = tables.setdefault((name, corner, temperature), CellTable(
-                            kit_name, corner, supply(kit_name, corner), float(temperature), name, gmin, {}, None))
-                        ground, body, retention = result
+                    table = made.setdefault((name, corner, temperature), CellTable(
+                        kit_name, corner, supply(kit_name, corner), float(temperature), name, gmin, {}, None))
+                    if stores[name]:
                         table.states[state[1:]] = StateTable(table, state[1], state[2], ground, body)
-                        table.retention[state[1:]] = retention
-                    progress(f"ngspice run {count} of {len(jobs)}: {kit_name} {corner} {temperature} C {name}")
+                        table.retention[state[1:]] = result
+                    else:
+                        table.states[state[1:]] = StateTable(table, state[1], state[2], ground, body, headroom=result)
+                    progress(f"ngspice run {count} of {len(jobs)}: {kit_name} {corner} {temperature} C {name} "
+                             f"{' / '.join(key(*state[1:]))}")
             except BaseException:
                 pool.shutdown(cancel_futures=True)
                 raise
-    return sorted(write(table, table_path(folder, kit_name, corner, temperature, name))
-                  for (name, corner, temperature), table in tables.items())
+    paths = []
+    for index in sorted(kept):
+        name, corner, temperature = index
+        target = table_path(folder, kit_name, corner, temperature, name)
+        if index in made:
+            paths.append(write(merge(kept[index], made[index]), target))
+        else:
+            paths.append(target)
+    return sorted(paths)
+
+
+def existing_table(kit_name, corner, temperature, name, folder, gmin):
+    """The table of a cell already in folder, or None; a table whose
+    supply, gmin or abstol differs from this run's raises."""
+    target = table_path(folder, kit_name, corner, temperature, name)
+    if not target.exists():
+        return None
+    table = read(target, kit_name, corner, temperature, name)
+    vdd = supply(kit_name, corner)
+    differences = []
+    if abs(table.vdd - vdd) > SLACK:
+        differences.append(f"supply {table.vdd:g} V, not {vdd:g} V")
+    if not math.isclose(table.gmin, gmin, rel_tol=1e-6):
+        differences.append(f"gmin {table.gmin:g} S, not {gmin:g} S")
+    if table.abstol is not None and not math.isclose(table.abstol, ABSTOL[kit_name], rel_tol=1e-6):
+        differences.append(f"abstol {table.abstol:g} A, not {ABSTOL[kit_name]:g} A")
+    if differences:
+        raise LeakageError(f"{target}: the table already there has {', '.join(differences)}; characterise "
+                           "into another folder or remove it")
+    return table
+
+
+def merge(kept, made):
+    """The table kept with the states made added, each at its own top; made
+    itself, at its highest state top, when nothing is kept."""
+    if kept is None:
+        for state in made.states.values():
+            state.headroom = state.below
+        made.headroom = min(state.below for state in made.states.values())
+        return made
+    for field in ("kit", "corner", "cell"):
+        if getattr(kept, field) != getattr(made, field):
+            raise LeakageError(f"{kept.describe()}: new states are of {field} {getattr(made, field)!r}")
+    if abs(kept.vdd - made.vdd) > SLACK or kept.temperature != made.temperature or kept.gmin != made.gmin:
+        raise LeakageError(f"{kept.describe()}: new states ran at another supply, temperature or gmin")
+    for index, state in made.states.items():
+        if index in kept.states:
+            raise LeakageError(f"{kept.describe()}: state {' / '.join(key(*index))} is already in the table")
+        state.headroom = state.below
+        state.owner = kept
+        kept.states[index] = state
+    kept.retention.update(made.retention)
+    return kept
 
 
 def compare(first, second, relative=0.01, absolute=1e-16):
@@ -933,15 +625,18 @@ def compare(first, second, relative=0.01, absolute=1e-16):
     return sorted(found, key=lambda row: row[0], reverse=True)
 
 
-def gmin_check(kit_name, states, corners, temperatures, folder, progress=print, workers=1, smaller=GMIN / 10):
+def gmin_check(kit_name, states, corners, temperatures, folder, progress=print, workers=1, smaller=GMIN / 10,
+               register_state=None):
     """Tables at GMIN and at a ten times smaller gmin, compared entry by entry.
 
     Returns {(corner, temperature, cell): worst comparison row}; an excess
     above 1 is a change of more than 1% of the entry and 0.1 fA.
     """
     folder = Path(folder)
-    characterise(kit_name, states, corners, temperatures, folder / "nominal", progress, workers)
-    characterise(kit_name, states, corners, temperatures, folder / "smaller", progress, workers, gmin=smaller)
+    characterise(kit_name, states, corners, temperatures, folder / "nominal", progress, workers,
+                 register_state=register_state)
+    characterise(kit_name, states, corners, temperatures, folder / "smaller", progress, workers, gmin=smaller,
+                 register_state=register_state)
     worst = {}
     for corner in corners:
         for temperature in temperatures:
@@ -954,8 +649,8 @@ def gmin_check(kit_name, states, corners, temperatures, folder, progress=print, 
 
 # ---- Command line ------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kurrentscale.leakage")
+def main(argv=None, register_state=None, prog="python -m kurrentscale.leakage"):
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("action", choices=("characterise", "gmin-check"))
     parser.add_argument("kit")
     parser.add_argument("folder")
@@ -971,12 +666,12 @@ def main(argv=None):
         start = time.monotonic()
         if arguments.action == "characterise":
             paths = characterise(arguments.kit, states, arguments.corners, temperatures, arguments.folder,
-                                 workers=arguments.workers)
+                                 workers=arguments.workers, register_state=register_state)
             print(f"{len(states)} states, {len(paths)} tables, {sum(path.stat().st_size for path in paths)} bytes, "
                   f"{time.monotonic() - start:.1f} s")
             return 0
         worst = gmin_check(arguments.kit, states, arguments.corners, temperatures, arguments.folder,
-                           workers=arguments.workers)
+                           workers=arguments.workers, register_state=register_state)
         for (corner, temperature, name), (excess, state, place, one, two) in sorted(worst.items()):
             print(f"{corner} {temperature} C {name}: worst {excess:.3f} of the allowance, {state} at grid "
                   f"{tuple(int(index) for index in place)}, {one:.4e} A against {two:.4e} A")

@@ -40,10 +40,12 @@ names the cell and the group it cannot model.
 import dataclasses
 import itertools
 import re
+import sys
+from pathlib import Path
 
 import numpy
 
-from . import leakage, netlist, spice
+from . import leakage, netlist, spice, tables
 
 # write phases and edges, s, the edges tried in turn: with 1 ns edges
 # sg13g2_dlhq_1 storing 1 loses the value when D falls after GATE has closed
@@ -385,9 +387,7 @@ def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=lea
 
 
 def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN):
-    """The ground and body current of one register state on its grid, and its leakage.Retention."""
-    from pathlib import Path
-
+    """The ground and body current of one register state on its grid, and its tables.Retention."""
     folder = Path(folder)
     name, inputs, lows = state
     register_cell = register(kit_name, name)
@@ -437,7 +437,7 @@ def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN)
         if chosen is None:
             raise leakage.LeakageError(f"{folder}: the DC solution of {name} loses the written value at 0 V")
         caps = [chosen[0]] * (chosen[1] + 1)
-    return arrays["i(vground)"], arrays.get("i(vbody)"), leakage.Retention(held, lost, dc_lost)
+    return arrays["i(vground)"], arrays.get("i(vbody)"), tables.Retention(held, lost, dc_lost)
 
 
 def directions(kit_name, waves, measured, caps, swept):
@@ -494,3 +494,8 @@ def losses(register_cell, values, stored, waves, vdd, own_grid, measured):
         else:
             found[column] = row
     return sorted(((row, column) for column, row in found.items()), key=lambda point: point[1])
+
+
+if __name__ == "__main__":
+    # the leakage command line with register states run here
+    sys.exit(leakage.main(register_state=table_state, prog="python -m kurrentscale.register"))

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import pytest
 
-from kurrentscale import characterise, leakage, model
+from kurrentscale import characterise, leakage, model, register
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
@@ -109,11 +109,12 @@ def build_tables(read_core, folder, points):
     the corners and temperatures of the points."""
     states = sorted(read_core.used)
     kit = read_core.kit
-    leakage.characterise(kit, states, ["tt"], [27], folder, progress=lambda line: None, workers=WORKERS)
+    leakage.characterise(kit, states, ["tt"], [27], folder, progress=lambda line: None, workers=WORKERS,
+                         register_state=register.table_state)
     for corner in sorted({point[2] for point in points}):
         temperatures = sorted({point[3] for point in points if point[2] == corner})
         leakage.characterise(kit, states, [corner], temperatures, folder, progress=lambda line: None,
-                             workers=WORKERS)
+                             workers=WORKERS, register_state=register.table_state)
     return leakage.Tables(folder, kit)
 
 

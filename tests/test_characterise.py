@@ -12,7 +12,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from kurrentscale import characterise, cli, leakage, netlist
+from kurrentscale import characterise, cli, leakage, netlist, register
 
 ROOT = Path(__file__).resolve().parents[1]
 CORES = ROOT / "tests" / "cases" / "cores"
@@ -28,14 +28,14 @@ def small_core(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
     base = CORES / "sky130" / "ref0p3u"
     read_core = characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", "sky130")
-    leakage.characterise("sky130", read_core.used, ["tt"], [27], folder, progress=lambda line: None, workers=2)
+    leakage.characterise("sky130", read_core.used, ["tt"], [27], folder, progress=lambda line: None, workers=2,
+                         register_state=register.table_state)
     return read_core, leakage.Tables(folder, "sky130"), tmp_path_factory.mktemp("decks")
 
 
 @pytest.mark.parametrize("volts, tolerance", [(0.0, 0.005), (0.6, 0.10)])
 def test_table_sum_matches_the_whole_core(small_core, volts, tolerance):
-    # 0.6 V is on the table grid; there the whole core's logic levels sit a
-    # little off the ideal levels of the tables, about 4% in this run
+    # 0.6 V is on the table grid
     read_core, tables, folder = small_core
     state = read_core.states[0]
     summed = characterise.half_currents(read_core, state, tables, "tt", 27, volts)

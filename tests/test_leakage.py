@@ -37,8 +37,9 @@ def folder(tmp_path_factory):
     lines = []
     leakage.characterise("sky130", [HIGH, LOW, NAND_OWN, NAND_OTHER], ["tt"], [27], folder, lines.append, workers=2)
     leakage.characterise("sg13g2", [SG_OTHER, SG_OWN], ["tt"], [27], folder, lines.append)
-    assert [line.split(":")[0] for line in lines] == ["ngspice run 1 of 2", "ngspice run 2 of 2",
-                                                      "ngspice run 1 of 1"]
+    # a deck a state
+    assert [line.split(":")[0] for line in lines] == [f"ngspice run {count} of 4" for count in (1, 2, 3, 4)] + [
+        "ngspice run 1 of 2", "ngspice run 2 of 2"]
     return folder
 
 

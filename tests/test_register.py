@@ -129,7 +129,7 @@ def test_disagreement_reports_the_highest_row_first():
 def flop_tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("flop")
     leakage.characterise("sky130", [flop_state(0), flop_state(1)], ["tt"], [27], folder,
-                         progress=lambda line: None, workers=2)
+                         progress=lambda line: None, workers=2, register_state=register.table_state)
     return leakage.load(folder, "sky130", "tt", 27, FLOP)
 
 
@@ -207,9 +207,10 @@ def test_planted_missing_write_is_caught(tmp_path):
     patch = ROOT / "tests" / "cases" / "patches" / "no_register_write.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    script = ("import sys; from kurrentscale import leakage; "
+    script = ("import sys; from kurrentscale import leakage, register; "
               "from tests_state import states; "
-              "leakage.characterise('sky130', states, ['tt'], [27], sys.argv[1], progress=lambda line: None)")
+              "leakage.characterise('sky130', states, ['tt'], [27], sys.argv[1], progress=lambda line: None, "
+              "register_state=register.table_state)")
     (copy / "tests_state.py").write_text(f"states = {[flop_state(0), flop_state(1)]!r}\n")
     result = subprocess.run([sys.executable, "-c", script, str(tmp_path / "tables")], cwd=copy,
                             capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy)})

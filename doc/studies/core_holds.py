@@ -15,7 +15,7 @@ printed after the release of its holds.
 import sys
 from pathlib import Path
 
-from kurrentscale import characterise, leakage
+from kurrentscale import characterise, leakage, register
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -25,7 +25,7 @@ def main(work, volts_list):
     base = ROOT / "tests" / "cases" / "cores" / "sky130" / "ref0p3u"
     read_core = characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", "sky130")
     leakage.characterise("sky130", read_core.used, ["tt"], [27], work / "tables", progress=lambda line: None,
-                         workers=2)
+                         workers=2, register_state=register.table_state)
     tables = leakage.Tables(work / "tables", "sky130")
     state = read_core.states[0]
     for volts in volts_list:

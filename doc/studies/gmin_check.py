@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kurrentscale import characterise, leakage  # noqa: E402
+from kurrentscale import characterise, leakage, register  # noqa: E402
 
 
 def main(arguments):
@@ -25,7 +25,8 @@ def main(arguments):
     for core in cores:
         base = ROOT / "tests" / "cases" / "cores" / kit / core
         states |= characterise.read(f"{base}.json", f"{base}.partition", f"{base}.vectors", kit).used
-    worst = leakage.gmin_check(kit, states, [corner], [temperature], folder, progress=lambda line: None, workers=4)
+    worst = leakage.gmin_check(kit, states, [corner], [temperature], folder, progress=lambda line: None, workers=4,
+                               register_state=register.table_state)
     for (corner, temperature, name), row in sorted(worst.items()):
         print(f"{corner} {temperature} C {name}: {row[0]:.3f} of the allowance, {row[1]}, {row[3]:.4e} A against {row[4]:.4e} A")
     largest = max(row[0] for row in worst.values())

@@ -16,7 +16,7 @@ import sys
 import time
 from pathlib import Path
 
-from kurrentscale import leakage, netlist
+from kurrentscale import leakage, netlist, register
 
 CELLS = {
     "sky130": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dfrtp_1",
@@ -56,7 +56,8 @@ def main(kit_name, folder, workers=1):
         except (leakage.LeakageError, netlist.NetlistError) as error:
             refused[name] = str(error)
     start = time.monotonic()
-    leakage.characterise(kit_name, states, ["tt"], [27], folder, progress=lambda line: None, workers=workers)
+    leakage.characterise(kit_name, states, ["tt"], [27], folder, progress=lambda line: None, workers=workers,
+                         register_state=register.table_state)
     tables = leakage.Tables(folder, kit_name)
     for name in CELLS[kit_name]:
         if name in refused:
