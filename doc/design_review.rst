@@ -519,7 +519,72 @@ and T5 belong to the sizing, which is not built.
        review's 1.24 V (misses:t3_retention_ss). The sense bench's register
        read is not built.
 
-6. Changes to the rows
+6. Review of the model's landing
+================================
+
+"Design review of the architecture" adds findings M1 to M5, from a
+measurement of the model's landing on a real netlist and against the gain
+bench, and V1 to V5 of a reviewer who read the changed plan. The table
+below gives the four that the repair of listed misses, register holds,
+growing tables and the budget covers; M1, M2, M5 and V1 to V3 belong to
+later repairs and benches and are not covered yet.
+
+.. list-table:: Findings M3, M4, V4 and V5 and their coverage
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - M3
+     - A second characterise run into one folder rewrote a cell's table
+       with its own states only, and a lookup of a state of the first run
+       stopped.
+     - serious
+     - A table already in the folder is read first and only the states
+       that it lacks are run and added; a table whose header differs stops
+       the run. Each state runs in a deck of its own, so that no state's
+       top depends on the others (the characterise datasheet, section 3).
+     - tests/test_table_folder.py: two runs of different state sets into
+       one folder and a lookup of every state of both, a rerun that runs
+       nothing, disagreeing headers in each field, and a state's table
+       alone against its table with other states.
+   * - M4
+     - A test marked as a listed miss passed on any exception, and a row
+       name inside a comment or a reason counted as listed.
+     - serious
+     - The miss mark expects an AssertionError only; each listed
+       acceptance point records its kind (beyond the reach, a register
+       lost in ngspice, or a difference with its figure) and a point that
+       misses another way, or by more than its figure plus 5 mV, raises
+       another exception; row names are the first column of rows that are
+       not comments.
+     - tests/test_conftest.py plants, in a copy of the conftest, a listed
+       test that raises another exception, a passing listed test and a name
+       that appears only in a comment and a reason, and each fails the run;
+       tests/test_acceptance.py checks the kind check in both directions.
+   * - V4
+     - The budget's shares did not add up against the locked run counts.
+     - serious
+     - Every share is a run count times a measured cost a run where the
+       bench exists (budget datasheet, section 8); misses:ci_two_cores keeps
+       the measured 2-core figure until it fits.
+     - The 2-core ``make check`` and the 8-core ``.ci/run`` on a clean
+       clone of the landing commit (budget datasheet, section 8).
+   * - V5
+     - A subset of the acceptance by corner dropped listed misses from CI.
+     - serious
+     - CI runs a fixed list of points: every point of the 0.3 and 3 uA
+       cores listed as a miss and the agreeing point with the largest
+       difference of each core, corner and temperature; the whole
+       acceptance of the six cores is a study (model datasheet, section 6).
+     - tests/test_acceptance.py: every point of the misses:model_acceptance
+       rows is in the list, and one agreeing point stands for each core,
+       corner and temperature.
+
+7. Changes to the rows
 ======================
 
 A row's coverage is updated when its test is built and passes. A test that is

@@ -405,19 +405,22 @@ ground held by its bias switch near the switch's threshold, where the
 tested half's current no longer moves it.
 
 The acceptance test, tests/test_acceptance.py, builds each core's tables
-for every state that the core uses in any of its 14 vectors, as ``kurrentscale characterise`` builds them, and lists
-every point that does not agree as misses:model_acceptance_sky130 or
-misses:model_acceptance_sg13g2. Tables of the four vectors' states alone
-were tried first and were cheaper, but a cell's deck holds all its states,
-and with that smaller set sky130_fd_sc_hd__o21bai_1 found no top at ss and
-0 C on the 30 uA core (its two sweep directions differ by 8% at 45 fA).
-The test's own comparison of all six cores at commit a5041cd, run as
-``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u python3
-doc/studies/acceptance_points.py WORK KIT`` for each kit on four processor
-cores, gave the table below; the header of doc/acceptance_points.txt says
-how that run was made.
+for every state that the core uses in any of its 14 vectors, as
+``kurrentscale characterise`` builds them. Since commit f91c9cf each state
+runs in a deck of its own (core datasheet, section 3), so a state's table
+no longer depends on the states beside it.
 
-.. list-table:: Acceptance in continuous integration, tables of all vectors
+The whole acceptance of the six cores, 32 points a core, is a study that
+runs at every change of the tables or the model. Its run on commit f91c9cf,
+``taskset -c 2-7 python3 doc/studies/acceptance_points.py WORK KIT`` for
+SKY130 and then SG13G2 on six processor cores, gave the table below. It
+has the counts of the study at commit a5041cd (doc/acceptance_points.txt):
+every point kept its kind, and every difference moved by less than 0.5 mV.
+Each line of the run names the solve that gave its prediction; the nested
+search gave 2 to 5 points of each core that it served and the alternating
+search the rest.
+
+.. list-table:: Whole acceptance of the six cores, commit f91c9cf
    :header-rows: 1
    :widths: 10 10 10 14 14 14 14 14
 
@@ -428,7 +431,7 @@ how that run was made.
      - Beyond the tables
      - Register lost in ngspice
      - Differ by more than 50 mV
-     - Wall time, four workers
+     - Wall time, six workers
    * - SKY130
      - ref0p3u
      - 30
@@ -436,7 +439,7 @@ how that run was made.
      - 2
      - 0
      - 0
-     - 493 s
+     - 153 s
    * - SKY130
      - ref3u
      - 26
@@ -444,15 +447,15 @@ how that run was made.
      - 5
      - 1
      - 0
-     - 251 s
+     - 114 s
    * - SKY130
      - ref30u
      - 18
-     - 7.3 mV
+     - 7.2 mV
      - 13
      - 1
      - 0
-     - 870 s
+     - 263 s
    * - SG13G2
      - ref0p3u
      - 17
@@ -460,7 +463,7 @@ how that run was made.
      - 0
      - 13
      - 2
-     - 284 s
+     - 122 s
    * - SG13G2
      - ref3u
      - 25
@@ -468,26 +471,33 @@ how that run was made.
      - 4
      - 3
      - 0
-     - 583 s
+     - 258 s
    * - SG13G2
      - ref30u
      - 9
-     - 47.2 mV
+     - 47.3 mV
      - 22
      - 0
      - 1
-     - 2,267 s
+     - 675 s
 
-The wall times include building the core's tables at the five points; the
-two kits ran at the same time, each on four of the machine's eight
-processor cores. Every core has the counts and the worst figure of the
-study above. The lines of every point are in doc/acceptance_points.txt.
-Continuous integration runs the 0.3 and 3 uA cores, 128 points of which
-30 are listed misses; the 30 uA cores take 870 and 2,267 s of the table's
-wall time, and with them the acceptance would take most of an hour of
-four processor cores of this machine, so they run with
-``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u`` on request (budget datasheet,
-section 5.1).
+The wall times include building the core's tables at the five corners and
+temperatures; nothing else ran on the machine's other two cores. The
+lines of every point of the study at commit a5041cd are in
+doc/acceptance_points.txt; those of this run were compared with them line
+by line and are not committed.
+
+Continuous integration runs a fixed list of 46 of these points
+(tests/test_acceptance.py), as "kurrentscale architecture", section 8,
+asks: all 30 points of the 0.3 and 3 uA cores that are listed as misses,
+and for each of those cores, corners and temperatures the agreeing point
+with the largest difference, 16 in all. Each listed miss carries its kind
+(beyond the reach, a register lost in ngspice, or a difference with its
+figure), and a point that misses another way, or by more than its figure
+plus 5 mV, fails the run instead of counting as the listed miss. A test
+checks that every point of the misses:model_acceptance rows is in the
+list. The listed misses of the 30 uA cores, 14 on SKY130 and 23 on
+SG13G2, run in the study only (signoff/pending, sizing:reference_cores).
 
 6.1 Mirror gain against the gain bench
 --------------------------------------
