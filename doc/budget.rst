@@ -56,6 +56,15 @@ row at every corner and temperature, pending or not.
      - 6
      - the held port against the current source (4 runs) and the composed
        bench against the full sweep (2 runs)
+   * - pytest, gain bench on faulted SKY130 schematics
+     - 2
+     - the unit short at tt, 27 C and 1 uA and the half-width cascode at ff,
+       85 C and 100 nA (tcma datasheet, section 10)
+   * - pytest, acceptance points
+     - 46 whole-core decks, and a release deck where a register lost its
+       value in the first
+     - the fixed list of tests/test_acceptance.py, after the tables of the
+       four cores at tt, 27 C and the four corners and temperatures
 
 3. Time of one gain-bench run
 =============================
@@ -120,6 +129,19 @@ README's test command on cores 0 and 1.
    * - Command
      - Cores
      - Wall time
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit b15b335, the fixed list of 46 acceptance points, TMPDIR
+       and HOME empty folders, nothing else running on the machine)
+     - 2
+     - 3468 s (58 minutes), exit 0; pytest 1301 s (377 tests and 37
+       listed misses), of which the acceptance took 1139 s, SKY130 spec
+       299 s and faults 299 s, SG13G2 spec 1146 s and faults 404 s
+   * - ``env HOME=<empty folder> CI=true bash .ci/run``
+       (commit b15b335, all eight cores, nothing else running)
+     - 8
+     - 1237 s (21 minutes), exit 0; pytest 632 s (377 tests and 37 listed
+       misses), of which the acceptance took 481 s, SKY130 spec 81 s and
+       faults 80 s, SG13G2 spec 313 s and faults 115 s
    * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
        (commit a5041cd, with the narrowed SKY130 library and the
        acceptance of the 0.3 and 3 uA cores)
@@ -224,6 +246,14 @@ README's test command on cores 0 and 1.
        SKY130 run; the SG13G2 run was not waited for, and about 150 minutes
        in all were estimated
 
+The two runs of commit b15b335 ran one after the other on clean clones
+with a copy of the shared folder beside them, the 8-core run first, each
+with nothing else on the machine; the segment times are the differences
+of the time stamps of the lines that each segment printed, and the pytest
+figures also carry pytest's own durations (``PYTEST_ADDOPTS=--durations=80``,
+which changes no test). Their sign-off segments ran 1.5 to 1.9 times longer
+than those of commit f3a12f3.
+
 The sign-off segments, whose code has not changed since commit f3a12f3,
 ran 3.6 to 4.2 times longer on commit 057f4f9 and 2.1 to 2.4 times longer
 on commit a5041cd than on f3a12f3, so this machine ran slower on those days
@@ -314,10 +344,19 @@ Together the six cores took 1,614 s of wall time on SKY130 and 3,134 s on
 SG13G2, at most 19,000 core-seconds, which on two processor cores would be
 more than two hours. The SG13G2 30 uA core alone took 2,267 s, most of it
 in whole-core decks whose operating point fails ngspice's gmin stepping
-before source stepping finds it (section 5.3). Continuous integration
-therefore runs the 0.3 and 3 uA cores, 1,611 s of the table's wall time,
-and the 30 uA cores run on request with
-``ACCEPTANCE_CORES=ref0p3u,ref3u,ref30u``.
+before source stepping finds it (section 5.3). At commit a5041cd
+continuous integration ran the 0.3 and 3 uA cores, 1,611 s of the table's
+wall time.
+
+Since commit 75fcc4c it runs a fixed list of 46 points ("kurrentscale
+architecture", section 8): the 30 listed misses of the 0.3 and 3 uA cores
+and one agreeing point for each of those cores, corners and temperatures.
+The tables are still built for every state of the core at the five corners
+and temperatures of the points. With a deck a state (commit f91c9cf) the
+whole acceptance of the six cores, ``taskset -c 2-7 python3
+doc/studies/acceptance_points.py WORK KIT`` with six workers, took 153,
+114 and 263 s on the SKY130 0.3, 3 and 30 uA cores and 122, 258 and 675 s
+on SG13G2, 1,585 s of wall time in all (model datasheet, section 6).
 
 5.2 Prediction time
 -------------------
@@ -568,3 +607,84 @@ that its tests use. The register tests (tests/test_register.py) and the
 whole-core test with its four flip-flops (tests/test_characterise.py) took
 pytest from 124 s (176 tests) to 540 s (189 tests and two listed misses) in
 the run of ``.ci/run`` on commit e0a3189.
+
+8. Shares of the plan's budget
+==============================
+
+"kurrentscale architecture", section 8, divides the 7,200 core-seconds of
+one 2-core ``make check`` into shares. The table below gives each share
+with its runs, its cost a run and its core-seconds for both kits, measured
+where the bench exists, from the 2-core run of commit b15b335 in section 4
+(core-seconds are twice the segment's wall time on two cores), and
+otherwise the plan's estimate, marked as such.
+
+.. list-table:: Shares of one 2-core make check, commit b15b335
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Share
+     - Runs, both kits
+     - Cost a run
+     - Core-seconds, both kits
+   * - gain rows and mismatch row, with DRC, LVS and extraction (spec)
+     - 140
+     - measured, 8.5 core-seconds SKY130 (598 for 70 runs), 32.7 SG13G2
+       on the schematic (2,292 for 70 runs)
+     - 2,890 (measured)
+   * - half-width fault, on its own extraction or netlist (faults)
+     - 60
+     - measured, 19.9 core-seconds SKY130 (598 for 30 runs), 26.9 SG13G2
+       (808 for 30 runs)
+     - 1,406 (measured)
+   * - offset rows
+     - 800
+     - estimated, about 1 s
+     - 800 (plan's estimate)
+   * - sense rows, margin and margin_mismatch
+     - 100
+     - estimated, 40 s SKY130 and 70 s SG13G2
+     - 5,500 (plan's estimate)
+   * - defect row and the shorted-input fault
+     - 40
+     - estimated, 90 s SKY130 and 160 s SG13G2
+     - 5,000 (plan's estimate)
+   * - idle, footer, opened-footer and decision rows
+     - 70
+     - estimated, about 2 s
+     - 140 (plan's estimate)
+   * - converter rows
+     - 16
+     - estimated, 20 s
+     - 320 (plan's estimate)
+   * - pytest, the 46 acceptance points of the fixed list with their
+       tables
+     - 46 points, 4 cores' tables at 5 corners and temperatures
+     - measured, 49.5 core-seconds a point with its share of the tables
+     - 2,278 (measured)
+   * - pytest, every other test
+     - 377 tests in all
+     - measured
+     - 324 (measured)
+   * - total
+     -
+     -
+     - 6,898 measured, 18,658 with the estimates
+
+The measured shares come to 6,898 core-seconds, and the 2-core run took
+3,468 s, inside the 60 minutes of the plan on this machine on the day it
+ran, with about 2 minutes to spare. With the plan's estimates for the
+benches that are not built, the total is about 18,700 core-seconds, 155
+minutes on 2 cores, past the 120 minutes at which a landing is refused,
+and about 39 minutes on 8 cores. The largest measured shares are the
+acceptance points (2,278 core-seconds; the SG13G2 3 uA core's tables and
+decks took 498 s of its 1,139 s of wall time) and the SG13G2 gain rows on the
+schematic (2,292). The sense and defect benches must therefore be built at
+a cost a run far below the plan's estimate, as section 6 says, and
+signoff/pending keeps misses:ci_two_cores with these figures. No cost a
+run was cut in this issue; the acceptance runs fewer points in CI, as
+the plan's section 8 sets. Its tables are now built a deck a state, which
+in runs of this issue on two workers took 41.2 s against 33.2 s for the
+216 combinational states of the SKY130 30 uA core at tt and 27 C, and 28.7 s
+against 166.2 s at ss and 0 C, where the shared deck had fallen back to
+lower tops.
+
