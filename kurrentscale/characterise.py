@@ -11,6 +11,8 @@ from the other half sits at that voltage too.
 
 import dataclasses
 
+import numpy
+
 from . import kits, leakage, netlist, spice
 
 TEMPERATURES = (0, 27, 85)
@@ -84,24 +86,42 @@ def report(read_core, tables, corners, temperatures, node):
 
 # ---- Table tops and retention ------------------------------------------------------
 
-def half_tops(read_core, vector_state, tables, corner, temperature):
-    """{half: highest virtual-ground voltage that every table reaches, V} in one vector.
+def reach(read_core, vector_state, tables, corner, temperature, direction):
+    """(highest voltage, bounding instance) along a line of the two grounds from 0 V.
 
-    A half's own instances bound it by their own axis, and the other half's
-    instances with an input low on this half's ground bound it by their
-    other axis, which a register state may end below its own top.
+    direction maps each half to 1, where its ground follows the line, or 0,
+    where it stays at 0 V. Every instance's state must hold the pair of
+    its own and the other half's ground: below its table's top, and where
+    an input sits on the other half's ground, inside its region (section
+    3.2). The line is scanned in 1 mV steps and at every grid voltage of
+    the tables; the highest voltage is the last point before the first
+    that some state leaves out, and the bounding instance is that state's
+    first instance in name order.
     """
-    tops = {}
-
-    def bound(half, top):
-        tops[half] = min(top, tops.get(half, top))
-
-    for instance_state in vector_state.instances.values():
-        table = tables.state(corner, temperature, state_of(instance_state))
-        bound(instance_state.half, table.top)
-        if table.other_top is not None:
-            bound(netlist.other_half(instance_state.half), table.other_top)
-    return tops
+    vdd = leakage.supply(read_core.kit, corner)
+    by_state = {}
+    for name, instance_state in sorted(vector_state.instances.items()):
+        by_state.setdefault((state_of(instance_state), instance_state.half), name)
+    candidates = {round(value, 6) for value in numpy.arange(0.0, vdd + 5e-4, 1e-3)}
+    found = {}
+    for (state, half), name in by_state.items():
+        table = tables.state(corner, temperature, state)
+        found[(state, half)] = (table, name)
+        own_grid, other_grid = table.axes()
+        candidates |= {float(value) for value in own_grid} | {float(value) for value in other_grid}
+    line = numpy.array(sorted(candidates))
+    first = len(line)
+    bound = None
+    for (state, half), (table, name) in found.items():
+        own = direction[half] * line
+        other = direction[netlist.other_half(half)] * line
+        held = table.inside(own, other) if table.swept_other else own <= table.top + leakage.SLACK
+        lost = numpy.nonzero(~held)[0]
+        if len(lost) and (lost[0] < first or (lost[0] == first and name < bound)):
+            first, bound = int(lost[0]), name
+    if first == 0:
+        return 0.0, bound
+    return float(line[first - 1]), bound
 
 
 def half_ceilings(vector_state, limit):
@@ -161,22 +181,32 @@ def volts_text(value):
 
 
 def limits_report(read_core, tables, corners, temperatures, held_at_crossings):
-    """Lines with each half's lowest table top and retention ceiling for every vector."""
+    """Lines with each vector's reach and each half's retention ceiling.
+
+    The reach is the highest ground with both grounds equal, and of each
+    half with the other half's ground at 0 V, each with the instance that
+    bounds it.
+    """
     lines = []
+    directions = (("equal", {"L": 1, "R": 1}), ("L alone", {"L": 1, "R": 0}), ("R alone", {"L": 0, "R": 1}))
     for corner in corners:
         vdd = leakage.supply(read_core.kit, corner)
         for temperature in temperatures:
-            lines.append(f"{read_core.kit} {corner} {vdd:g} V {temperature} C: lowest table top and retention "
-                         "ceiling of each half, left and right")
+            lines.append(f"{read_core.kit} {corner} {vdd:g} V {temperature} C: highest ground reached with both "
+                         "grounds equal and with the other at 0 V, each with the instance that bounds it; "
+                         "retention ceiling of each half, left and right")
 
             def limit(state):
                 table = tables.state(corner, temperature, state)
                 return table.retention.held
 
             for vector_state in read_core.states:
-                tops = half_tops(read_core, vector_state, tables, corner, temperature)
+                parts = []
+                for label, direction in directions:
+                    volts, bound = reach(read_core, vector_state, tables, corner, temperature, direction)
+                    parts.append(f"{label} {volts:.3f} V ({bound})")
                 ceilings = half_ceilings(vector_state, limit)
-                lines.append(f"  {vector_state.label:>12}  top {tops['L']:.3f} V {tops['R']:.3f} V  ceiling "
+                lines.append(f"  {vector_state.label:>12}  {'  '.join(parts)}  ceiling "
                              f"{volts_text(ceilings['L'])} {volts_text(ceilings['R'])}")
     for corner, vdd in crossings(read_core.kit):
         for temperature in temperatures:
@@ -231,12 +261,30 @@ def sentinel_lines(kit_name, models, texts):
     return lines
 
 
+def spice_names(core):
+    """{instance: its SPICE name}, i and the index of the name in sorted order.
+
+    Hazard: Yosys names such as $auto$ff.cc:337:slice$1019 hold $, which
+    starts a variable in .control lines, and ., which addresses a
+    subcircuit's node; and ngspice folds case. The index holds neither and
+    differs from every other, and stays the same for the same netlist.
+    """
+    return {name: f"i{index}" for index, name in enumerate(sorted(core.instances))}
+
+
 def core_lines(read_core, vector_state, corner, temperature, sensor=()):
     """The deck lines of the whole core in one vector, grounds on vgl and vgr,
     supply on vdd, and the m check: an m = 2 instance of the first
     combinational cell against an m = 1 instance, all inputs low and all
     high, on ammeters Vcheck_LEVEL_COPIES; then the sensor lines, whose
-    devices and included netlists the model header takes in."""
+    devices and included netlists the model header takes in.
+
+    Each instance is XSAFE and each output node o_SAFE_PIN, where SAFE is
+    its name of spice_names; a comment line above the instances gives the
+    netlist's own name of each.
+    """
+    import re
+
     kit_name = read_core.kit
     library = leakage.library(kit_name)
     vdd = leakage.supply(kit_name, corner)
@@ -244,6 +292,11 @@ def core_lines(read_core, vector_state, corner, temperature, sensor=()):
     names = sorted({instance.cell.name for instance in core.instances.values()})
     cells = {name: leakage.cell(kit_name, name) for name in names}
     texts = [cells[name].text for name in names]
+    for name in names:
+        unsafe = [pin for pin in cells[name].pins if not re.fullmatch(r"[A-Za-z0-9_]+", pin)]
+        if unsafe:
+            raise leakage.LeakageError(f"cell {name}: pin {unsafe[0]} cannot be part of a SPICE node name")
+    safe = spice_names(core)
     defined = set()
     for text in texts:
         defined |= {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
@@ -259,8 +312,12 @@ def core_lines(read_core, vector_state, corner, temperature, sensor=()):
             return "vdd" if driver.value else "0"
         if driver.kind == "input":
             return "vdd" if vector[driver.name] else "0"
-        return f"o_{driver.name}_{driver.pin}"
+        return f"o_{safe[driver.name]}_{driver.pin}"
 
+    for name in sorted(core.instances):
+        # a name with a newline or tab is shown quoted
+        shown = name if name.isprintable() else ascii(name)
+        lines.append(f"* {safe[name]} = {shown}")
     for name in sorted(core.instances):
         instance = core.instances[name]
         cell = cells[instance.cell.name]
@@ -275,8 +332,8 @@ def core_lines(read_core, vector_state, corner, temperature, sensor=()):
             elif pin in instance.inputs:
                 nodes.append(node_of(instance.inputs[pin]))
             else:
-                nodes.append(f"o_{name}_{pin}")
-        lines.append(f"X{name} {' '.join(nodes)} {cell.name} m={instance.multiplier}")
+                nodes.append(f"o_{safe[name]}_{pin}")
+        lines.append(f"X{safe[name]} {' '.join(nodes)} {cell.name} m={instance.multiplier}")
     # m check on the first cell, on ammeters of its own
     first = cells[next(name for name in names if not cells[name].stored)]
     for level, value in (("low", "0"), ("high", "vdd")):
@@ -304,17 +361,19 @@ def hold_lines(read_core, written, nodeset_vdd=None):
     A hold is a conductance of v(force) times the instance's m, which must
     outdrive the instance's m parallel copies (the supply may be on from
     the first point). With nodeset_vdd the lines are nodesets at that
-    supply instead, which need no m.
+    supply instead, which need no m. A node is addressed as xSAFE.NODE, SAFE
+    the instance's name of spice_names.
     """
+    safe = spice_names(read_core.core)
     lines = []
     for name in sorted(written):
         copies = read_core.core.instances[name].multiplier
         for index, (node, fraction) in enumerate(sorted(written[name].items())):
-            local = f"x{name.lower()}.{node.split('.', 1)[1]}"
+            local = f"x{safe[name]}.{node.split('.', 1)[1]}"
             if nodeset_vdd is not None:
                 lines.append(f".nodeset v({local})={fraction * nodeset_vdd:.9g}")
             else:
-                lines.append(f"Bhold_{name}_{index} {local} 0 I={copies}*v(force)*(v({local})-{fraction:.9g}*v(vdd))")
+                lines.append(f"Bhold_{safe[name]}_{index} {local} 0 I={copies}*v(force)*(v({local})-{fraction:.9g}*v(vdd))")
     return lines
 
 
@@ -355,8 +414,10 @@ def core_deck(read_core, vector_state, corner, temperature, volts, written=None)
               f"let high = i(Vcheck_high_2)[{last}] / i(Vcheck_high_1)[{last}]",
               "echo left_a = $&left", "echo right_a = $&right", "echo check_low = $&low",
               "echo check_high = $&high"]
+    safe = spice_names(read_core.core)
     for index, (name, pin) in enumerate(sorted(register_outputs(read_core, vector_state))):
-        lines += [f"let output{index} = v(o_{name}_{pin})[{last}]", f"echo register_{name}_{pin} = $&output{index}"]
+        lines += [f"let output{index} = v(o_{safe[name]}_{pin})[{last}]",
+                  f"echo register_{safe[name]}_{pin} = $&output{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -403,8 +464,10 @@ def release_deck(read_core, vector_state, corner, temperature, written, sensor):
               f"let low = i(Vcheck_low_2)[{last}] / i(Vcheck_low_1)[{last}]",
               f"let high = i(Vcheck_high_2)[{last}] / i(Vcheck_high_1)[{last}]",
               "echo check_low = $&low", "echo check_high = $&high"]
+    safe = spice_names(read_core.core)
     for index, (name, pin) in enumerate(sorted(register_outputs(read_core, vector_state))):
-        lines += [f"let output{index} = v(o_{name}_{pin})[{last}]", f"echo register_{name}_{pin} = $&output{index}"]
+        lines += [f"let output{index} = v(o_{safe[name]}_{pin})[{last}]",
+                  f"echo register_{safe[name]}_{pin} = $&output{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -413,9 +476,9 @@ def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
     """An operating point of the whole core with the sensor lines on vgl and vgr.
 
     The registers' written nodes are nodesets, so that Newton starts in the
-    written state, and the deck prints every register output (register_NAME_PIN)
-    for the check that the value held, the grounds left_v and right_v, and
-    the m check.
+    written state, and the deck prints every register output (register_SAFE_PIN,
+    SAFE of spice_names) for the check that the value held, the grounds
+    left_v and right_v, and the m check.
     """
     vdd = leakage.supply(read_core.kit, corner)
     lines = core_lines(read_core, vector_state, corner, temperature, sensor) + [f"Vsupply vdd 0 {vdd}"]
@@ -424,8 +487,9 @@ def sensor_deck(read_core, vector_state, corner, temperature, written, sensor):
     lines += [".control", "option numdgt=9", "op", "echo left_v = $&v(vgl)", "echo right_v = $&v(vgr)",
               "let low = i(Vcheck_low_2) / i(Vcheck_low_1)", "let high = i(Vcheck_high_2) / i(Vcheck_high_1)",
               "echo check_low = $&low", "echo check_high = $&high"]
+    safe = spice_names(read_core.core)
     for name, pin in sorted(register_outputs(read_core, vector_state)):
-        lines.append(f"echo register_{name}_{pin} = $&v(o_{name}_{pin})")
+        lines.append(f"echo register_{safe[name]}_{pin} = $&v(o_{safe[name]}_{pin})")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -479,8 +543,9 @@ def simulate_core(read_core, vector_state, corner, temperature, volts, folder):
     deck.write_text(core_deck(read_core, vector_state, corner, temperature, volts, written))
     figures = checked_run(deck, folder, read_core.kit)
     vdd = leakage.supply(read_core.kit, corner)
+    safe = spice_names(read_core.core)
     for (name, pin), value in sorted(register_outputs(read_core, vector_state).items()):
-        printed = figures.get(f"register_{name}_{pin}")
+        printed = figures.get(f"register_{safe[name]}_{pin}")
         if printed is None:
             raise leakage.LeakageError(f"{deck}: ngspice printed no output {pin} of {name}")
         if (printed > (vdd + volts) / 2) != bool(value):

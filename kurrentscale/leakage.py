@@ -609,16 +609,19 @@ def compare(first, second, relative=0.01, absolute=1e-16):
             reach = min(len(one), len(two))
             if not numpy.allclose(one[:reach], two[:reach], rtol=0, atol=SLACK):
                 raise LeakageError(f"{first.describe()} and {second.describe()}: state {columns} on different grids")
-        if state.ground.shape != other.ground.shape:
-            found.append((math.inf, f"end {columns}", shape, state.top, other.top))
         window = tuple(slice(0, size) for size in shape)
+        if (state.ground.shape != other.ground.shape
+                or (numpy.isnan(state.ground[window]) != numpy.isnan(other.ground[window])).any()):
+            # a register cut at another retention or row end
+            found.append((math.inf, f"end {columns}", shape, state.top, other.top))
         pairs = [("ground", state.ground, other.ground)]
         if state.leaving is not None:
             pairs.append(("body", state.leaving, other.leaving))
         for name, one, two in pairs:
             one, two = one[window], two[window]
             allowance = numpy.maximum(relative * numpy.abs(one), absolute)
-            excess = numpy.abs(one - two) / allowance
+            # points outside either region compare as equal
+            excess = numpy.nan_to_num(numpy.abs(one - two) / allowance, nan=0.0)
             place = numpy.unravel_index(numpy.argmax(excess), excess.shape)
             found.append((float(excess[place]), f"{name} {columns}", place, float(one[place]),
                           float(two[place])))

@@ -121,13 +121,21 @@ class Half:
     other_grid: numpy.ndarray
     interpolate: object
     top: float               # highest own voltage of every table
-    other_top: float         # highest other-half voltage that its cross-half states reach
+    other_top: float         # highest other-half voltage that its cross-half states reach on any row
     ceiling: float | None    # lowest retention limit of its registers
+    regions: tuple = ()      # (instance, StateTable) of each state whose reach is a region
 
     def current(self, own, other):
         own = min(max(own, 0.0), self.own_grid[-1])
         other = min(max(other, 0.0), self.other_grid[-1])
         return float(numpy.sinh(self.interpolate(own, other, grid=False)) * leakage.SCALE)
+
+    def outside(self, own, other):
+        """The instance whose state's region leaves out the pair, or None."""
+        for name, table in self.regions:
+            if not table.inside(own, other):
+                return name
+        return None
 
 
 # the model's grid: 5 mV on the half's own ground, 10 mV on the other half's
@@ -146,7 +154,7 @@ def on_grid(table, own_grid, other_grid):
     from scipy.interpolate import PchipInterpolator
 
     table_own, table_other = table.axes()
-    scaled = numpy.arcsinh(table.ground / leakage.SCALE)
+    scaled = numpy.arcsinh(table.filled(table.ground) / leakage.SCALE)
     along_own = PchipInterpolator(table_own, scaled, axis=0)(numpy.clip(own_grid, 0, table_own[-1]))
     if table.swept_other:
         scaled = PchipInterpolator(table_other, along_own, axis=1)(numpy.clip(other_grid, 0, table_other[-1]))
@@ -161,12 +169,13 @@ def half_of(read_core, vector_state, tables, corner, temperature, half):
 
     vdd = leakage.supply(read_core.kit, corner)
     own_grid, other_grid = leakage.grids(vdd)
-    counts = {}
-    for name, instance_state in vector_state.instances.items():
+    counts, first = {}, {}
+    for name, instance_state in sorted(vector_state.instances.items()):
         if instance_state.half != half:
             continue
         state = characterise.state_of(instance_state)
         counts[state] = counts.get(state, 0) + read_core.core.instances[name].multiplier
+        first.setdefault(state, name)
     top, other_top, ceiling = own_grid[-1], other_grid[-1], None
     tables_of = {state: tables.state(corner, temperature, state) for state in counts}
     for table in tables_of.values():
@@ -187,7 +196,9 @@ def half_of(read_core, vector_state, tables, corner, temperature, half):
             cache[index] = on_grid(tables_of[state], own_grid, other_grid)
         total += count * cache[index]
     interpolate = RectBivariateSpline(own_grid, other_grid, numpy.arcsinh(total / leakage.SCALE), kx=1, ky=1, s=0)
-    return Half(own_grid, other_grid, interpolate, float(top), float(other_top), ceiling)
+    regions = tuple((first[state], table) for state, table in sorted(tables_of.items())
+                    if table.swept_other and table.retention is not None)
+    return Half(own_grid, other_grid, interpolate, float(top), float(other_top), ceiling, regions)
 
 
 # steps of the shared draw grids, V, and the number of grids kept; ln of
@@ -492,6 +503,18 @@ class Sensor:
         return self.settle_x(vr, x_top), vr
 
 
+def region_reason(injecting, tested, x, vr):
+    """The reason the pair of grounds lies outside the region that every
+    state of both halves reaches, naming the instance that bounds it, or
+    None inside it."""
+    for half, own, other in ((injecting, x, vr), (tested, vr, x)):
+        bound = half.outside(own, other)
+        if bound is not None:
+            return (f"X at {x:.3f} V and the tested ground at {vr:.3f} V lie outside the region of {REACH}, "
+                    f"which {bound} bounds")
+    return None
+
+
 def predict_vector(read_core, vector_state, tables, devices, mirror, tested):
     """The Prediction of one vector with tested half tested, 'L' or 'R'."""
     if tested not in netlist.HALVES:
@@ -506,6 +529,9 @@ def predict_vector(read_core, vector_state, tables, devices, mirror, tested):
     except ModelError as error:
         return Prediction(label, {}, str(error))
     solved_by = sensor.solved_by
+    outside = region_reason(injecting, tested_half, x, vr)
+    if outside:
+        return Prediction(label, {}, outside)
     for name, volts, half in (("X", x, injecting), ("the tested ground", vr, tested_half)):
         if half.ceiling is not None and volts > half.ceiling + leakage.SLACK:
             return Prediction(label, {}, f"{name} at {volts:.3f} V lies above its half's retention ceiling of "
@@ -590,9 +616,14 @@ def simulate_vector(read_core, vector_state, point_path, code, tested, corner, t
 
 
 def lost_value(read_core, vector_state, figures, grounds, vdd, deck):
-    """The first register output that has left its stored value, as a reason, or None."""
+    """The first register output that has left its stored value, as a reason, or None.
+
+    figures name each output by the instance's name of
+    characterise.spice_names; the reason gives the netlist's own name.
+    """
+    safe = characterise.spice_names(read_core.core)
     for (name, pin), value in characterise.register_outputs(read_core, vector_state).items():
-        printed = figures.get(f"register_{name}_{pin}")
+        printed = figures.get(f"register_{safe[name]}_{pin}")
         if printed is None:
             raise ModelError(f"{deck}: ngspice printed no output {pin} of {name}")
         ground = grounds[read_core.halves[name]]
@@ -660,7 +691,7 @@ LIMIT = 0.05
 CORNERS = ("ss", "ff")
 TEMPERATURES = (0, 85)
 # words of the reasons that name a kind of miss
-REACH = "the top of the tables that it reaches"
+REACH = "the tables that it reaches"
 LOST = "lost its stored value"
 
 

@@ -631,10 +631,15 @@ def read_lines(path, what):
 def load_partition(partition_path, core):
     """Each instance's half, 'L' or 'R', from the partition file.
 
-    One rule a line, ``L PATTERN`` or ``R PATTERN``, where PATTERN is a shell
-    glob on the instance name (fnmatch.fnmatchcase); the first rule that
-    matches wins. Blank lines and lines starting with # are skipped. An
-    instance that no rule matches stops with its name.
+    One rule a line, ``L PATTERN`` or ``R PATTERN``; the first rule that
+    matches wins. A rule matches an instance whose name equals PATTERN, or
+    whose name PATTERN matches as a shell glob (fnmatch.fnmatchcase). In a
+    glob, ``[`` opens a set, and fnmatch has no backslash escape, so a
+    bracket is matched literally only by a set of its own: ``[[]`` for
+    ``[`` and ``[]]`` for ``]``. The glob ``s[[]0]*`` thus matches the names
+    that start with ``s[0]``, while ``s[0]*`` matches those that start with
+    ``s0``. Blank lines and lines starting with # are skipped. An instance
+    that no rule matches stops with its name.
     """
     path = Path(partition_path)
     rules = []
@@ -651,7 +656,7 @@ def load_partition(partition_path, core):
     halves = {}
     for name in sorted(core.instances):
         for half, pattern in rules:
-            if fnmatch.fnmatchcase(name, pattern):
+            if name == pattern or fnmatch.fnmatchcase(name, pattern):
                 halves[name] = half
                 break
         else:

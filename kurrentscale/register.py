@@ -16,21 +16,31 @@ architecture, section 3.2). Each state runs in two ngspice decks.
    levels. Set and reset stay inactive during the write. Every node of the
    cell is read at the end of the write. The virtual ground then climbs a
    staircase of the table's grid points above FINE_TOP, holding each for
-   HOLD, with inputs low on the other half's ground following it. The first
-   level at whose end an output has left its value is the state's retention
-   limit.
-2. A DC sweep ramps the supply with every node of the cell held to its
-   written level, as a fraction of the supply, by a conductance that falls a
-   decade a step to exactly zero before the first grid point; the sweep then
-   runs the table's grid up to the last level held and back, as for a
-   combinational state; where the state has an input low on the other
-   half's ground, each VO column is written again and swept up and down on
-   its own. The outputs are read at every point. Where the DC solution loses
-   the value below the retention limit (a Newton failure restarts the whole
-   circuit from a cold point, or an input low on the other half's ground
-   sits near mid-rail), the column ends below its first loss, and the next
-   run covers the largest rectangle of grid points from the origin in which
-   every column held, up to ATTEMPTS runs.
+   HOLD, with inputs low on the other half's ground following it, and
+   every node is read again at the end of each hold. The first level at
+   whose end an output has left its value is the state's retention limit.
+2. A DC deck ramps the supply with every node of the cell held by a
+   conductance to its written level, a fraction of the swing between the
+   cell's ground and the supply, and releases the holds a decade a step to
+   exactly zero. A row at a level that the transient held takes the levels
+   read at the end of that hold; a row below FINE_TOP takes those of the
+   write. A state with no input low on the other half's ground is written
+   again at every point of its grid up to the last level held. A state
+   with such an input is written again at each own-ground row, with the
+   other half's ground at the row's own level, and the other half's
+   ground then runs down to 0 V, up to the row's end and back: its reach
+   is a region of the two grounds, recorded as the highest other-half
+   ground held at each own-ground row ("kurrentscale architecture",
+   section 3.2). The outputs are read at every point, and an output more
+   than DC_WITHIN of the swing off its level is a loss. Where the DC
+   solution loses the value or the two ways along a row disagree, the
+   row ends below its first loss, and the next run sweeps only that far,
+   up to ROW_ATTEMPTS runs; the rows run from 0 V up to the first row that
+   holds nowhere.
+
+The region is checked against the register alone in a second simulation
+(row_holds): the cell written through its pins and held HOLD at a pair of
+grounds, with the transient tolerances of CHARGE, TRUNCATION and RELATIVE.
 
 A cell whose state the vector cannot write (a clock gate, a cell with a
 second stored value) is refused by the netlist step's Liberty reader, which
@@ -62,8 +72,25 @@ HOLD = 1e-3
 # holding conductance of the DC write, S, and its release in decades
 FORCE = 1e-3
 RELEASE = 12
-# DC runs of one state, each keeping its columns below the last run's losses
+# DC runs of one state, each keeping its lines below the last run's
+# losses; a state swept along the other half's ground has a line a row,
+# and a run that cuts one row can part another's ways
 ATTEMPTS = 4
+ROW_ATTEMPTS = 8
+# time steps a hold of the row transients, at most
+ROW_STEPS = 10
+# DC outputs within this fraction of the swing of their level
+DC_WITHIN = 0.1
+# transient charge tolerance, C, truncation factor and relative
+# tolerance: at the defaults (1e-14 C, 7, 1e-3) a 0.3 us step across a
+# master latch's flip flipped the slave of sky130_fd_sc_hd__dfxtp_1
+# through its off transmission gate and left a node at -2 V (tt, 27 C, VG
+# 5 mV and 45 mV, D from the other half rising past 0.8 V), and with the
+# first two tightened a step of 46 ns still flipped it with no input
+# moving (VG 55 mV); with all three it holds
+CHARGE = 1e-18
+TRUNCATION = 1
+RELATIVE = 1e-4
 
 
 @dataclasses.dataclass(frozen=True)
@@ -183,8 +210,9 @@ def input_lines(pin, low, logic):
 def header_lines(kit_name, corner, vdd, temperature, cell_name, gmin, what):
     return [f"* {what} of {cell_name}, {kit_name} {corner} {vdd:g} V {temperature} C",
             *spice.header(kit_name, corner, temperature, {}, texts=[leakage.cell(kit_name, cell_name).text]),
-            f".option gmin={gmin:g} abstol={leakage.ABSTOL[kit_name]:g} itl1={leakage.ITERATIONS} "
-            f"itl2={leakage.ITERATIONS}"]
+            f".option gmin={gmin:g} abstol={leakage.ABSTOL[kit_name]:g} chgtol={CHARGE:g} "
+            f"trtol={TRUNCATION:g} reltol={RELATIVE:g} "
+            f"itl1={leakage.ITERATIONS} itl2={leakage.ITERATIONS}"]
 
 
 def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leakage.GMIN, hold=HOLD, edge=None):
@@ -225,12 +253,13 @@ def transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin=leaka
     return "\n".join(lines) + "\n", written, ends
 
 
-def holds(register_cell, values, stored, waves, vdd, index, ground):
-    """Whether every output keeps its value at sample index with the ground at volts."""
+def holds(register_cell, values, stored, waves, vdd, index, ground, within=0.5):
+    """Whether every output keeps its value at sample index with the ground
+    at volts, within the fraction of the swing given."""
     swing = vdd - ground
     for pin, level in expected(register_cell, values, stored).items():
         volts = waves[f"v(o_{pin.lower()})"][index]
-        if abs((volts - ground) - level * swing) > swing / 2:
+        if abs((volts - ground) - level * swing) > swing * within:
             return False
     return True
 
@@ -254,7 +283,8 @@ INTERNAL = re.compile(r"^v\((x1\.[^.)]+)\)$")
 
 
 def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=leakage.GMIN, hold=HOLD):
-    """Writes and holds one state; returns (node fractions, [(level, held)])."""
+    """Writes and holds one state; returns (node fractions at the end of the
+    write, [(level, held)], {level: node fractions at the end of its hold})."""
     name, inputs, _ = state
     register_cell = register(kit_name, name)
     values, stored = split(register_cell, inputs)
@@ -283,13 +313,119 @@ def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=l
         match = INTERNAL.match(trace)
         if match:
             fractions[match[1]] = float(wave[at]) / vdd
-    results = []
+    results, held = [], {}
     for volts, end in zip(levels, ends):
         index = int(numpy.argmin(numpy.abs(time - end)))
         if abs(time[index] - end) > hold * 1e-3:
             raise leakage.LeakageError(f"{raw}: no sample at the end of the hold at {volts:g} V")
         results.append((volts, holds(register_cell, values, stored, waves, vdd, index, float(volts))))
-    return fractions, results
+        # node levels at the end of the hold, as fractions of the swing above the ground
+        held[float(volts)] = {node: (float(waves[f"v({node})"][index]) - volts) / (vdd - volts)
+                              for node in fractions}
+    return fractions, results, held
+
+
+def rows_deck(kit_name, corner, vdd, temperature, state, rows, gmin=leakage.GMIN, hold=HOLD, edge=None):
+    """The write and hold transient of one state along rows of the two grounds.
+
+    rows is [(VG, [VO levels])]. For each row both grounds return to 0 V,
+    the state is written again through its pins, VG moves to the row and VO
+    climbs the levels, holding each for hold. Returns (text, [write end a
+    row], [[level end a level] a row]).
+    """
+    edge = edge or EDGE
+    name, inputs, lows = state
+    register_cell = register(kit_name, name)
+    values, stored = split(register_cell, inputs)
+    lows = dict(lows)
+    steps = phases(register_cell, values, stored)
+    lines = header_lines(kit_name, corner, vdd, temperature, name, gmin, "row holds")
+    lines.append(register_cell.cell.text)
+    nodes = pin_nodes(kit_name, register_cell, lambda pin: f"in_{pin}", lows)
+    lines += [f"X1 {' '.join(nodes)} {name}", "Vground g vg 0", f"Vsupply vdd 0 {vdd:g}"]
+    if "b" in nodes:
+        lines.append("Vbody b 0 0")
+    logic = {pin: [f"0 {steps[0][pin]}"] for pin in values}
+    ground, second = ["0 0"], ["0 0"]
+    writes, ends = [], []
+    time = 0.0
+    for row, (own_volts, levels) in enumerate(rows):
+        if row:
+            # grounds back to 0 V, then the inputs to the first write phase
+            time += RAMP
+            ground.append(f"{time:.15g} 0")
+            second.append(f"{time:.15g} 0")
+            for pin in values:
+                logic[pin] += [f"{time:.15g} {steps[-1][pin]}", f"{time + edge:.15g} {steps[0][pin]}"]
+            time += PHASE
+        start = time
+        for index in range(1, len(steps)):
+            at = start + index * PHASE
+            for pin in values:
+                logic[pin] += [f"{at:.15g} {steps[index - 1][pin]}", f"{at + edge:.15g} {steps[index][pin]}"]
+        time = start + (len(steps) + 1) * PHASE
+        writes.append(time)
+        ground.append(f"{time:.15g} 0")
+        second.append(f"{time:.15g} 0")
+        time += RAMP
+        ground.append(f"{time:.15g} {own_volts:.6g}")
+        row_ends = []
+        for volts in levels:
+            second.append(f"{time:.15g} {volts:.6g}")
+            time += hold
+            second.append(f"{time:.15g} {volts:.6g}")
+            ground.append(f"{time:.15g} {own_volts:.6g}")
+            row_ends.append(time)
+            time += RAMP
+        time -= RAMP
+        ends.append(row_ends)
+    for pin in sorted(values):
+        lines.append(f"Vlogic_{pin} logic_{pin} 0 pwl({' '.join(logic[pin])})")
+        lines.append(input_lines(pin, lows.get(pin, "true"), f"logic_{pin}"))
+    lines += [f"Vvirtual vg 0 pwl({' '.join(ground)})", f"Vother vo 0 pwl({' '.join(second)})"]
+    saved = ["v(vg)", "v(vo)"] + [f"v(o_{pin})" for pin in sorted(register_cell.outputs)]
+    lines += [".save " + " ".join(saved), ".control", f"tran {edge / 10:g} {time:.15g} 0 {hold / ROW_STEPS:g}",
+              "write rows.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n", writes, ends
+
+
+def row_holds(kit_name, corner, vdd, temperature, state, rows, folder, gmin=leakage.GMIN, hold=HOLD):
+    """The index of the last other-half level held at the end of its hold on
+    each row of rows, [(VG, [VO levels])], -1 where the first is lost: the
+    register alone, written again at each row, as the second simulation of
+    a state's region."""
+    name, inputs, _ = state
+    register_cell = register(kit_name, name)
+    values, stored = split(register_cell, inputs)
+    edges = [EDGE] + [each for each in EDGES if each != EDGE]
+    for edge in edges:
+        text, writes, ends = rows_deck(kit_name, corner, vdd, temperature, state, rows, gmin, hold, edge)
+        try:
+            raw = leakage.run_deck(folder, "rows", text, kit_name)
+        except leakage.LeakageError:
+            if edge == edges[-1]:
+                raise
+            continue
+        waves = read_raw(raw)
+        time = waves["time"]
+        written = [min(int(numpy.searchsorted(time, end * (1 - 1e-9))), len(time) - 1) for end in writes]
+        if all(holds(register_cell, values, stored, waves, vdd, at, 0.0) for at in written):
+            break
+    else:
+        raise leakage.LeakageError(f"{folder}: a row's write left {name} without the value {stored} with edges "
+                                   f"of {', '.join(f'{each * 1e9:g}' for each in edges)} ns")
+    found = []
+    for (own_volts, _), row_ends in zip(rows, ends):
+        last = -1
+        for column, end in enumerate(row_ends):
+            index = int(numpy.argmin(numpy.abs(time - end)))
+            if abs(time[index] - end) > hold * 1e-3:
+                raise leakage.LeakageError(f"{raw}: no sample at the end of a hold")
+            if not holds(register_cell, values, stored, waves, vdd, index, float(own_volts)):
+                break
+            last = column
+        found.append(last)
+    return found
 
 
 def retention_limit(results):
@@ -302,64 +438,91 @@ def retention_limit(results):
     return held, None
 
 
-def dc_path(vdd, own_grid, other_grid, caps):
+def dc_path(vdd, own_grid, other_grid, ends, along):
     """Supply, VG, VO and holding conductance at each step of the DC deck.
 
-    Each VO column is written again: the holding conductance comes back on
-    with VG at 0 V, VO moves to the column, the conductance falls a decade a
-    step to exactly zero, and VG runs up to the column's cap and back down.
-    A state without an input on the other half's ground has one column at
-    VO = 0 V. Returns the measured steps as (step, row, column) and the
-    four paths.
+    Along "own" there is one line at VO = 0 V, and every point of it is
+    written again: the holding conductance comes back on at the last
+    point, VG moves to the point, and the conductance falls a decade a step
+    to exactly zero. A sweep continued along VG lost stored values that a
+    transient holds (sky130_fd_sc_hd__dfxtp_1 storing 1 with CLK and D
+    high, tt, 27 C: lost at 0.35 V, held in a 1 ms hold to 1.7 V). Along
+    "other" each own row is a line, written again at its start with VO at
+    0 V, after which VO runs up to the row's end and back down, each point
+    continued from the last: the written levels hold only where every
+    input sits at its written level, and an input from the other half
+    leaves it on the way. Returns the measured steps as (step, row,
+    column), the four paths, and the own row whose written levels each
+    step holds (None on the supply ramp, which holds the levels of the
+    write).
     """
-    supply, own, second, force = list(leakage.ramp(vdd)), [], [], []
+    supply = list(leakage.ramp(vdd))
     own, second, force = [0.0] * len(supply), [0.0] * len(supply), [FORCE] * len(supply)
+    rows = [None] * len(supply)
     measured = []
-    previous = 0.0
-    for column, cap in enumerate(caps):
-        target = float(other_grid[column])
+    row = None
+
+    def step(volts, other_volts, conductance):
+        supply.append(vdd)
+        own.append(volts)
+        second.append(other_volts)
+        force.append(conductance)
+        rows.append(row)
+
+    release = [FORCE * 10.0 ** -decade if decade < RELEASE else 0.0 for decade in range(1, RELEASE + 1)]
+    if along == "own":
+        for row in range(ends[0] + 1):
+            step(own[-1], 0.0, FORCE)
+            for conductance in [FORCE] + release:
+                step(float(own_grid[row]), 0.0, conductance)
+            measured.append((len(own) - 1, row, 0))
+        return measured, [numpy.asarray(values) for values in (supply, own, second, force)], rows
+    previous = (0.0, 0.0)
+    for row, end in enumerate(ends):
+        target = float(own_grid[row])
+        # written where the inputs from the other half sit on the cell's own ground
+        start = min(int(numpy.searchsorted(other_grid, target + leakage.SLACK)) - 1, end)
+        written = (target, float(other_grid[start]))
         for fraction in numpy.linspace(0.0, 1.0, 6)[1:]:
-            supply.append(vdd)
-            own.append(0.0)
-            second.append(previous + fraction * (target - previous))
-            force.append(FORCE)
-        for decade in range(1, RELEASE + 1):
-            supply.append(vdd)
-            own.append(0.0)
-            second.append(target)
-            force.append(FORCE * 10.0 ** -decade if decade < RELEASE else 0.0)
-        for row in [*range(cap + 1), *range(cap, -1, -1)]:
+            step(previous[0] + fraction * (written[0] - previous[0]),
+                 previous[1] + fraction * (written[1] - previous[1]), FORCE)
+        for conductance in release:
+            step(*written, conductance)
+        for column in [*range(start, -1, -1), *range(end + 1), *range(end, start, -1)]:
             measured.append((len(own), row, column))
-            supply.append(vdd)
-            own.append(float(own_grid[row]))
-            second.append(target)
-            force.append(0.0)
-        previous = target
-    return measured, [numpy.asarray(values) for values in (supply, own, second, force)]
+            step(target, float(other_grid[column]), 0.0)
+        previous = written
+    return measured, [numpy.asarray(values) for values in (supply, own, second, force)], rows
 
 
-def largest_rectangle(caps, own_grid, other_grid=None):
-    """(own cap, other cap) of the grid rectangle from the origin under per-column caps
-    that reaches the highest voltage on both axes; the larger one where two reach it.
-
-    Both virtual grounds of a vector move over the same range, so the
-    rectangle is chosen for its corner nearest the diagonal, not its area.
-    """
-    best = None
-    for column in range(len(caps)):
-        height = min(caps[:column + 1])
-        if height < 0:
-            break
-        reach = float(own_grid[height]) if other_grid is None else min(float(own_grid[height]),
-                                                                          float(other_grid[column]))
-        score = (reach, (height + 1) * (column + 1))
-        if best is None or score > best[0]:
-            best = (score, height, column)
-    return None if best is None else best[1:]
+def cut(ends, failed, attempt):
+    """Line ends below the first failure listed for each line, the further
+    the later the attempt, for a loss that follows the end down; lines from
+    the first one that holds nowhere are dropped. directions lists each
+    line's highest disagreement first, where the two ways parted."""
+    ends = list(ends)
+    first = {}
+    for line, position in failed:
+        first.setdefault(line, position)
+    for line, position in first.items():
+        ends[line] = min(ends[line], position - 1 - 2 * attempt)
+    for line, end in enumerate(ends):
+        if end < 0:
+            return ends[:line]
+    return ends
 
 
-def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=leakage.GMIN):
-    """The DC deck of one register state from its written node levels."""
+def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=leakage.GMIN, held=None,
+            own_grid=None):
+    """The DC deck of one register state from its written node levels.
+
+    fractions are the levels at the end of the write; held maps a hold
+    level of the write's transient to the levels at the end of its hold,
+    which a row written at that level of VG takes instead (own_grid gives
+    the rows' levels), because a level mapped from 0 V can leave the cell
+    on the way to another state (sky130_fd_sc_hd__edfxtp_1 storing 0 with
+    CLK, D and DE from the other half, tt, 27 C: lost when written at 0.6 V
+    with both grounds equal, where the transient holds it to 1.6 V)."""
     name, inputs, lows = state
     register_cell = register(kit_name, name)
     values, _ = split(register_cell, inputs)
@@ -379,70 +542,116 @@ def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=lea
     lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply), leakage.source("Bown", "vg", own),
               leakage.source("Bother", "vo", second), leakage.source("Bforce", "force", force)]
     # holding currents to the written levels, exactly zero once released
+    rows = path[2] if len(path) > 2 else [None] * len(own)
     for index, (node, fraction) in enumerate(sorted(fractions.items())):
-        lines.append(f"Bhold{index} {node} 0 I=v(force)*(v({node})-{fraction:.9g}*v(vdd))")
+        levels = [fraction] * len(own)
+        if held:
+            for step, row in enumerate(rows):
+                level = None if row is None else held_level(held, float(own_grid[row]))
+                if level is not None:
+                    levels[step] = held[level][node]
+        if len(set(levels)) == 1:
+            lines.append(f"Bhold{index} {node} 0 I=v(force)*(v({node})-v(vg)-{fraction:.9g}*(v(vdd)-v(vg)))")
+        else:
+            lines.append(leakage.source(f"Blevel{index}", f"level{index}", levels))
+            lines.append(f"Bhold{index} {node} 0 I=v(force)*(v({node})-v(vg)-v(level{index})*(v(vdd)-v(vg)))")
     lines += [".save " + " ".join(saved), ".control", f"dc Vstep 0 {len(own) - 0.5:g} 1", "write leakage.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def held_level(held, volts):
+    """The hold level at volts, or None where the transient held none there."""
+    for level in held:
+        if abs(level - volts) <= leakage.SLACK:
+            return level
+    return None
+
+
 def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN):
-    """The ground and body current of one register state on its grid, and its tables.Retention."""
+    """The ground and body current of one register state on its grid, and its tables.Retention.
+
+    A state with an input low on the other half's ground returns arrays of
+    own rows by other columns with NaN beyond each row's end.
+    """
     folder = Path(folder)
     name, inputs, lows = state
     register_cell = register(kit_name, name)
     values, stored = split(register_cell, inputs)
     vdd = leakage.supply(kit_name, corner)
     own_grid, other_grid = leakage.grids(vdd, leakage.HEADROOMS[0])
-    swept = any(level == "other" for _, level in lows)
+    along = "other" if any(level == "other" for _, level in lows) else "own"
     levels = [float(volts) for volts in own_grid if volts >= leakage.FINE_TOP - leakage.SLACK]
-    fractions, results = hold_state(kit_name, corner, vdd, temperature, state, levels, folder / "hold", gmin)
+    fractions, results, hold_levels = hold_state(kit_name, corner, vdd, temperature, state, levels,
+                                                 folder / "hold", gmin)
     held, lost = retention_limit(results)
     if held is None:
         raise leakage.LeakageError(f"{folder}: {name} loses its value at the first hold, {levels[0]:g} V")
     own_cap = int(leakage.nearest(held, own_grid, str(folder))[0])
-    caps = [own_cap] * (len(other_grid) if swept else 1)
-    dc_lost = None
-    # a further run keeps each column below its first loss or disagreement
-    for attempt in range(ATTEMPTS):
-        path = dc_path(vdd, own_grid, other_grid, caps)
-        text = dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin)
+    ends = [len(other_grid) - 1] * (own_cap + 1) if along == "other" else [own_cap]
+    attempts = ROW_ATTEMPTS if along == "other" else ATTEMPTS
+    for attempt in range(attempts):
+        path = dc_path(vdd, own_grid, other_grid, ends, along)
+        text = dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin, hold_levels, own_grid)
         try:
             raw = leakage.run_deck(folder / f"dc{attempt}", "leakage", text, kit_name)
         except leakage.SweepError:
-            # a transient operating point somewhere: the top four points go
-            failed = [(max(cap - 3, 0), column) for column, cap in enumerate(caps)]
+            # a transient operating point somewhere, where every device is
+            # off near the top: the top four own levels go
+            failed = [(0, max(ends[0] - 3, 0))] if along == "own" else [(max(len(ends) - 4, 0), 0)]
         else:
             waves = read_raw(raw)
             if len(waves["v(vg)"]) != len(path[1][1]):
                 raise leakage.LeakageError(f"{raw}: {len(waves['v(vg)'])} sweep points, expected "
                                            f"{len(path[1][1])}")
-            failed = losses(register_cell, values, stored, waves, vdd, own_grid, path[0])
+            failed = losses(register_cell, values, stored, waves, vdd, own_grid, path[0], along)
+            if along == "own":
+                # every point written on its own: the points below the first loss stand
+                if failed:
+                    ends = [failed[0][1] - 1]
+                    if ends[0] < 0:
+                        raise leakage.LeakageError(f"{folder}: the DC solution of {name} loses the written value "
+                                                   "at 0 V")
+                arrays = point_arrays(waves, path[0], ends[0])
+                break
             if not failed:
-                arrays, failed = directions(kit_name, waves, path[0], caps, swept)
+                arrays, failed = directions(kit_name, waves, path[0], ends, along)
                 if not failed:
                     break
-        if attempt == ATTEMPTS - 1:
+        if attempt == attempts - 1:
             raise leakage.LeakageError(f"{folder}: the DC solution of {name} still loses the value or disagrees "
-                                       f"up and down at grid point {failed[0]} after {ATTEMPTS} runs")
-        first = {}
-        for row, column in failed:
-            first.setdefault(column, row)
-        # each further run cuts deeper, for a loss that follows the top down
-        for column, row in first.items():
-            caps[column] = min(caps[column], row - 1 - 2 * attempt)
-        if caps[0] < own_cap:
-            dc_lost = float(own_grid[caps[0] + 1]) if dc_lost is None else min(dc_lost, float(own_grid[caps[0] + 1]))
-        chosen = largest_rectangle(caps, own_grid, other_grid if swept else None)
-        if chosen is None:
+                                       f"up and down at line and position {failed[0]} after {attempts} runs")
+        ends = cut(ends, failed, attempt)
+        if not ends:
             raise leakage.LeakageError(f"{folder}: the DC solution of {name} loses the written value at 0 V")
-        caps = [chosen[0]] * (chosen[1] + 1)
+    # the first own level that the DC solution lost below the hold
+    top = len(ends) - 1 if along == "other" else ends[0]
+    dc_lost = float(own_grid[top + 1]) if top < own_cap else None
     return arrays["i(vground)"], arrays.get("i(vbody)"), tables.Retention(held, lost, dc_lost)
 
 
-def directions(kit_name, waves, measured, caps, swept):
-    """({trace: currents sweeping up}, [(row, column) where up and down disagree])."""
-    shape = (caps[0] + 1, len(caps)) if swept else (caps[0] + 1,)
+def point_arrays(waves, measured, end):
+    """{trace: currents at the own rows up to end} of a line written at every point."""
+    arrays = {}
+    for trace in ("i(vground)", "i(vbody)"):
+        if trace in waves:
+            arrays[trace] = numpy.array([waves[trace][step] for step, row, _ in measured if row <= end])
+    return arrays
+
+
+def line_of(point, along):
+    """(line, position) of a (row, column) grid point."""
+    row, column = point
+    return (row, column) if along == "other" else (column, row)
+
+
+def directions(kit_name, waves, measured, ends, along):
+    """({trace: currents sweeping up}, [(line, position) where up and down disagree]).
+
+    Along "other" the arrays are own rows by other columns, NaN beyond each
+    row's end; along "own" they are one column of own rows.
+    """
+    shape = (len(ends), max(ends) + 1) if along == "other" else (ends[0] + 1,)
     relative, floor = leakage.AGREEMENT[kit_name]
     arrays, failed = {}, []
     for trace in ("i(vground)", "i(vbody)"):
@@ -450,50 +659,62 @@ def directions(kit_name, waves, measured, caps, swept):
             continue
         found = [numpy.full(shape, numpy.nan), numpy.full(shape, numpy.nan)]
         for step, row, column in measured:
-            point = (row, column) if swept else (row,)
+            point = (row, column) if along == "other" else (row,)
             # the first visit of a point is the sweep up
             target = found[0] if numpy.isnan(found[0][point]) else found[1]
             target[point] = waves[trace][step]
         one, two = found
-        if numpy.isnan(one).any() or numpy.isnan(two).any():
+        if (numpy.isnan(one) != numpy.isnan(two)).any():
             raise leakage.LeakageError(f"{trace}: a grid point is missing")
+        for line, end in enumerate(ends):
+            region = one[line, :end + 1] if along == "other" else one[:end + 1]
+            if numpy.isnan(region).any():
+                raise leakage.LeakageError(f"{trace}: a grid point is missing")
         allowance = numpy.maximum(relative * numpy.abs(one), floor)
-        for point in zip(*numpy.nonzero(numpy.abs(one - two) > allowance)):
-            failed.append((int(point[0]), int(point[1]) if swept else 0))
+        with numpy.errstate(invalid="ignore"):
+            differ = numpy.abs(one - two) > allowance
+        for point in zip(*numpy.nonzero(differ)):
+            failed.append(line_of((int(point[0]), int(point[1]) if along == "other" else 0), along))
         arrays[trace] = one
-    # a jump on the way down parts the two ways below it: each column's
+    # a jump on the way down parts the two ways below it: each line's
     # highest disagreement first
-    return arrays, sorted(failed, key=lambda point: (point[1], -point[0]))
+    return arrays, sorted(set(failed), key=lambda point: (point[0], -point[1]))
 
 
-def losses(register_cell, values, stored, waves, vdd, own_grid, measured):
-    """(row, column) of each column's first loss of the value.
+def losses(register_cell, values, stored, waves, vdd, own_grid, measured, along="own"):
+    """(line, position) of each line's first loss of the value.
 
-    A loss seen first on a column's way down happened near its top, where
-    the small swing hides it: that column's loss is the highest row at which
-    an output differs up and down by more than a tenth of the swing.
+    A line is the one column of a state swept along its own ground, or an
+    own row of a state swept along the other half's ground. A loss seen
+    first on a line's way down happened near its end, where the swing is
+    small or the input furthest from its level: that line's loss is the
+    highest position at which an output differs up and down by more than a
+    tenth of the swing.
     """
     visits = {}
     for step, row, column in measured:
-        visits.setdefault((row, column), []).append(step)
+        visits.setdefault(line_of((row, column), along), []).append(step)
     found = {}
     for step, row, column in measured:
-        if column in found or holds(register_cell, values, stored, waves, vdd, step, float(own_grid[row])):
+        line, position = line_of((row, column), along)
+        # a DC point off the rail by more than a tenth of the swing sits between solutions
+        if line in found or holds(register_cell, values, stored, waves, vdd, step, float(own_grid[row]), DC_WITHIN):
             continue
-        if step == visits[(row, column)][0]:
-            found[column] = row
+        if step == visits[(line, position)][0]:
+            found[line] = position
             continue
-        rows = sorted((each for each, other in visits if other == column), reverse=True)
-        for each in rows:
-            up, down = visits[(each, column)][:2]
-            swing = vdd - float(own_grid[each])
+        positions = sorted((each for other, each in visits if other == line), reverse=True)
+        for each in positions:
+            up, down = visits[(line, each)][:2]
+            own_row = line if along == "other" else each
+            swing = vdd - float(own_grid[own_row])
             if any(abs(waves[f"v(o_{pin.lower()})"][up] - waves[f"v(o_{pin.lower()})"][down]) > swing / 10
                    for pin in register_cell.outputs):
-                found[column] = each
+                found[line] = each
                 break
         else:
-            found[column] = row
-    return sorted(((row, column) for column, row in found.items()), key=lambda point: point[1])
+            found[line] = position
+    return sorted(found.items())
 
 
 if __name__ == "__main__":

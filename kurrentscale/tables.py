@@ -15,6 +15,14 @@ temperature, cell, gmin, abstol, grid sizes and sweep top, one retention
 line a register state, one top line a state swept to another top than the
 table's, the column line, then one row a grid point. Each state is swept
 on the grid of its own top.
+
+A register state with an input low on the other half's ground holds its
+value over a region of the two grounds, not a rectangle ("kurrentscale
+architecture", section 3.2): its rows run from 0 V of its own ground up to
+its retention, and each row from 0 V of the other ground up to the highest
+level at which the state held there. The file holds exactly the grid
+points of the region. Between two rows the region reaches the lower of
+their two ends, so its boundary is a staircase on the grid.
 """
 
 import dataclasses
@@ -104,11 +112,15 @@ def within(grid, volts, what, limit="swept"):
 
 @dataclasses.dataclass
 class StateTable:
-    """One state's ground and body current over VG (and VO)."""
+    """One state's ground and body current over VG (and VO).
+
+    A register state's region leaves the points beyond each row's end
+    as NaN in ground and leaving.
+    """
     owner: "CellTable"
     inputs: tuple
     lows: tuple
-    ground: numpy.ndarray    # [own] or [own, other], A
+    ground: numpy.ndarray    # [own] or [own, other], A; NaN outside the region
     leaving: numpy.ndarray | None
     curves: dict = dataclasses.field(default_factory=dict, repr=False)
     headroom: float | None = None   # the state's own sweep top below the supply; None: the table's
@@ -142,8 +154,50 @@ class StateTable:
 
     @property
     def other_top(self):
-        """The highest other-half voltage of the table, V, or None when not swept."""
+        """The highest other-half voltage that any row of the table reaches, V, or None when not swept."""
         return float(self.axes()[1][-1]) if self.swept_other else None
+
+    @property
+    def row_ends(self):
+        """The highest other-half voltage of each own row, V; None when not swept."""
+        if not self.swept_other:
+            return None
+        other_grid = self.axes()[1]
+        held = ~numpy.isnan(self.ground)
+        return numpy.array([other_grid[numpy.nonzero(row)[0].max()] for row in held])
+
+    def reach(self, own_volts):
+        """The highest other-half voltage that the region reaches at each own
+        voltage, V: a row's end on a row, the lower end of the two rows
+        around a point between them, -inf above the top, inf when not swept."""
+        own_volts = numpy.asarray(own_volts, float)
+        own_grid = self.axes()[0]
+        if not self.swept_other:
+            return numpy.where(own_volts <= own_grid[-1] + SLACK, numpy.inf, -numpy.inf)
+        ends = self.row_ends
+        upper = numpy.clip(numpy.searchsorted(own_grid, own_volts - SLACK), 0, len(own_grid) - 1)
+        lower = numpy.clip(numpy.searchsorted(own_grid, own_volts + SLACK, side="right") - 1, 0,
+                           len(own_grid) - 1)
+        found = numpy.minimum(ends[lower], ends[upper])
+        return numpy.where((own_volts >= -SLACK) & (own_volts <= own_grid[-1] + SLACK), found, -numpy.inf)
+
+    def inside(self, own_volts, other_volts):
+        """Whether each point lies in the state's region."""
+        own_volts = numpy.asarray(own_volts, float)
+        other_volts = numpy.broadcast_to(numpy.asarray(other_volts, float), own_volts.shape)
+        return (own_volts >= -SLACK) & (other_volts >= -SLACK) & (other_volts <= self.reach(own_volts) + SLACK)
+
+    def filled(self, values):
+        """values with each row's points beyond its end set to the row's last
+        value, a rectangle that the interpolators take; inside the region the
+        values are the table's."""
+        if not self.swept_other or not numpy.isnan(values).any():
+            return values
+        filled = numpy.array(values, float)
+        for row in filled:
+            held = numpy.nonzero(~numpy.isnan(row))[0]
+            row[held.max() + 1:] = row[held.max()]
+        return filled
 
     def lookup(self, name, values, own_volts, other_volts):
         own_grid, other_grid = self.axes()
@@ -156,8 +210,11 @@ class StateTable:
             raise LeakageError(f"{where} the table holds a single grid line, which cannot be interpolated")
         if self.swept_other and other_volts is None:
             raise LeakageError(f"{where} an input is low on the other half's ground, so VO is needed")
+        if self.swept_other and not self.inside(point[0], point[1]):
+            raise LeakageError(f"{where} VG {point[0]:g} V with VO {point[1]:g} V is outside the held region, "
+                               f"which reaches {float(self.reach(point[0])):g} V of VO there")
         if name not in self.curves:
-            scaled = numpy.arcsinh(values / SCALE)
+            scaled = numpy.arcsinh(self.filled(values) / SCALE)
             self.curves[name] = (RegularGridInterpolator((own_grid, other_grid), scaled, method="pchip")
                                  if self.swept_other else PchipInterpolator(own_grid, scaled))
         if self.swept_other:
@@ -175,6 +232,8 @@ class StateTable:
             other_volts = numpy.broadcast_to(numpy.asarray(other_volts, float), own_volts.shape)
             if (other_volts < -SLACK).any() or (other_volts > other_grid[-1] + SLACK).any():
                 raise LeakageError(f"{where} a VO lies outside 0 to {other_grid[-1]:g} V")
+            if not self.inside(own_volts, other_volts).all():
+                raise LeakageError(f"{where} a point lies outside the held region")
         self.lookup("ground", self.ground, 0.0, 0.0 if self.swept_other else None)
         curve = self.curves["ground"]
         if self.swept_other:
@@ -262,6 +321,8 @@ def write(table, path):
         inputs_column, lows_column = key(inputs, lows)
         own_grid, other_grid = grids(table.vdd, state.below)
         for point in numpy.ndindex(state.ground.shape):
+            if numpy.isnan(state.ground[point]):
+                continue
             second = f"{other_grid[point[1]]:.6f}" if len(point) == 2 else "-"
             row = [inputs_column, lows_column, f"{own_grid[point[0]]:.6f}", second, f"{state.ground[point]:.7e}"]
             if body:
@@ -416,17 +477,19 @@ def read_states(path, table, collected, body, tops):
         own_grid, other_grid = grids(table.vdd, tops.get((inputs, lows), table.headroom))
         swept = any(level == "other" for _, level in lows)
         shape = (len(own_grid), len(other_grid)) if swept else (len(own_grid),)
+        columns = ' / '.join(key(inputs, lows))
         if (inputs, lows) in retained:
             # a register state ends where it stops holding its value
             shape = tuple(max(point[axis] for point in entries) + 1 for axis in range(len(shape)))
             if own_grid[shape[0] - 1] > retained[(inputs, lows)].held + SLACK:
-                raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} runs to "
+                raise LeakageError(f"{path}: state {columns} runs to "
                                    f"{own_grid[shape[0] - 1]:g} V, above the {retained[(inputs, lows)].held:g} V held")
-        if len(entries) != math.prod(shape):
-            raise LeakageError(f"{path}: state {' / '.join(key(inputs, lows))} has {len(entries)} of "
+            region_points(path, columns, entries, shape)
+        elif len(entries) != math.prod(shape):
+            raise LeakageError(f"{path}: state {columns} has {len(entries)} of "
                                f"{math.prod(shape)} grid points")
-        ground = numpy.empty(shape)
-        leaving = numpy.empty(shape) if body else None
+        ground = numpy.full(shape, numpy.nan)
+        leaving = numpy.full(shape, numpy.nan) if body else None
         for point, values in entries.items():
             ground[point] = values[0]
             if body:
@@ -440,6 +503,20 @@ def read_states(path, table, collected, body, tops):
     if set(tops) - set(table.states):
         raise LeakageError(f"{path}: a top line names a state without rows")
     return table
+
+
+def region_points(path, columns, entries, shape):
+    """Checks that a register state's points make a region: every row from
+    0 V to its top, each row from its first column to its end."""
+    rows = {}
+    for point in entries:
+        rows.setdefault(point[0], []).append(point[1] if len(point) == 2 else 0)
+    for row in range(shape[0]):
+        if row not in rows:
+            raise LeakageError(f"{path}: state {columns} has no points on row {row}, below its top")
+        found = sorted(rows[row])
+        if found != list(range(len(found))):
+            raise LeakageError(f"{path}: state {columns} row {row} does not run from the first column without a gap")
 
 
 def read(path, kit_name=None, corner=None, temperature=None, cell_name=None):

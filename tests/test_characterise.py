@@ -80,14 +80,29 @@ def test_unknown_corner_stops_the_command(capsys):
 # ---- Half limits ---------------------------------------------------------------
 
 class LimitTables:
-    """Made-up tables: each cell gives its top, other-axis top and last level held."""
+    """Made-up tables: each cell is (rows of its own axis, row ends of its
+    region or None where no input sits on the other half's ground, last
+    level held)."""
 
     def __init__(self, limits):
         self.limits = limits
 
     def state(self, corner, temperature, state):
-        top, other_top, held = self.limits[state[0]]
-        return SimpleNamespace(top=top, other_top=other_top, retention=SimpleNamespace(held=held))
+        import numpy
+        from kurrentscale import tables
+        rows, ends, held = self.limits[state[0]]
+        table = tables.CellTable("sky130", "tt", 1.8, 27.0, state[0], 1e-18, {}, None)
+        if ends is None:
+            made = tables.StateTable(table, (), (), numpy.full(rows, 1e-12), None)
+        else:
+            ground = numpy.full((rows, 35), numpy.nan)
+            for row, end in enumerate(ends):
+                ground[row, :end + 1] = 1e-12
+            made = tables.StateTable(table, (), (("D", "other"),), ground, None)
+        table.retention[((), made.lows)] = None if held is None else tables.Retention(held, None, None)
+        if held is None:
+            table.retention.clear()
+        return made
 
 
 def limit_vector(*instances):
@@ -95,20 +110,53 @@ def limit_vector(*instances):
                                        for index, (cell, half, stored) in enumerate(instances)})
 
 
-LIMITS = LimitTables({"a": (1.40, None, None), "b": (1.30, None, None), "c": (1.50, 0.70, 1.20),
-                      "d": (1.45, 1.45, 1.10)})
+OWN, OTHER = leakage.grids(1.8)
+# a: top 1.40 V; b: top 1.30 V; c: a region of 45 rows (to 1.30 V), 0.35 V of
+# the other ground on its first six rows (to 25 mV) and every column above; d: 46 rows, every column
+LIMITS = LimitTables({"a": (47, None, None), "b": (45, None, None), "c": (45, [7] * 6 + [34] * 39, 1.20),
+                      "d": (46, [34] * 46, 1.10), "e": (45, None, None)})
+EQUAL, LEFT, RIGHT = {"L": 1, "R": 1}, {"L": 1, "R": 0}, {"L": 0, "R": 1}
+
+
+CORE = SimpleNamespace(kit="sky130")
+
+
+def reach(instances, direction):
+    return characterise.reach(CORE, limit_vector(*instances), LIMITS, "tt", 27, direction)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_half_top_is_the_lowest_in_either_order(order):
+def test_reach_with_both_grounds_equal_is_the_lowest_top_in_either_order(order):
     instances = [("a", "L", ()), ("b", "L", ()), ("d", "R", ())][::order]
-    assert characterise.half_tops(None, limit_vector(*instances), LIMITS, "tt", 27) == {"L": 1.30, "R": 1.45}
+    volts, bound = reach(instances, EQUAL)
+    assert volts == pytest.approx(float(OWN[44])) and bound == "gate_1"
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_other_axis_bounds_the_other_half(order):
+def test_equal_tops_name_the_first_instance(order):
+    instances = [("b", "L", ()), ("e", "R", ())][::order]
+    volts, bound = reach(instances, EQUAL)
+    assert volts == pytest.approx(float(OWN[44])) and bound == "gate_0"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_region_bounds_the_other_half_alone_not_both_equal(order):
+    # c in R holds 0.35 V of the left ground only while its own is low
     instances = [("a", "L", ()), ("c", "R", ())][::order]
-    assert characterise.half_tops(None, limit_vector(*instances), LIMITS, "tt", 27) == {"L": 0.70, "R": 1.50}
+    name = "gate_1" if order == 1 else "gate_0"
+    volts, bound = reach(instances, LEFT)
+    assert volts == pytest.approx(float(OTHER[7])) and bound == name
+    # with both equal the diagonal passes the first rows below 0.35 V, and the top bounds it
+    volts, bound = reach(instances, EQUAL)
+    assert volts == pytest.approx(float(OWN[44])) and bound == name
+    volts, bound = reach(instances, RIGHT)
+    assert volts == pytest.approx(float(OWN[44])) and bound == name
+
+
+def test_first_row_of_one_column_bounds_the_other_half_at_zero():
+    tables = LimitTables({"f": (10, [0] + [34] * 9, 1.0)})
+    volts, bound = characterise.reach(CORE, limit_vector(("f", "R", ())), tables, "tt", 27, LEFT)
+    assert volts == 0.0 and bound == "gate_0"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -140,4 +188,5 @@ def test_register_holds_carry_the_instance_m(builder):
     assert all(f"I={copies}*v(force)*" in line for line in holds)
     nodesets = [line for line in characterise.sensor_deck(read_core, state, "tt", 27, written, []).splitlines()
                 if line.startswith(".nodeset")]
-    assert nodesets == [f".nodeset v(x{name.lower()}.Q)=1.8", f".nodeset v(x{name.lower()}.QN)=0"]
+    safe = characterise.spice_names(read_core.core)[name]
+    assert nodesets == [f".nodeset v(x{safe}.Q)=1.8", f".nodeset v(x{safe}.QN)=0"]

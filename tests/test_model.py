@@ -321,3 +321,34 @@ def test_no_result_is_the_floor(devices, point):
             assert "cannot" in str(error) or "above" in str(error)
             continue
         assert vr > model.FLOOR * 1.001
+
+
+# ---- Region of both grounds -----------------------------------------------------
+
+def region_half(name, ends):
+    """A made-up Half holding one register state whose rows end at ends."""
+    from test_table_region import made_up, INPUTS, LOWS
+    half = made_up_half(falling(1e-9))
+    half.regions = ((name, made_up(ends).states[(INPUTS, LOWS)]),)
+    return half
+
+
+def test_pair_inside_both_regions_is_served():
+    own_grid, other_grid = leakage.grids(1.8)
+    injecting, tested = region_half("gate_1", [34] * 10), region_half("gate_2", [34] * 10)
+    assert model.region_reason(injecting, tested, float(own_grid[3]), float(own_grid[4])) is None
+
+
+@pytest.mark.parametrize("order", ["injecting", "tested"])
+def test_pair_outside_one_region_names_its_instance(order):
+    own_grid, other_grid = leakage.grids(1.8)
+    # row 3 ends at 0.1 V of the other ground; the other state reaches every column
+    short, long = region_half("gate_short", [34, 34, 34, 2, 34, 34]), region_half("gate_long", [34] * 30)
+    low, high = float(own_grid[3]), float(other_grid[3])
+    if order == "injecting":
+        reason = model.region_reason(short, long, low, high)
+        assert model.region_reason(short, long, low, float(other_grid[2])) is None
+    else:
+        reason = model.region_reason(long, short, high, low)
+        assert model.region_reason(long, short, float(other_grid[2]), low) is None
+    assert reason and "gate_short bounds" in reason and model.REACH in reason

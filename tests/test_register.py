@@ -67,60 +67,119 @@ def test_clock_gate_is_refused_with_its_name():
         register.register("sky130", "sky130_fd_sc_hd__dlclkp_1")
 
 
-# ---- Rectangle and losses ----------------------------------------------------------
+# ---- Line ends and losses ---------------------------------------------------------
 
-@pytest.mark.parametrize("caps, chosen", [([5, 3, 4], (3, 2)), ([3, 5], (3, 1)), ([5, 0], (5, 0)),
-                                          ([0, 5], (0, 1)), ([-1, 5], None),
-                                          ([6, 6, 6] + [1] * 12, (6, 2)), ([1] * 12 + [6, 6, 6], (1, 14))])
-def test_largest_rectangle(caps, chosen):
-    grid = [0.1 * step for step in range(20)]
-    assert register.largest_rectangle(caps, grid, grid) == chosen
+@pytest.mark.parametrize("ends, failed, attempt, cut", [
+    ([5, 5, 5], [(1, 3)], 0, [5, 2, 5]),
+    # the first failure listed for a line is taken, in either order
+    ([5, 5, 5], [(1, 3), (1, 1)], 0, [5, 2, 5]),
+    ([5, 5, 5], [(1, 1), (1, 3)], 0, [5, 0, 5]),
+    # a later attempt cuts two more a run
+    ([5, 5, 5], [(2, 4)], 1, [5, 5, 1]),
+    # a line that holds nowhere drops it and every line after it
+    ([5, 5, 5], [(1, 0)], 0, [5]),
+    ([5, 5, 5], [(0, 0)], 0, []),
+    # a line already cut keeps the lower end
+    ([5, 1, 5], [(1, 4)], 0, [5, 1, 5]),
+    ([5, -1, 5], [], 0, [5]),
+])
+def test_cut(ends, failed, attempt, cut):
+    assert register.cut(ends, failed, attempt) == cut
 
 
-def test_rectangle_of_one_column_takes_its_cap():
-    assert register.largest_rectangle([4], [0.1 * step for step in range(6)]) == (4, 0)
-
-
-def synthetic_sweep(down_q):
-    """One column of four rows up and down; the output low (stored 0) except where given."""
-    own = [0.0, 0.5, 1.0, 1.5]
-    measured, volts, q = [], [], []
-    for step, row in enumerate([0, 1, 2, 3, 3, 2, 1, 0]):
-        measured.append((step, row, 0))
-        volts.append(own[row])
-        q.append(down_q.get(row, own[row]) if step >= 4 else own[row])
+def synthetic_row(down_q):
+    """One row at VG 0 V of four columns up and down; the output low (stored 0) except where given."""
     import numpy
-    return own, measured, {"v(vg)": numpy.array(volts), "v(o_q)": numpy.array(q)}
+    measured, q = [], []
+    for step, column in enumerate([0, 1, 2, 3, 3, 2, 1, 0]):
+        measured.append((step, 0, column))
+        q.append(down_q.get(column, 0.0) if step >= 4 else 0.0)
+    return [0.0, 0.5], measured, {"v(vg)": numpy.zeros(8), "v(o_q)": numpy.array(q)}
 
 
 def test_loss_on_the_way_down_is_placed_where_the_two_ways_part():
     cell = register.register("sky130", FLOP)
-    # lost near the top: the way down reads Q high from row 2 and is flagged only at row 1
-    own, measured, waves = synthetic_sweep({3: 1.55, 2: 1.45, 1: 1.6, 0: 1.7})
-    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == [(3, 0)]
+    # lost near the end: the way down reads Q high from column 2 and is flagged there first
+    own, measured, waves = synthetic_row({3: 0.05, 2: 1.2, 1: 1.6, 0: 1.7})
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "other") == [(0, 2)]
 
 
-def test_loss_on_the_way_up_is_its_own_row():
+def test_loss_on_the_way_up_is_its_own_column():
     cell = register.register("sky130", FLOP)
-    own, measured, waves = synthetic_sweep({})
+    own, measured, waves = synthetic_row({})
     waves["v(o_q)"][2] = 1.7
-    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == [(2, 0)]
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "other") == [(0, 2)]
+
+
+def test_dc_output_off_the_rail_by_more_than_a_tenth_is_a_loss():
+    cell = register.register("sky130", FLOP)
+    own, measured, waves = synthetic_row({})
+    # 0.19 V is just past a tenth of the 1.8 V swing, 0.17 V just inside it
+    waves["v(o_q)"][1] = 0.17
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "other") == []
+    waves["v(o_q)"][1] = 0.19
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "other") == [(0, 1)]
 
 
 def test_no_loss():
     cell = register.register("sky130", FLOP)
-    own, measured, waves = synthetic_sweep({})
-    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured) == []
+    own, measured, waves = synthetic_row({})
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "other") == []
 
 
-def test_disagreement_reports_the_highest_row_first():
-    own, measured, waves = synthetic_sweep({})
+def test_loss_of_a_line_written_at_every_point_is_its_first():
+    cell = register.register("sky130", FLOP)
     import numpy
-    # the way down jumps below row 3: rows 0 to 2 disagree, row 1 most
+    measured = [(step, step, 0) for step in range(4)]
+    waves = {"v(vg)": numpy.array([0.0, 0.1, 0.2, 0.3]), "v(o_q)": numpy.array([0.0, 0.1, 1.7, 0.3])}
+    own = [0.0, 0.1, 0.2, 0.3]
+    assert register.losses(cell, {"CLK": 0, "D": 0}, 0, waves, 1.8, own, measured, "own") == [(0, 2)]
+
+
+def test_disagreement_reports_the_highest_column_first():
+    own, measured, waves = synthetic_row({})
+    import numpy
+    # the way down jumps below column 3: columns 0 to 2 disagree, column 1 most
     waves["i(vground)"] = numpy.array([1e-12, 1e-12, 1e-12, 1e-12, 1e-12, 5e-12, 9e-12, 3e-12])
-    arrays, failed = register.directions("sky130", waves, measured, [3], False)
-    assert failed == [(2, 0), (1, 0), (0, 0)]
-    assert arrays["i(vground)"].tolist() == [1e-12] * 4
+    arrays, failed = register.directions("sky130", waves, measured, [3], "other")
+    assert failed == [(0, 2), (0, 1), (0, 0)]
+    assert arrays["i(vground)"].tolist() == [[1e-12] * 4]
+
+
+def test_row_path_writes_each_row_with_both_grounds_equal():
+    own_grid, other_grid = [0.0, 0.5, 1.0], [0.0, 0.4, 0.8]
+    measured, (supply, own, second, force), rows = register.dc_path(1.8, own_grid, other_grid, [2, 2, 0], "other")
+    # down from the column at or below the row's own level, up to the end, down to it again
+    assert [(row, column) for _, row, column in measured] == [
+        (0, 0), (0, 0), (0, 1), (0, 2), (0, 2), (0, 1),
+        (1, 1), (1, 0), (1, 0), (1, 1), (1, 2), (1, 2),
+        (2, 0), (2, 0)]
+    for step, row, column in measured:
+        assert (own[step], second[step], force[step], rows[step]) == (own_grid[row], other_grid[column], 0.0, row)
+    # row 1 is written at VO 0.4 V, below its own 0.5 V, with the holding conductance on
+    first = measured[6][0]
+    assert (force[first - register.RELEASE - 1], second[first - register.RELEASE - 1]) == (register.FORCE, 0.4)
+    # row 2 ends at column 0, so it is written there
+    assert second[measured[12][0] - register.RELEASE - 1] == 0.0
+
+
+def test_own_path_writes_every_point():
+    measured, (supply, own, second, force), rows = register.dc_path(1.8, [0.0, 0.1, 0.2], [0.0], [2], "own")
+    assert [row for _, row, _ in measured] == [0, 1, 2]
+    for step, row, _ in measured:
+        assert force[step] == 0.0 and force[step - register.RELEASE] == register.FORCE and own[step] == 0.1 * row
+        assert rows[step] == row
+
+
+def test_rows_deck_times_increase_on_every_source(tmp_path):
+    text, writes, ends = register.rows_deck("sky130", "tt", 1.8, 27, flop_state(1, 0, 0),
+                                            [(0.0, [0.0, 0.5]), (0.7, [0.0, 0.5, 1.0])], hold=1e-3)
+    assert len(writes) == 2 and [len(each) for each in ends] == [2, 3]
+    for line in text.splitlines():
+        if " pwl(" in line:
+            values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            times = values[::2]
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), line
 
 
 # ---- Tables ----------------------------------------------------------------------
@@ -240,12 +299,11 @@ def test_t3_stored_one_lost_at_1v24_ss_0c(tmp_path):
 
 # ---- Latch write with fast edges -------------------------------------------------------
 
-@pytest.mark.miss("sg13g2_latch_write_edge")
 def test_sg13g2_latch_keeps_its_value_when_data_falls_fast(tmp_path, monkeypatch):
     # the tables fall back to 3 ns edges; here only a 1 ns fall on D after GATE closes
     monkeypatch.setattr(register, "EDGES", (1e-9,))
     state = ("sg13g2_dlhq_1", (("D", 0), ("GATE", 0), ("IQ", 1)), (("D", "own"), ("GATE", "true")))
-    # the listed miss is the lost write alone; any other error fails the run
+    # lost with the transient's default tolerances, held with the register module's
     try:
         register.hold_state("sg13g2", "sf", 1.08, 27, state, [], tmp_path)
         lost = None
