@@ -581,9 +581,10 @@ GATE had closed, although both of its input transistors were then off. With
 3 ns edges the same write holds at every corner at 1.08 V, while with 3 ns
 edges sg13g2_dfrbp_1 storing 0 with CLK low takes a rising D at tt and 0 C.
 A write therefore runs with 1 ns edges and, where the value does not hold at
-its end, once more with 3 ns edges. The fast edge stays in the tests as
-misses:sg13g2_latch_write_edge, since a cell that drives D in a core gives
-an edge faster than 1 ns.
+its end, once more with 3 ns edges. With the tighter transient tolerances
+of the register decks (model datasheet, section 4.1) the 1 ns write of
+sg13g2_dlhq_1 holds at sf, 1.08 V and 27 C, so the loss was the
+integration's, and tests/test_register.py now requires it to hold.
 
 5.2 Cores cut at their registers
 --------------------------------
@@ -914,9 +915,6 @@ The following items of this step stay on the pending list.
      - The register tables are built and the six cores characterise at
        every locked corner and temperature (section 4.1); clock gates and
        cells with a statetable are refused by name (section 3.2).
-   * - misses:sg13g2_latch_write_edge
-     - sg13g2_dlhq_1 storing 1 loses the value when D falls with a 1 ns
-       edge after GATE has closed, at sf and 1.08 V (section 5.1).
    * - misses:t3_retention_fs, misses:t3_retention_ss
      - The review's two retention figures are not reproduced (section
        3.3).

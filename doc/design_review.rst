@@ -525,11 +525,11 @@ and T5 belong to the sizing, which is not built.
 "Design review of the architecture" adds findings M1 to M5, from a
 measurement of the model's landing on a real netlist and against the gain
 bench, and V1 to V5 of a reviewer who read the changed plan. The table
-below gives the four that the repair of listed misses, register holds,
-growing tables and the budget covers; M1, M2, M5 and V1 to V3 belong to
-later repairs and benches and are not covered yet.
+below gives the seven that the repairs of listed misses, register holds,
+growing tables and the budget, and of the model's reach, cover; M2 and V1
+and V3 belong to later repairs and benches and are not covered yet.
 
-.. list-table:: Findings M3, M4, V4 and V5 and their coverage
+.. list-table:: Findings M1, M3, M4, M5, V2, V4 and V5 and their coverage
    :header-rows: 1
    :widths: 7 33 9 28 23
 
@@ -538,6 +538,29 @@ later repairs and benches and are not covered yet.
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - M1
+     - The tables of a register state with an input from the other half
+       were rectangles: the other axis ended at its lowest row's end at
+       every row, which put the half tops of a register core at 0.30 V on
+       SKY130 and 0.582 V on SG13G2, far below the VREF of 1.0 and 0.8 V.
+     - critical
+     - A register state with an input low on the other half's ground is
+       swept along each own-ground row, written at the row's own level,
+       and keeps the highest other-half ground held at each row; the model
+       refuses a solved pair outside the region of any state of either
+       half, naming its instance, and characterise prints each vector's
+       highest ground with both grounds equal and with the other at 0 V
+       (model datasheet, section 7). Every DC row is written from the
+       levels that the transient hold read at that level, and a register
+       with no input from the other half is written again at every point.
+     - tests/test_table_region.py: a made-up state with a stepped region,
+       points inside and outside in both orders, the region read back
+       from a written table and garbled tables; tests/test_model.py: a
+       pair outside either half's region refused with its instance;
+       tests/test_characterise.py: the reach of made-up vectors in both
+       orders; tests/test_register_region.py: the region against a 1 ms
+       hold of the register alone at pairs inside and outside it on both
+       kits.
    * - M3
      - A second characterise run into one folder rewrote a cell's table
        with its own states only, and a lookup of a state of the first run
@@ -565,6 +588,31 @@ later repairs and benches and are not covered yet.
        test that raises another exception, a passing listed test and a name
        that appears only in a comment and a reason, and each fails the run;
        tests/test_acceptance.py checks the kind check in both directions.
+   * - M5
+     - Yosys names such as ``$auto$ff.cc:337:slice$1019`` went into node
+       names, nodesets and control lines of the whole-core decks, where
+       ``$`` starts a variable.
+     - critical
+     - Every whole-core deck names instance N of the sorted instances
+       ``iN``, with a comment line giving the netlist's name, and every
+       message prints the netlist's own names; a partition rule that
+       equals an instance's name matches it before any glob.
+     - tests/test_names.py: decks of a netlist whose names hold ``$``,
+       ``:``, ``.``, ``\`` and ``[ ]`` parsed for unsafe names, colliding
+       names in both orders, and predict against simulate on it.
+   * - V2
+     - A SKY130 dfxtp_1 in the injecting half storing 1, its ground at
+       0.25 V and its clock from the tested half, holds with the clock low
+       at 0.7 V and loses the value at 1.1 V, which the reach checked only
+       where the grounds settle.
+     - serious
+     - The state's region ends its 0.25 V row at 0.95 V of the other
+       ground, so the model refuses the pair (0.25, 1.1) and serves
+       (0.25, 0.7). The check at every time point of the wait transient
+       belongs to the defect bench.
+     - tests/test_register_region.py: both pairs against a 1 ms hold of
+       the register alone; the transient check stays open with the defect
+       bench.
    * - V4
      - The budget's shares did not add up against the locked run counts.
      - serious

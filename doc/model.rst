@@ -248,8 +248,10 @@ they did at ss and 85 C, X is settled inside a search on the tested
 ground. A vector is reported, not solved, where the injecting half sends
 less than the mirror draws at 1 mV on X, where a ground would rise above
 the highest voltage that its tables reach (its own tables' tops, and the
-other-half axis of the other half's states with an input from it), or
-where a ground lies above its half's retention ceiling. The model also
+highest other-half ground of the other half's states with an input from
+it), where the solved pair lies outside the region of a register state of
+either half (section 4.1), or where a ground lies above its half's
+retention ceiling. The model also
 gives the tested ground's rise for 1% more tested-half current
 ("Design review of the architecture", DR7).
 
@@ -269,6 +271,182 @@ section 7. On SKY130 the grounds agreed within 0.0003 mV at tt, 27 C and
 85 C), and on SG13G2 within 0.0037 mV at ss, 0 C (12 points) and 0.016 mV
 at ff, 85 C (one point); no point was served one way and not the other.
 tests/test_model.py holds the grids to 0.2 mV of the exact solve on made-up halves.
+
+4.1 Reach of both grounds
+-------------------------
+
+A register state with an input low on the other half's ground holds its
+value over a region of the two grounds, not a rectangle ("kurrentscale
+architecture", section 3.2, and "Design review of the architecture", M1).
+Its table keeps, at each row of its own ground up to its retention, the
+highest other-half ground at which the DC solution held the value: the row
+is written at its own level with both grounds equal, from the node levels
+that the write's transient held at that level for 1 ms, and the other
+half's ground then runs down to 0 V, up to the top of the grid and back
+(kurrentscale/register.py). Between two rows the region reaches the lower
+of their two ends. A combinational state, or a register state without an
+input from the other half, covers its whole rectangle. The model solves
+each vector as before and then tests the solved pair of X and the tested
+ground against the region of every register state of both halves, the
+injecting half's states with X as their own ground and the tested half's
+with the tested ground; a pair outside one of them is refused with the
+instance that bounds it. ``characterise`` prints, for every vector, the
+highest ground reached with both grounds equal, and for each half with
+the other half's ground at 0 V, each with the instance that bounds it.
+
+The register reference case (tests/cases/registers) holds four enable and
+four plain flip-flops whose data, enable and clock inputs come from gates
+in the other half. The runs below characterised it at tt and 27 C, first
+with the rectangles of commit ae4f90b and then with the regions, each
+with the command given, KIT and the table folder set for the run.
+
+``python3 -m kurrentscale characterise tests/cases/registers/KIT/registers.json --partition tests/cases/registers/KIT/registers.partition --vectors tests/cases/registers/KIT/registers.vectors --kit KIT --corner tt --temp 27 --workers 2 --tables FOLDER``
+
+The table below gives, for each vector, the lowest table top of the two
+halves that the rectangles printed, and the highest ground reached with
+both grounds equal that the regions print. The design point's VREF is
+1.0 V on SKY130 and 0.8 V on SG13G2.
+
+.. list-table:: Reach of the register reference case at tt and 27 C
+   :header-rows: 1
+   :widths: 10 20 20 20 20
+
+   * - Vector
+     - SKY130 rectangle, L and R
+     - SKY130 region, both equal
+     - SG13G2 rectangle, L and R
+     - SG13G2 region, both equal
+   * - v01
+     - 0.800, 0.800 V
+     - 1.200 V
+     - 0.582, 0.582 V
+     - 1.069 V
+   * - v02
+     - 0.800, 0.800 V
+     - 1.550 V
+     - 0.582, 0.582 V
+     - 1.069 V
+   * - v03
+     - 0.800, 0.800 V
+     - 1.200 V
+     - 0.582, 0.582 V
+     - 1.069 V
+   * - v04
+     - 0.800, 0.800 V
+     - 1.200 V
+     - 0.582, 0.582 V
+     - 1.069 V
+   * - v05
+     - 0.750, 0.750 V
+     - 1.500 V
+     - 0.582, 0.582 V
+     - 1.069 V
+   * - v06
+     - 0.800, 1.450 V
+     - 1.550 V
+     - 0.582, 1.069 V
+     - 1.037 V
+   * - v07
+     - 1.450, 0.800 V
+     - 1.200 V
+     - 1.100, 0.582 V
+     - 1.069 V
+   * - v08
+     - 0.300, 0.300 V
+     - 1.550 V
+     - 1.069, 1.069 V
+     - 1.069 V
+
+With the regions the sensing node is served up to the design point's VREF
+in every vector on both kits. With one ground at 0 V the reach stays lower,
+0.75 to 0.80 V on SKY130 and 0.582 V on SG13G2 in most vectors, bounded by
+the registers whose clock or data comes from the half that stays low. The
+SKY130 top of 0.300 V in v08 came from sky130_fd_sc_hd__dfxtp_1 storing 1
+with CLK and D high, a state with no input from the other half: its DC
+sweep, continued along its own ground, lost the value at 0.35 V where a
+1 ms hold keeps it to 1.7 V. Such a state is now written again at every
+point and reaches 1.55 V.
+
+The study ``python3 doc/studies/register_region.py WORK`` checks the
+regions against the register alone (tests/test_register_region.py runs
+it): each state's table at tt and 27 C, and at pairs of grounds inside and
+outside the region, a transient that writes the register through its pins
+and holds it 1 ms at the pair. The table below gives its run at commit
+9bfc7f5. Every pair that the region holds was kept, and every pair outside
+it was lost.
+
+.. list-table:: Regions against a 1 ms hold of the register alone, tt and 27 C
+   :header-rows: 1
+   :widths: 12 34 12 12 15 15
+
+   * - Kit
+     - State
+     - Own ground
+     - Other ground
+     - Region, rectangle
+     - 1 ms hold
+   * - SKY130
+     - dfxtp_1 storing 1, CLK from the other half (V2)
+     - 0.25 V
+     - 0.70 V
+     - in, none
+     - kept
+   * - SKY130
+     - the same
+     - 0.25 V
+     - 1.10 V
+     - out, none
+     - lost
+   * - SKY130
+     - dfxtp_1 storing 1, D from the other half
+     - 1.00 V
+     - 1.00 V
+     - in, out
+     - kept
+   * - SKY130
+     - the same
+     - 1.00 V
+     - 1.20 V
+     - in, out
+     - kept
+   * - SG13G2
+     - dfrbpq_1 storing 1, CLK and D from the other half
+     - 0.80 V
+     - 0.80 V
+     - in, out
+     - kept
+   * - SG13G2
+     - dfrbpq_1 storing 0 with D high, CLK from the other half
+     - 0.20 V
+     - 0.30 V
+     - in, in
+     - kept
+   * - SG13G2
+     - the same
+     - 0.20 V
+     - 0.90 V
+     - out, out
+     - lost
+
+The SKY130 state with the clock from the other half ends its 0.25 V row at
+0.95 V: a clock low 0.7 V above the cell's own ground is a clock edge for
+it ("Design review of the architecture", V2). The SG13G2 states with the
+clock from the other half end each row about 0.3 to 0.6 V above its own
+level, for the same reason. The regions are not smooth: where an input
+from the other half passes mid-rail, the DC solution of some rows jumps to
+another solution that the transient does not show (the SKY130 state with
+D from the other half ends its 65 mV row at 0.80 V and its 0.25 V row at
+0.95 V, while the rows beside them reach 1.7 V), so the region is smaller
+than the hold's in places and never larger at the pairs checked.
+
+The transients of the register decks set the charge tolerance to 1e-18 C,
+the truncation factor to 1 and the relative tolerance to 1e-4. At
+ngspice's defaults a step of 0.3 us across the flip of a master latch
+flipped the slave of sky130_fd_sc_hd__dfxtp_1 through its off
+transmission gate and left one node at -2 V, and with the first two alone
+a step of 46 ns still flipped it with no input moving. With the three the
+1 ns write edge of sg13g2_dlhq_1 storing 1 holds at sf, 1.08 V and 27 C,
+which the earlier tolerances lost (core datasheet, section 5.1).
 
 5. Commands
 ===========
@@ -592,6 +770,44 @@ point of the bench at 1/31 and 1/1 and is listed as
 misses:model_gain_sg13g2. The virtual grounds of section 6 are far less
 sensitive: a 7% error of current moves a node by about n VT ln 1.07, near
 2.7 mV with the unit nMOS's n of 1.30 at ff and 85 C.
+
+6.2 Registers lost in the whole-core deck
+-----------------------------------------
+
+On the SG13G2 0.3 uA core the whole-core deck lost a register's stored
+value at 13 acceptance points (gate_20, gate_21 or gate_22) where each
+register's own tables hold it. The loss came from the deck, not from the
+circuit. The study ``python3 doc/studies/register_loss.py RUN``, run on
+commit ae4f90b, rebuilt the first point (v02, left half tested, code 23/18,
+ff, 1.32 V, 0 C) and read the losing register, gate_20
+(sg13g2_dfrbp_1, m = 77, left half, storing 0 with CLK, D and RESET_B
+high). Its CLK and RESET_B come from primary inputs and its D from gate_14
+in the right half, all at 1.32 V, 0.847 V above its own ground of
+0.473 V; no input sat low, so its tables had nothing of the other half's
+ground to show. The register alone, written through its pins, moved to
+those levels over 1 us and held there 1 ms, kept the value, and so did its
+DC from the written node levels with its ground swept to 0.473 V and
+back; the registers of the points v03 and v04 kept theirs alone too.
+
+In the whole core the operating point from nodesets failed its Newton
+solve and fell back to gmin stepping, and the release deck, whose holds and
+ground ties fell a decade a step, kept the value up to the step with the
+ties at 1e-6 S (left ground 0.2595 V) and lost it at the next step, where
+the left ground had to rise to 0.4397 V. Its log showed a second run of
+gmin stepping at that step: where Newton fails at a step of a DC sweep,
+ngspice solves the step again from its junction start, and that start
+landed in the other stored state. The release deck now lets its holds
+and ties fall ten steps a decade (characterise.RELEASE_STEPS). With it
+every one of the 13 points keeps its registers' values, as do the listed
+losses of the SG13G2 3 uA core (v01 with the right half tested and v02 with
+the left half tested at ss and 85 C, v02 right and v04 left at ss and
+0 C) and of the SKY130 3 uA and 30 uA cores (v03 left and v04 right at ss
+and 0 C); the SKY130 3 uA point took 6 s in place of 53 s. Ties alone at
+three or five steps a decade still lost 9 and 3 of the 13, and ten linear
+steps a step of the old path lost 7. A release deck that restarts from the
+junction start at a later step still reports a lost value rather than a
+failed run, because the run's log is not read for it; at ten steps a
+decade no run of the points above showed more than one gmin stepping.
 
 7. Performance
 ==============

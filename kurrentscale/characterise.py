@@ -437,20 +437,30 @@ def register_outputs(read_core, vector_state):
     return found
 
 
+# release deck: steps a decade of the holds' and ties' fall
+RELEASE_STEPS = 10
+
+
 def release_deck(read_core, vector_state, corner, temperature, written, sensor):
     """The core with the sensor lines, from its written registers by continuation.
 
     At the first point the supply is on, a conductance of register.FORCE
     holds every written register node and ties both grounds to 0 V; the
-    holds then fall a decade a step to exactly zero, and then the ties. The
-    deck prints what sensor_deck prints, at the last point.
+    holds then fall RELEASE_STEPS steps a decade to exactly zero, and then
+    the ties. The deck prints what sensor_deck prints, at the last point.
     """
     from . import register
 
     vdd = leakage.supply(read_core.kit, corner)
     lines = core_lines(read_core, vector_state, corner, temperature, sensor) + [f"Vsupply vdd 0 {vdd}"]
-    release = [register.FORCE * 10.0 ** -decade if decade < register.RELEASE else 0.0
-               for decade in range(1, register.RELEASE + 1)]
+    # hazard: at a decade a step Newton failed where a ground rose most
+    # (0.26 to 0.40 V, SG13G2 0.3 uA core, v02, left half tested, ff, 0 C)
+    # and on the holds' fall (SKY130 3 uA core, v03, ss, 0 C); ngspice then
+    # solved the step again from its junction start, which lost the
+    # registers' values, while the register alone keeps them (model
+    # datasheet, section 6.2); at five steps a decade 3 of 13 points lost them
+    release = [register.FORCE * 10.0 ** (-step / RELEASE_STEPS)
+               for step in range(1, RELEASE_STEPS * (register.RELEASE - 1) + 1)] + [0.0]
     settle = 3
     force_path = [register.FORCE] + release + [0.0] * (len(release) + settle)
     tie_path = [register.FORCE] * (1 + len(release)) + release + [0.0] * settle

@@ -18,11 +18,25 @@ sys.path.insert(0, str(ROOT / "doc" / "studies"))
 import register_region  # noqa: E402
 
 
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory):
+    """{case index: (region, pairs found)}, the cases run side by side, one ngspice thread each."""
+    import concurrent.futures
+    import os
+
+    folder = tmp_path_factory.mktemp("region")
+    workers = max(1, min(4, len(os.sched_getaffinity(0))))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {index: pool.submit(register_region.check, *case, folder / f"case{index}")
+                   for index, case in enumerate(register_region.CASES)}
+        return {index: future.result() for index, future in futures.items()}
+
+
 @pytest.mark.parametrize("index", range(len(register_region.CASES)),
                          ids=[f"{case[0]}-{case[1]}" for case in register_region.CASES])
-def test_region_agrees_with_the_hold(index, tmp_path):
+def test_region_agrees_with_the_hold(index, checked):
     kit, name, state, rectangle, pairs = register_region.CASES[index]
-    made, found = register_region.check(kit, name, state, rectangle, pairs, tmp_path)
+    made, found = checked[index]
     for own, other, inside, boxed, kept in found:
         assert inside == kept, f"{kit} {name}: own {own} V other {other} V region {inside}, hold {kept}"
 
