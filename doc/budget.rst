@@ -438,6 +438,28 @@ and 13.4 s with the same grounds to 1 uV, but the same option on a SKY130
 whole-core deck had not finished after ten minutes; it is left for a later
 issue.
 
+5.4 Whole-core deck of a 400-instance core
+------------------------------------------
+
+``simulate`` on the SKY130 UART of tests/cases/uart (394 instances, m = 1,
+67 sky130_fd_sc_hd__dfxtp_1 and 42 edfxtp_1) at ss and 0 C, code 1/1, right
+half tested, vectors v01 to v03, two workers on two processor cores of
+this machine while the whole acceptance study used six others, took 623 s
+at commit 5be5738:
+
+``python3 -m kurrentscale simulate tests/cases/uart/sky130/uart.json --partition tests/cases/uart/sky130/uart.partition --vectors tests/cases/uart/sky130/uart.vectors --kit sky130 --corner ss --temp 0 --point designs/sky130/ref3u.toml --code 1/1 --tested R --labels v01,v02,v03 --workers 2 --work RUN``
+
+It gave left and right grounds of 0.2692 and 0.2852 V, 0.2684 and
+0.2717 V, and 0.2792 and 0.2858 V. In each vector the operating point
+from nodesets lost a register's value and the release deck gave the
+grounds. Run again alone on one processor core with ``ngspice -b``, the
+operating-point deck of v01 took 315 s and 617 MB, and its release deck
+66 s and 768 MB; the writes of the 37 register states took about 10 s on
+the two workers. A whole-core deck of such a core thus costs about 6
+minutes of one core a vector where the operating point fails, against 12
+to 42 s a vector on the 30 uA reference cores (model datasheet, section
+7).
+
 6. Projection of the finished project
 =====================================
 

@@ -367,6 +367,16 @@ sweep, continued along its own ground, lost the value at 0.35 V where a
 1 ms hold keeps it to 1.7 V. Such a state is now written again at every
 point and reaches 1.55 V.
 
+The failing case of M1, a UART synthesised by Yosys from ordinary RTL
+(tests/cases/uart, 394 instances on SKY130 with 67 dfxtp_1 and 42
+edfxtp_1 under Yosys's own names), printed half tops of 0.30 V in 7 of its
+16 vectors with the rectangles. Characterised at tt and 27 C at commit
+5be5738 with three workers (199.5 s of wall time), it reaches 1.150 V
+with both grounds equal in 7 vectors, bounded by a receiver flip-flop
+whose data comes from the other half, and 1.550 V in the other 9; with
+one ground at 0 V the left half reaches 1.500 or 1.550 V and the right
+half 1.550 V in every vector.
+
 The study ``python3 doc/studies/register_region.py WORK`` checks the
 regions against the register alone (tests/test_register_region.py runs
 it): each state's table at tt and 27 C, and at pairs of grounds inside and

@@ -15,10 +15,10 @@ and ff and a temperature of 0 or 85 C; the grounds must agree within
 Continuous integration runs the points of "kurrentscale architecture",
 section 8: every point of the 0.3 and 3 uA cores listed as a miss, and for
 each of those cores, corners and temperatures the agreeing point with the
-largest difference in the whole acceptance of doc/acceptance_points.txt
-(commit a5041cd). Every listed miss records its kind, and a point that
-misses another way, or by more than its recorded difference plus 5 mV,
-fails the run. The whole acceptance of the six cores is the study
+largest difference in the whole acceptance of the 0.3 and 3 uA cores at
+commit 5be5738 (model datasheet, section 6.3). Every listed miss records
+its kind, and a point that misses another way, or by more than its
+recorded difference plus 5 mV, fails the run. The whole acceptance of the six cores is the study
 doc/studies/acceptance_points.py.
 """
 
@@ -40,55 +40,29 @@ GROWTH = 0.005
 
 # listed misses: (kit, core, label, tested, corner, temperature): (row, kinds, difference in mV)
 MISSES = {
-    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ff', 0.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ff', 85.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ss', 0.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ss', 85.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'R', 'ff', 0.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'R', 'ff', 85.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v02', 'R', 'ss', 0.0): ('model_acceptance_sg13g2', ('lost gate_20',), None),
-    ('sg13g2', 'ref0p3u', 'v03', 'L', 'ff', 0.0): ('model_acceptance_sg13g2', ('lost gate_22',), None),
-    ('sg13g2', 'ref0p3u', 'v03', 'L', 'ff', 85.0): ('model_acceptance_sg13g2', ('lost gate_22',), None),
+    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ss', 0.0): ('model_acceptance_sg13g2', ('difference',), 74.7),
     ('sg13g2', 'ref0p3u', 'v03', 'L', 'ss', 0.0): ('model_acceptance_sg13g2', ('difference',), 65.2),
-    ('sg13g2', 'ref0p3u', 'v03', 'L', 'ss', 85.0): ('model_acceptance_sg13g2', ('lost gate_22',), None),
-    ('sg13g2', 'ref0p3u', 'v03', 'R', 'ff', 85.0): ('model_acceptance_sg13g2', ('lost gate_22',), None),
-    ('sg13g2', 'ref0p3u', 'v03', 'R', 'ss', 0.0): ('model_acceptance_sg13g2', ('lost gate_22',), None),
     ('sg13g2', 'ref0p3u', 'v04', 'L', 'ss', 0.0): ('model_acceptance_sg13g2', ('difference',), 74.4),
-    ('sg13g2', 'ref0p3u', 'v04', 'R', 'ff', 0.0): ('model_acceptance_sg13g2', ('lost gate_21',), None),
-    ('sg13g2', 'ref3u', 'v01', 'L', 'ff', 85.0): ('model_acceptance_sg13g2', ('reach',), None),
-    ('sg13g2', 'ref3u', 'v01', 'L', 'ss', 85.0): ('model_acceptance_sg13g2', ('reach',), None),
-    ('sg13g2', 'ref3u', 'v01', 'R', 'ff', 85.0): ('model_acceptance_sg13g2', ('reach',), None),
-    ('sg13g2', 'ref3u', 'v01', 'R', 'ss', 85.0): ('model_acceptance_sg13g2', ('reach', 'lost gate_35'), None),
-    ('sg13g2', 'ref3u', 'v02', 'L', 'ss', 85.0): ('model_acceptance_sg13g2', ('lost gate_33',), None),
-    ('sg13g2', 'ref3u', 'v02', 'R', 'ss', 0.0): ('model_acceptance_sg13g2', ('lost gate_33',), None),
-    ('sg13g2', 'ref3u', 'v04', 'L', 'ss', 0.0): ('model_acceptance_sg13g2', ('lost gate_33',), None),
-    ('sky130', 'ref0p3u', 'v01', 'R', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref0p3u', 'v04', 'R', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref3u', 'v01', 'L', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref3u', 'v02', 'L', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref3u', 'v02', 'R', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref3u', 'v03', 'L', 'ss', 0.0): ('model_acceptance_sky130', ('lost gate_31',), None),
-    ('sky130', 'ref3u', 'v04', 'L', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
-    ('sky130', 'ref3u', 'v04', 'R', 'ff', 85.0): ('model_acceptance_sky130', ('reach',), None),
+    ('sg13g2', 'ref3u', 'v02', 'R', 'ss', 0.0): ('model_acceptance_sg13g2', ('difference',), 51.8),
 }
 
 # agreeing points, the largest difference of each core, corner and temperature, mV
 PASSING = {
-    ('sg13g2', 'ref0p3u', 'v01', 'L', 'ff', 0.0): 40.9,
-    ('sg13g2', 'ref0p3u', 'v01', 'R', 'ff', 85.0): 48.6,
+    ('sg13g2', 'ref0p3u', 'v02', 'L', 'ff', 0.0): 45.3,
+    ('sg13g2', 'ref0p3u', 'v01', 'R', 'ff', 85.0): 48.7,
     ('sg13g2', 'ref0p3u', 'v01', 'L', 'ss', 0.0): 49.9,
-    ('sg13g2', 'ref0p3u', 'v01', 'L', 'ss', 85.0): 48.0,
+    ('sg13g2', 'ref0p3u', 'v01', 'L', 'ss', 85.0): 47.9,
     ('sg13g2', 'ref3u', 'v02', 'R', 'ff', 0.0): 29.6,
-    ('sg13g2', 'ref3u', 'v02', 'R', 'ff', 85.0): 21.9,
-    ('sg13g2', 'ref3u', 'v03', 'L', 'ss', 0.0): 41.2,
+    ('sg13g2', 'ref3u', 'v02', 'R', 'ff', 85.0): 22.0,
+    ('sg13g2', 'ref3u', 'v04', 'L', 'ss', 0.0): 49.0,
     ('sg13g2', 'ref3u', 'v02', 'R', 'ss', 85.0): 27.5,
     ('sky130', 'ref0p3u', 'v03', 'R', 'ff', 0.0): 7.4,
     ('sky130', 'ref0p3u', 'v04', 'L', 'ff', 85.0): 17.7,
     ('sky130', 'ref0p3u', 'v03', 'R', 'ss', 0.0): 6.2,
     ('sky130', 'ref0p3u', 'v04', 'R', 'ss', 85.0): 20.3,
-    ('sky130', 'ref3u', 'v04', 'L', 'ff', 0.0): 3.4,
+    ('sky130', 'ref3u', 'v04', 'L', 'ff', 0.0): 3.3,
     ('sky130', 'ref3u', 'v03', 'L', 'ff', 85.0): 26.3,
-    ('sky130', 'ref3u', 'v01', 'L', 'ss', 0.0): 5.1,
+    ('sky130', 'ref3u', 'v01', 'L', 'ss', 0.0): 5.2,
     ('sky130', 'ref3u', 'v01', 'L', 'ss', 85.0): 7.6,
 }
 
