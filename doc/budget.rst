@@ -630,6 +630,46 @@ whole-core test with its four flip-flops (tests/test_characterise.py) took
 pytest from 124 s (176 tests) to 540 s (189 tests and two listed misses) in
 the run of ``.ci/run`` on commit e0a3189.
 
+7.2 Register regions
+--------------------
+
+The register decks changed with the regions of both grounds (model
+datasheet, section 4.1): a state with an input from the other half writes
+each own row again and runs the other half's ground down and up along it,
+a state without one writes every point of its own ground again, every DC
+row holds the levels that the transient read at its own level, and the
+transients run with tighter tolerances. The figures below come from runs
+at commit 5be5738 on this machine, each sharing it with other runs.
+
+.. list-table:: Register states at tt and 27 C after the regions
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Run
+     - Processor cores
+     - Wall time
+   * - SKY130 dfxtp_1 state with D from the other half, table alone
+     - one
+     - 5 to 8 s
+   * - SG13G2 dfrbpq_1 state with CLK and D from the other half, table alone
+     - one
+     - 55 s
+   * - Each case of doc/studies/register_region.py, table and holds
+     - one
+     - 15 to 20 s on SKY130, 47 to 57 s on SG13G2
+   * - ``kurrentscale characterise`` of the SKY130 UART (540 states)
+     - three workers
+     - 199.5 s
+   * - ``kurrentscale characterise`` of the SG13G2 UART (364 states)
+     - two workers
+     - 205.0 s
+
+The whole acceptance study, which builds each core's tables from empty
+folders at tt and 27 C and at the four acceptance corners, took 533 s for
+the SKY130 0.3 uA core and 570 s for the SG13G2 one on four processor
+cores, against 153 and 122 s on six at commit f91c9cf (model datasheet,
+section 6.3); most of the growth is in the register tables.
+
 8. Shares of the plan's budget
 ==============================
 

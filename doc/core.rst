@@ -241,9 +241,11 @@ by more than a tenth of the swing; a disagreement of the two directions is
 placed at its highest row likewise, since the outputs can still read the
 value while an internal node has jumped (sg13g2_dlhq_1 storing 1 at ff and
 85 C drew 100 uA on the way down against 15 nA on the way up). The deck then
-runs
-again over the largest rectangle of grid points from the origin in which
-every column held, up to three runs. Three causes were seen in the runs of
+ran again over the largest rectangle of grid points from the origin in
+which every column held, up to three runs. Since the regions of both
+grounds (model datasheet, section 4.1) a state with an input from the
+other half keeps each own row to its own end instead, and every row is
+written again from the levels that the transient read at that level. Three causes were seen in the runs of
 section 4: a Newton failure that restarts the whole circuit from a cold
 point; an input low on the other half's ground near mid-rail (VO near
 0.8 V with VG near 0 V) on sky130_fd_sc_hd__dfrtp_1, which limits that
@@ -254,7 +256,9 @@ rows end where the state ends. A lookup above the end of a register state
 fails with its name.
 
 ``kurrentscale characterise`` prints, for every vector, corner and
-temperature, the lowest table top of each half and each half's retention
+temperature, the highest ground reached with both grounds equal and with
+each half's ground alone (the other at 0 V), each with the instance that
+bounds it (model datasheet, section 4.1), and each half's retention
 ceiling, the lowest last level held of its registers in that vector; it
 also runs the holds alone at the crossings that the specification's supply
 range allows beyond the locked corners, fs and sf at the lowest supply, and
@@ -493,9 +497,9 @@ after three DC runs; each further run now cuts two rows deeper than the
 last, up to four runs. At sf and 0 C a dfrtp_1 state's table ended at
 0.15 V, because the largest rectangle of held grid points was taken by
 area, which favoured the full other-half axis; the rectangle is now the one
-whose corner reaches the highest voltage on both axes (tests of
-register.largest_rectangle). The figures above are from the repaired
-module.
+whose corner reaches the highest voltage on both axes, until the regions
+replaced the rectangles. The figures above are from the repaired module
+of that time.
 
 5. Reference cores
 ==================

@@ -819,6 +819,94 @@ junction start at a later step still reports a lost value rather than a
 failed run, because the run's log is not read for it; at ten steps a
 decade no run of the points above showed more than one gmin stepping.
 
+6.3 Acceptance with the regions
+-------------------------------
+
+The whole acceptance ran again at commit 5be5738, with the regions of
+section 4.1 and the release deck of section 6.2, as ``taskset -c LIST
+python3 doc/studies/acceptance_points.py WORK KIT CORE ...``, each core's
+tables built from empty folders in the run: the 0.3 and 3 uA cores of each
+kit on four processor cores, and the 30 uA cores on three. The table
+below gives its counts beside those of the study at commit f91c9cf with
+the rectangles. Continuous integration now runs 20 points of the 0.3 and
+3 uA cores (tests/test_acceptance.py): the four listed misses and the
+largest agreeing point of each core, corner and temperature.
+
+.. list-table:: Whole acceptance, 32 points a core, with regions and with rectangles
+   :header-rows: 1
+   :widths: 10 10 14 14 14 14 14
+
+   * - Kit
+     - Core
+     - Agree, regions
+     - Worst agreeing
+     - Agree, rectangles
+     - Misses with the regions
+     - Wall time
+   * - SKY130
+     - ref0p3u
+     - 32
+     - 20.3 mV
+     - 30
+     - none
+     - 533 s
+   * - SKY130
+     - ref3u
+     - 32
+     - 26.3 mV
+     - 26
+     - none
+     - 677 s
+   * - SKY130
+     - ref30u
+     - 32
+     - 22.1 mV
+     - 18
+     - none
+     - 613 s
+   * - SG13G2
+     - ref0p3u
+     - 30
+     - 49.9 mV
+     - 17
+     - v02, v03 and v04 with the left half tested at ss and 0 C, 74.7, 65.2
+       and 74.4 mV
+     - 570 s
+   * - SG13G2
+     - ref3u
+     - 31
+     - 49.0 mV
+     - 25
+     - v02 with the right half tested at ss and 0 C, 51.8 mV
+     - 774 s
+   * - SG13G2
+     - ref30u
+     - 31
+     - 48.1 mV
+     - 9
+     - v03 with the left half tested at ss and 0 C, 53.5 mV
+     - 1,565 s
+
+No point of the six cores is now beyond the tables' reach, and no
+register is lost in ngspice, against 46 and 18 points of the study at
+f91c9cf. Every miss left is a difference of the tested ground at ss and
+0 C on SG13G2, where the model's grounds lie below ngspice's; its cause
+belongs to the repair of the model's mirror, with the gain errors of
+section 6.1. The wall times include building each core's tables, which
+took the larger part: the register states now write every row or point
+again and run their transients at tighter tolerances (budget datasheet,
+section 7.2).
+
+The SG13G2 3 uA core's first run in the study reported a lost register at
+six points (v01 with the right half tested at ss and 85 C, v02 left at ss
+and 85 C, v02 right at ff and 85 C and at ss and 0 C, v04 left at ss and
+0 C and 85 C). The same 32 points run again with the tables already
+built, and the release decks of that first run run again alone with
+``ngspice -b``, kept every register's value, with the grounds that the
+table above counts; ngspice gave one answer on every repeat of those
+decks. What made the first run differ is not found, and the row
+misses:model_acceptance_sg13g2 says so.
+
 7. Performance
 ==============
 
@@ -900,9 +988,10 @@ The items below are in signoff/pending.
    * - misses:model_gain_sg13g2
      - The model's mirror gain at ff, 85 C and 100 nA against the gain
        bench on the SG13G2 schematic (section 6.1).
-   * - misses:model_acceptance_sky130, misses:model_acceptance_sg13g2
-     - The points of the six reference cores that do not agree (section 6).
+   * - misses:model_acceptance_sg13g2
+     - The SG13G2 points that differ by more than 50 mV at ss and 0 C
+       (section 6.3); every SKY130 point agrees.
    * - misses:leakage_sweep_top
-     - The other-half axis of cross-half register states ends below the
-       grounds that ngspice reaches at ff and 85 C (core datasheet,
-       section 4.1).
+     - Some combinational tables end below the supply's top, and rows of
+       register regions end where the DC solution jumps, below the level
+       that a 1 ms hold keeps (section 4.1; core datasheet, section 4.1).
