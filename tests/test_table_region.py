@@ -121,3 +121,16 @@ def test_a_combinational_state_must_fill_its_rectangle(tmp_path):
     path = tables.write(table, tmp_path / "made_up.csv")
     with pytest.raises(leakage.LeakageError, match="grid points"):
         tables.read(path)
+
+
+@pytest.mark.parametrize("first, second", [(ENDS, ENDS[:3] + [14] + ENDS[4:]), (ENDS[:3] + [14] + ENDS[4:], ENDS)])
+def test_compare_flags_rows_that_end_apart_in_either_order(first, second):
+    rows = leakage.compare(made_up(first), made_up(second))
+    assert rows[0][0] == float("inf") and rows[0][1].startswith("end ")
+    # where both regions hold a point the entries are equal
+    assert all(row[0] == 0.0 for row in rows[1:])
+
+
+def test_compare_of_equal_regions_finds_nothing():
+    rows = leakage.compare(made_up(), made_up())
+    assert max(row[0] for row in rows) == 0.0

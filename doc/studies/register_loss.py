@@ -31,15 +31,16 @@ The study takes five steps.
    which need not land in the written state; a run after the one at the
    first point marks such a step. The release deck then runs again with
    its holds and ties falling STEPS steps a decade (10 unless given) in
-   place of one, as the proposed mend of the release deck has them.
+   place of one, as the release deck has them since commit 5be5738; the
+   first run builds the release deck of commit ae4f90b, a decade a step.
 4. The register alone is written through its own pins as
    register.transient_deck writes it; then, over 1 us, its own ground, the
    other ground and each input move to the levels of the release deck's last
    point, which are held for 1 ms.
 5. The register alone runs the DC of register.dc_deck from its written node
-   levels, with its own ground swept to the same level and back, the other
-   ground at its level and each input at its ideal level (low on its
-   driver's ground, high on the supply).
+   levels, written again at every level of its own ground up to the same
+   level, the other ground at its level and each input at its ideal level
+   (low on its driver's ground, high on the supply).
 
 The register holds where each output is within half the swing of its
 value, as register.holds decides.
@@ -126,12 +127,13 @@ def driver_text(read_core, driver):
     return f"{driver.name} {driver.pin}, half {read_core.halves[driver.name]}"
 
 
-def node_of(vector, driver):
+def node_of(vector, driver, safe):
+    """The deck node of a driver; safe maps each instance to its SPICE name."""
     if driver.kind == "constant":
         return "vdd" if driver.value else "0"
     if driver.kind == "input":
         return "vdd" if vector[driver.name] else "0"
-    return f"o_{driver.name}_{driver.pin}"
+    return f"o_{safe[driver.name]}_{driver.pin}"
 
 
 def level(waves, node, index):
@@ -188,7 +190,9 @@ def alone_dc(kit, state, corner, vdd, temperature, own, other, fractions, folder
     register_cell = register.register(kit, name)
     values, stored = register.split(register_cell, dict(state[1]))
     own_grid = [float(volts) for volts in leakage.grids(vdd)[0] if volts < own - 1e-6] + [own]
-    path = register.dc_path(vdd, own_grid, [other], [len(own_grid) - 1])
+    path = register.dc_path(vdd, own_grid, [0.0], [len(own_grid) - 1], "own")
+    # the other half's ground at its whole-core level throughout
+    path[1][2][:] = other
     text = register.dc_deck(kit, corner, vdd, temperature, state, fractions, path)
     # every node at the top, not only the deck's saved ones
     text = re.sub(r"^\.save .*$", ".save all", text, flags=re.M)
@@ -224,6 +228,8 @@ def main(arguments):
           f"{vdd:g} V {temperature:g} C, run folder {folder}")
 
     written = characterise.written_registers(read_core, vector_state, corner, temperature, folder / "writes")
+    # the release deck of commit ae4f90b, a decade a step, against the finer one
+    characterise.RELEASE_STEPS = 1
     waves, figures, logs, texts = {}, {}, {}, {}
     for name, builder in (("sensor", characterise.sensor_deck), ("release", characterise.release_deck)):
         text = builder(read_core, vector_state, corner, temperature, written, sensor)
@@ -261,6 +267,7 @@ def main(arguments):
           + (f"inputs low on {', '.join(f'{pin} {low}' for pin, low in state[2])}" if state[2] else "no input low"))
     print(f"{'pin or node':24} {'driver':28} {'sensor':>8} {'release':>8} {'from own':>9} {'below vdd':>9}")
     ends = {"sensor": 0, "release": len(waves["release"]["v(vgl)"]) - 1}
+    safe = characterise.spice_names(read_core.core)
     measured = {}
 
     def row(label, node, source):
@@ -274,18 +281,18 @@ def main(arguments):
     row("other ground", grounds[other_half], f"vg{other_half.lower()}")
     for pin in sorted(instance.inputs):
         driver = instance.inputs[pin]
-        measured[pin] = row(pin, node_of(vector, driver), driver_text(read_core, driver))
+        measured[pin] = row(pin, node_of(vector, driver, safe), driver_text(read_core, driver))
     for pin in sorted(register.register(kit, instance.cell.name).outputs):
-        row(pin, f"o_{chosen}_{pin}", "output")
+        row(pin, f"o_{safe[chosen]}_{pin}", "output")
     print(f"{'internal node':24} {'written level':28}")
     for node, fraction in sorted(written[chosen].items()):
-        local = f"x{chosen.lower()}.{node.split('.', 1)[1]}"
+        local = f"x{safe[chosen]}.{node.split('.', 1)[1]}"
         row(node.split(".", 1)[1], local, f"{fraction * vdd:.4f}")
 
     print("\nrelease deck, step by step: holds and ties in S, grounds and outputs in V")
     release = waves["release"]
     pins = sorted(register.register(kit, instance.cell.name).outputs)
-    outputs = [f"v(o_{chosen.lower()}_{pin.lower()})" for pin in pins]
+    outputs = [f"v(o_{safe[chosen]}_{pin.lower()})" for pin in pins]
     print(f"{'step':>4} {'hold':>9} {'tie':>9} {'vgl':>8} {'vgr':>8} " + " ".join(f"{trace:>18}" for trace in outputs))
     for step in range(len(release["v(vgl)"])):
         print(f"{step:4d} {release['v(force)'][step]:9.2e} {release['v(tie)'][step]:9.2e} "
@@ -299,13 +306,13 @@ def main(arguments):
     kept, alone = alone_transient(kit, state, corner, vdd, temperature, own, other, measured, folder / "alone_tran")
     print(f"  transient, written and held {register.HOLD * 1e3:g} ms: {'holds' if kept else 'LOSES the value'}")
     every, top, at_top = alone_dc(kit, state, corner, vdd, temperature, own, other, written[chosen], folder / "alone_dc")
-    print(f"  DC from the written nodes, own ground to {own:.4f} V and back: "
+    print(f"  DC from the written nodes, written at every own ground to {own:.4f} V: "
           f"{'holds' if top else 'LOSES the value'} at the top, "
           f"{'holds at every step' if every else 'loses it at some step'}")
     print(f"{'node':24} {'whole core':>10} {'transient':>10} {'DC':>10}")
     for node in sorted(written[chosen]):
         inner = node.split(".", 1)[1]
-        local = f"x{chosen.lower()}.{inner}"
+        local = f"x{safe[chosen]}.{inner}"
         whole = level(release, local, ends["release"])
         print(f"{inner:24} {whole:10.4f} {alone.get(f'v(x1.{inner})', numpy.nan):10.4f} "
               f"{at_top.get(f'v(x1.{inner})', numpy.nan):10.4f}")
