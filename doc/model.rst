@@ -788,7 +788,7 @@ On the SG13G2 0.3 uA core the whole-core deck lost a register's stored
 value at 13 acceptance points (gate_20, gate_21 or gate_22) where each
 register's own tables hold it. The loss came from the deck, not from the
 circuit. The study ``python3 doc/studies/register_loss.py RUN``, run on
-commit ae4f90b and again on the working tree of commit d35f730 with the
+commit ae4f90b and again at commit fc362f7 with the
 same figures, rebuilt the first point (v02, left half tested, code 23/18,
 ff, 1.32 V, 0 C) and read the losing register, gate_20
 (sg13g2_dfrbp_1, m = 77, left half, storing 0 with CLK, D and RESET_B
