@@ -31,7 +31,9 @@ architecture, section 3.2). Each state runs in two ngspice decks.
    ground then runs down to 0 V, up to the row's end and back: its reach
    is a region of the two grounds, recorded as the highest other-half
    ground held at each own-ground row ("kurrentscale architecture",
-   section 3.2). The outputs are read at every point, and an output more
+   section 3.2). A first deck writes each row at its own level alone, and
+   the rows run only up to the first that loses the value there. The
+   outputs are read at every point, and an output more
    than DC_WITHIN of the swing off its level is a loss. Where the DC
    solution loses the value or the two ways along a row disagree, the
    row ends below its first loss, and the next run sweeps only that far,
@@ -488,7 +490,8 @@ def dc_path(vdd, own_grid, other_grid, ends, along):
                  previous[1] + fraction * (written[1] - previous[1]), FORCE)
         for conductance in release:
             step(*written, conductance)
-        for column in [*range(start, -1, -1), *range(end + 1), *range(end, start, -1)]:
+        columns = [start] if along == "diagonal" else [*range(start, -1, -1), *range(end + 1), *range(end, start, -1)]
+        for column in columns:
             measured.append((len(own), row, column))
             step(target, float(other_grid[column]), 0.0)
         previous = written
@@ -553,11 +556,33 @@ def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=lea
         if len(set(levels)) == 1:
             lines.append(f"Bhold{index} {node} 0 I=v(force)*(v({node})-v(vg)-{fraction:.9g}*(v(vdd)-v(vg)))")
         else:
-            lines.append(leakage.source(f"Blevel{index}", f"level{index}", levels))
+            lines.append(step_source(f"Blevel{index}", f"level{index}", levels))
             lines.append(f"Bhold{index} {node} 0 I=v(force)*(v({node})-v(vg)-v(level{index})*(v(vdd)-v(vg)))")
     lines += [".save " + " ".join(saved), ".control", f"dc Vstep 0 {len(own) - 0.5:g} 1", "write leakage.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def step_source(name, node, values):
+    """A behavioural source that follows v(x) through values, which change
+    at few steps: corners only where a value changes.
+
+    Hazard: ngspice seeks a pwl() of a behavioural source from its first
+    corner, so a corner a step of a 4,600-step sweep made one DC deck of
+    sky130_fd_sc_hd__dfrtp_1 run for minutes."""
+    corners = [(0, values[0])]
+    for step in range(1, len(values)):
+        if values[step] != values[step - 1]:
+            if corners[-1][0] != step - 1:
+                corners.append((step - 1, values[step - 1]))
+            corners.append((step, values[step]))
+    if corners[-1][0] != len(values) - 1:
+        corners.append((len(values) - 1, values[-1]))
+    pairs = [f"{step},{value:.15g}" for step, value in corners]
+    lines = [f"{name} {node} 0 V=pwl(v(x),"]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + ",".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")"))
+    return "\n".join(lines)
 
 
 def held_level(held, volts):
@@ -589,6 +614,12 @@ def table_state(kit_name, corner, temperature, state, folder, gmin=leakage.GMIN)
         raise leakage.LeakageError(f"{folder}: {name} loses its value at the first hold, {levels[0]:g} V")
     own_cap = int(leakage.nearest(held, own_grid, str(folder))[0])
     ends = [len(other_grid) - 1] * (own_cap + 1) if along == "other" else [own_cap]
+    if along == "other":
+        # rows whose write fails where the inputs sit on the cell's own
+        # ground go first: near the top at ss and 0 C every point of such a
+        # row fell back to gmin stepping, 49 of 50 s of one dfrtp_1 state
+        ends = diagonal_rows(kit_name, corner, vdd, temperature, state, fractions, hold_levels, own_grid,
+                             other_grid, ends, folder / "diagonal", gmin)
     attempts = ROW_ATTEMPTS if along == "other" else ATTEMPTS
     for attempt in range(attempts):
         path = dc_path(vdd, own_grid, other_grid, ends, along)
@@ -637,6 +668,28 @@ def point_arrays(waves, measured, end):
         if trace in waves:
             arrays[trace] = numpy.array([waves[trace][step] for step, row, _ in measured if row <= end])
     return arrays
+
+
+def diagonal_rows(kit_name, corner, vdd, temperature, state, fractions, held, own_grid, other_grid, ends, folder,
+                  gmin=leakage.GMIN):
+    """ends up to the first row whose written point, with both grounds at
+    the row's level, loses the value or fails to run."""
+    name, inputs, _ = state
+    register_cell = register(kit_name, name)
+    values, stored = split(register_cell, inputs)
+    path = dc_path(vdd, own_grid, other_grid, ends, "diagonal")
+    text = dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin, held, own_grid)
+    try:
+        raw = leakage.run_deck(folder, "leakage", text, kit_name)
+    except leakage.SweepError:
+        return ends[:max(len(ends) - 4, 0)]
+    waves = read_raw(raw)
+    if len(waves["v(vg)"]) != len(path[1][1]):
+        raise leakage.LeakageError(f"{raw}: {len(waves['v(vg)'])} sweep points, expected {len(path[1][1])}")
+    for step, row, _ in path[0]:
+        if not holds(register_cell, values, stored, waves, vdd, step, float(own_grid[row]), DC_WITHIN):
+            return ends[:row]
+    return ends
 
 
 def line_of(point, along):

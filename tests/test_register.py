@@ -16,6 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from kurrentscale import kits, leakage, register
@@ -312,3 +313,17 @@ def test_sg13g2_latch_keeps_its_value_when_data_falls_fast(tmp_path, monkeypatch
             raise
         lost = str(error)
     assert lost is None, lost
+
+
+@pytest.mark.parametrize("values", [[0.5] * 3 + [0.7] * 4 + [0.5] * 2, [0.7] + [0.5] * 5, [0.5] * 5 + [0.7],
+                                    [0.1, 0.2, 0.3]])
+def test_step_source_takes_every_value_at_its_step(values):
+    text = register.step_source("Blevel0", "level0", values)
+    numbers = [float(word) for word in text.split("pwl(v(x),", 1)[1].replace("+", "").replace(")", "")
+               .replace("\n", "").split(",") if word.strip()]
+    corners = list(zip(numbers[::2], numbers[1::2]))
+    steps = [corner[0] for corner in corners]
+    assert steps == sorted(set(steps)) and steps[0] == 0 and steps[-1] == len(values) - 1
+    for step, value in enumerate(values):
+        assert numpy.interp(step, steps, [corner[1] for corner in corners]) == pytest.approx(value, abs=1e-12)
+    assert len(corners) <= 2 * sum(1 for one, two in zip(values, values[1:]) if one != two) + 2
