@@ -130,6 +130,20 @@ README's test command on cores 0 and 1.
      - Cores
      - Wall time
    * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
+       (commit 0d9b48f, the regions of both grounds and the fixed list
+       of 20 acceptance points, TMPDIR and HOME empty folders)
+     - 2
+     - 3437 s (57 minutes), exit 0; pytest 1680 s (432 tests and 10
+       listed misses), of which the acceptance took 1509 s, SKY130 spec
+       263 s and faults 267 s, SG13G2 spec 888 s and faults 325 s; the
+       6-core run below used the other cores for its first 26 minutes
+   * - ``env HOME=<empty folder> CI=true taskset -c 2-7 bash .ci/run``
+       (commit 0d9b48f)
+     - 6
+     - 1559 s (26 minutes), exit 0; pytest 935 s, of which the acceptance
+       took 744 s, SKY130 spec 86 s and faults 91 s, SG13G2 spec 316 s
+       and faults 112 s, with the 2-core run above on cores 0 and 1
+   * - ``taskset -c 0,1 bash -c "python3 -m pip install -q -e '.[test]' && make check"``
        (commit b15b335, the fixed list of 46 acceptance points, TMPDIR
        and HOME empty folders, nothing else running on the machine)
      - 2
@@ -670,17 +684,31 @@ the SKY130 0.3 uA core and 570 s for the SG13G2 one on four processor
 cores, against 153 and 122 s on six at commit f91c9cf (model datasheet,
 section 6.3); most of the growth is in the register tables.
 
+Two changes of commit 0d9b48f cut that growth. The held levels of each
+DC deck are now a source with corners only where a level changes: with a
+corner a step, ngspice's search of the source from its first corner made
+the deck of one sky130_fd_sc_hd__dfrtp_1 state at ss and 0 C run for
+minutes. And a first deck writes each row at its own level alone and
+drops the rows from the first that loses the value there, where before
+every point of such a row near the top fell back to gmin stepping. On one
+processor core, ``register.table_state`` of dfrtp_1 storing 0 with CLK
+high and D from the other half, at ss and 0 C, took 54.3 s with the new
+source and without the first deck, and 5.8 s with both, with the same 46
+rows and retention; of sg13g2_dfrbp_1 storing 1 with CLK low on the true
+ground and D from the other half, at ss and 0 C, it took 71.5 s at commit
+8f1ee91 and 54.2 s at commit 0d9b48f.
+
 8. Shares of the plan's budget
 ==============================
 
 "kurrentscale architecture", section 8, divides the 7,200 core-seconds of
 one 2-core ``make check`` into shares. The table below gives each share
 with its runs, its cost a run and its core-seconds for both kits, measured
-where the bench exists, from the 2-core run of commit b15b335 in section 4
+where the bench exists, from the 2-core run of commit 0d9b48f in section 4
 (core-seconds are twice the segment's wall time on two cores), and
 otherwise the plan's estimate, marked as such.
 
-.. list-table:: Shares of one 2-core make check, commit b15b335
+.. list-table:: Shares of one 2-core make check, commit 0d9b48f
    :header-rows: 1
    :widths: 34 12 30 24
 
@@ -690,14 +718,14 @@ otherwise the plan's estimate, marked as such.
      - Core-seconds, both kits
    * - gain rows and mismatch row, with DRC, LVS and extraction (spec)
      - 140
-     - measured, 8.5 core-seconds SKY130 (598 for 70 runs), 32.7 SG13G2
-       on the schematic (2,292 for 70 runs)
-     - 2,890 (measured)
+     - measured, 7.5 core-seconds SKY130 (526 for 70 runs), 25.4 SG13G2
+       on the schematic (1,776 for 70 runs)
+     - 2,302 (measured)
    * - half-width fault, on its own extraction or netlist (faults)
      - 60
-     - measured, 19.9 core-seconds SKY130 (598 for 30 runs), 26.9 SG13G2
-       (808 for 30 runs)
-     - 1,406 (measured)
+     - measured, 17.8 core-seconds SKY130 (534 for 30 runs), 21.7 SG13G2
+       (650 for 30 runs)
+     - 1,184 (measured)
    * - offset rows
      - 800
      - estimated, about 1 s
@@ -718,35 +746,31 @@ otherwise the plan's estimate, marked as such.
      - 16
      - estimated, 20 s
      - 320 (plan's estimate)
-   * - pytest, the 46 acceptance points of the fixed list with their
+   * - pytest, the 20 acceptance points of the fixed list with their
        tables
-     - 46 points, 4 cores' tables at 5 corners and temperatures
-     - measured, 49.5 core-seconds a point with its share of the tables
-     - 2,278 (measured)
+     - 20 points, 4 cores' tables at tt and the points' corners and
+       temperatures
+     - measured, 150.9 core-seconds a point with its share of the tables
+     - 3,018 (measured)
    * - pytest, every other test
-     - 377 tests in all
+     - 432 tests in all
      - measured
-     - 324 (measured)
+     - 342 (measured)
    * - total
      -
      -
-     - 6,898 measured, 18,658 with the estimates
+     - 6,846 measured, 18,606 with the estimates
 
-The measured shares come to 6,898 core-seconds, and the 2-core run took
-3,468 s, inside the 60 minutes of the plan on this machine on the day it
-ran, with about 2 minutes to spare. With the plan's estimates for the
-benches that are not built, the total is about 18,700 core-seconds, 155
-minutes on 2 cores, past the 120 minutes at which a landing is refused,
-and about 39 minutes on 8 cores. The largest measured shares are the
-acceptance points (2,278 core-seconds; the SG13G2 3 uA core's tables and
-decks took 498 s of its 1,139 s of wall time) and the SG13G2 gain rows on the
-schematic (2,292). The sense and defect benches must therefore be built at
-a cost a run far below the plan's estimate, as section 6 says, and
-signoff/pending keeps misses:ci_two_cores with these figures. No cost a
-run was cut in this issue; the acceptance runs fewer points in CI, as
-the plan's section 8 sets. Its tables are now built a deck a state, which
-in runs of this issue on two workers took 41.2 s against 33.2 s for the
-216 combinational states of the SKY130 30 uA core at tt and 27 C, and 28.7 s
-against 166.2 s at ss and 0 C, where the shared deck had fallen back to
-lower tops.
-
+The measured shares come to 6,846 core-seconds, and the 2-core run of
+commit 0d9b48f took 3,437 s, inside the 60 minutes of the plan on this
+machine on the day it ran, with about 3 minutes to spare, while a 6-core
+``.ci/run`` shared the machine for its first 26 minutes. With the plan's
+estimates for the benches that are not built, the total is about 18,600
+core-seconds, 155 minutes on 2 cores, past the 120 minutes at which a
+landing is refused, and about 39 minutes on 8 cores. The largest measured
+share is now the acceptance (3,018 core-seconds for 20 points against
+2,278 for 46 at commit b15b335): the points are fewer, since the regions
+leave fewer misses to list, but the register tables that they build cost
+more (section 7.2). The sense and defect benches must therefore be built
+at a cost a run far below the plan's estimate, as section 6 says, and
+signoff/pending keeps misses:ci_two_cores with these figures.
