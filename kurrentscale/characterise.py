@@ -115,8 +115,7 @@ def reach(read_core, vector_state, tables, corner, temperature, direction):
     for (state, half), (table, name) in found.items():
         own = direction[half] * line
         other = direction[netlist.other_half(half)] * line
-        held = table.inside(own, other) if table.swept_other else own <= table.top + leakage.SLACK
-        lost = numpy.nonzero(~held)[0]
+        lost = numpy.nonzero(~table.inside(own, other))[0]
         if len(lost) and (lost[0] < first or (lost[0] == first and name < bound)):
             first, bound = int(lost[0]), name
     if first == 0:

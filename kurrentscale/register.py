@@ -284,17 +284,20 @@ def read_raw(path):
 INTERNAL = re.compile(r"^v\((x1\.[^.)]+)\)$")
 
 
-def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=leakage.GMIN, hold=HOLD):
-    """Writes and holds one state; returns (node fractions at the end of the
-    write, [(level, held)], {level: node fractions at the end of its hold})."""
-    name, inputs, _ = state
-    register_cell = register(kit_name, name)
+def written_run(kit_name, state, folder, name, build, vdd):
+    """(raw file, waves, [sample index at each write's end], level ends) of
+    a write and hold transient, build(edge) giving (text, write end or
+    ends, level ends), with the edges of EDGES tried in turn until every
+    write holds the value; a write's end is its first sample at or after
+    it."""
+    cell_name, inputs, _ = state
+    register_cell = register(kit_name, cell_name)
     values, stored = split(register_cell, inputs)
     edges = [EDGE] + [each for each in EDGES if each != EDGE]
     for edge in edges:
-        text, written, ends = transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin, hold, edge)
+        text, writes, ends = build(edge)
         try:
-            raw = leakage.run_deck(folder, "hold", text, kit_name)
+            raw = leakage.run_deck(folder, name, text, kit_name)
         except leakage.LeakageError:
             # the same fall on D can stop the transient (sg13g2_dlhq_1, fs,
             # 0 C: timestep too small at the edge)
@@ -303,13 +306,35 @@ def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=l
             continue
         waves = read_raw(raw)
         time = waves["time"]
-        # node levels at the end of the write, ground at 0 V
-        at = min(int(numpy.searchsorted(time, written * (1 - 1e-9))), len(time) - 1)
-        if holds(register_cell, values, stored, waves, vdd, at, 0.0):
-            break
-    else:
-        raise leakage.LeakageError(f"{folder}: the write left {name} without the value {stored} with edges of "
-                                   f"{', '.join(f'{each * 1e9:g}' for each in edges)} ns")
+        ats = [min(int(numpy.searchsorted(time, end * (1 - 1e-9))), len(time) - 1)
+               for end in numpy.atleast_1d(writes)]
+        if all(holds(register_cell, values, stored, waves, vdd, at, 0.0) for at in ats):
+            return raw, waves, ats, ends
+    raise leakage.LeakageError(f"{folder}: the write left {cell_name} without the value {stored} with edges of "
+                               f"{', '.join(f'{each * 1e9:g}' for each in edges)} ns")
+
+
+def sample(time, end, raw, hold, what):
+    """The index of the sample nearest a hold's end; none within a
+    thousandth of the hold is an error."""
+    index = int(numpy.argmin(numpy.abs(time - end)))
+    if abs(time[index] - end) > hold * 1e-3:
+        raise leakage.LeakageError(f"{raw}: no sample at the end of {what}")
+    return index
+
+
+def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=leakage.GMIN, hold=HOLD):
+    """Writes and holds one state; returns (node fractions at the end of the
+    write, [(level, held)], {level: node fractions at the end of its hold})."""
+    name, inputs, _ = state
+    register_cell = register(kit_name, name)
+    values, stored = split(register_cell, inputs)
+    raw, waves, ats, ends = written_run(
+        kit_name, state, folder, "hold",
+        lambda edge: transient_deck(kit_name, corner, vdd, temperature, state, levels, gmin, hold, edge), vdd)
+    time = waves["time"]
+    # node levels at the end of the write, ground at 0 V
+    at = ats[0]
     fractions = {}
     for trace, wave in waves.items():
         match = INTERNAL.match(trace)
@@ -317,9 +342,7 @@ def hold_state(kit_name, corner, vdd, temperature, state, levels, folder, gmin=l
             fractions[match[1]] = float(wave[at]) / vdd
     results, held = [], {}
     for volts, end in zip(levels, ends):
-        index = int(numpy.argmin(numpy.abs(time - end)))
-        if abs(time[index] - end) > hold * 1e-3:
-            raise leakage.LeakageError(f"{raw}: no sample at the end of the hold at {volts:g} V")
+        index = sample(time, end, raw, hold, f"the hold at {volts:g} V")
         results.append((volts, holds(register_cell, values, stored, waves, vdd, index, float(volts))))
         # node levels at the end of the hold, as fractions of the swing above the ground
         held[float(volts)] = {node: (float(waves[f"v({node})"][index]) - volts) / (vdd - volts)
@@ -399,30 +422,15 @@ def row_holds(kit_name, corner, vdd, temperature, state, rows, folder, gmin=leak
     name, inputs, _ = state
     register_cell = register(kit_name, name)
     values, stored = split(register_cell, inputs)
-    edges = [EDGE] + [each for each in EDGES if each != EDGE]
-    for edge in edges:
-        text, writes, ends = rows_deck(kit_name, corner, vdd, temperature, state, rows, gmin, hold, edge)
-        try:
-            raw = leakage.run_deck(folder, "rows", text, kit_name)
-        except leakage.LeakageError:
-            if edge == edges[-1]:
-                raise
-            continue
-        waves = read_raw(raw)
-        time = waves["time"]
-        written = [min(int(numpy.searchsorted(time, end * (1 - 1e-9))), len(time) - 1) for end in writes]
-        if all(holds(register_cell, values, stored, waves, vdd, at, 0.0) for at in written):
-            break
-    else:
-        raise leakage.LeakageError(f"{folder}: a row's write left {name} without the value {stored} with edges "
-                                   f"of {', '.join(f'{each * 1e9:g}' for each in edges)} ns")
+    raw, waves, _, ends = written_run(
+        kit_name, state, folder, "rows",
+        lambda edge: rows_deck(kit_name, corner, vdd, temperature, state, rows, gmin, hold, edge), vdd)
+    time = waves["time"]
     found = []
     for (own_volts, _), row_ends in zip(rows, ends):
         last = -1
         for column, end in enumerate(row_ends):
-            index = int(numpy.argmin(numpy.abs(time - end)))
-            if abs(time[index] - end) > hold * 1e-3:
-                raise leakage.LeakageError(f"{raw}: no sample at the end of a hold")
+            index = sample(time, end, raw, hold, "a hold")
             if not holds(register_cell, values, stored, waves, vdd, index, float(own_volts)):
                 break
             last = column
@@ -449,11 +457,12 @@ def dc_path(vdd, own_grid, other_grid, ends, along):
     to exactly zero. A sweep continued along VG lost stored values that a
     transient holds (sky130_fd_sc_hd__dfxtp_1 storing 1 with CLK and D
     high, tt, 27 C: lost at 0.35 V, held in a 1 ms hold to 1.7 V). Along
-    "other" each own row is a line, written again at its start with VO at
-    0 V, after which VO runs up to the row's end and back down, each point
-    continued from the last: the written levels hold only where every
-    input sits at its written level, and an input from the other half
-    leaves it on the way. Returns the measured steps as (step, row,
+    "other" each own row is a line, written again where the inputs from
+    the other half sit on the cell's own ground (VO at the highest column
+    at or below the row's own level and its end), after which VO runs down
+    to 0 V, up to the row's end and back, each point continued from the
+    last. Along "diagonal" each row is written as along "other" and only
+    its written point is measured. Returns the measured steps as (step, row,
     column), the four paths, and the own row whose written levels each
     step holds (None on the supply ramp, which holds the levels of the
     write).
@@ -545,7 +554,7 @@ def dc_deck(kit_name, corner, vdd, temperature, state, fractions, path, gmin=lea
     lines += ["Vstep x 0 0", leakage.source("Bsupply", "vdd", supply), leakage.source("Bown", "vg", own),
               leakage.source("Bother", "vo", second), leakage.source("Bforce", "force", force)]
     # holding currents to the written levels, exactly zero once released
-    rows = path[2] if len(path) > 2 else [None] * len(own)
+    rows = path[2]
     for index, (node, fraction) in enumerate(sorted(fractions.items())):
         levels = [fraction] * len(own)
         if held:
