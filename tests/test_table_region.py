@@ -5,7 +5,7 @@
 region of the two grounds, a staircase of row ends ("kurrentscale
 architecture", section 3.2, and "Design review of the architecture", M1).
 The states here are made up: a retention, a current that is a plain
-function of both grounds, and row ends chosen by hand."""
+function of both grounds, and row ends fixed in ENDS below."""
 
 import numpy
 import pytest
